@@ -1,0 +1,36 @@
+* Enable buffer, power-down switches and start-up
+
+.subckt startup VDD VSS EN PG PGA NG NGA NS PGO
+
+* ENABLE BUFFER
+XMI1N ENB EN VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMI1P ENB EN VDD VDD sg13_hv_pmos w=2u l=0.5u
+XMI2N ENO ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMI2P ENO ENB VDD VDD sg13_hv_pmos w=2u l=0.5u
+
+* POWER-DOWN PULL-UPS
+* Long channels, because these stay off on signal nodes at 125 C.
+XMUPG PG ENO VDD VDD sg13_hv_pmos w=1u l=4u
+XMUPGA PGA ENO VDD VDD sg13_hv_pmos w=1u l=4u
+XMUPGO PGO ENO VDD VDD sg13_hv_pmos w=1u l=4u
+
+* POWER-DOWN PULL-DOWNS
+XMDNG NG ENB VSS VSS sg13_hv_nmos w=1u l=4u
+XMDNGA NGA ENB VSS VSS sg13_hv_nmos w=1u l=4u
+XMDNS NS ENB VSS VSS sg13_hv_nmos w=1u l=4u
+XMDS S ENB VSS VSS sg13_hv_nmos w=1u l=1u                ; holds S low in power-down, so the kick devices never fight the pull-ups
+
+* START-UP
+* The weak pull-up gives about 0.1 uA. Both sense devices must conduct, that
+* is both cores must run, before S falls and the kick devices let go.
+XMSP S ENB VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMSN1 S NG SM VSS sg13_hv_nmos w=2u l=1u
+XMSN2 SM NGA VSS VSS sg13_hv_nmos w=2u l=1u
+XMK1 PG S VSS VSS sg13_hv_nmos w=1u l=10u                ; long, to leak little into PG at 125 C
+XMK2 PGA S VSS VSS sg13_hv_nmos w=1u l=10u
+
+* WIRE LOADS
+XCW_S S VSS cparasitic c=10f
+XCW_ENB ENB VSS cparasitic c=10f
+XCW_ENO ENO VSS cparasitic c=20f
+.ends startup

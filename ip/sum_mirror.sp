@@ -1,0 +1,67 @@
+* Weighted summing mirror and range bank
+
+.subckt sum_mirror VDD VSS PG PC PGA PCA RANGE ISINK ICB NS
+
+* PTAT COPY, WEIGHT 7/9
+XM20_0 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XM20_1 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XM20_2 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XM20_3 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XM20_4 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XM20_5 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XM20_6 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XM20C NSC PC A20 VDD sg13_hv_pmos w=20u l=1u ng=2
+
+* CTAT COPY, WEIGHT 8/7
+* The weights set the PTAT and CTAT terms near 4.1 and 5.9 uA, where their
+* slopes, rppd tc1 included, cancel at 27 C.
+XM22_0 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XM22_1 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XM22_2 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XM22_3 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XM22_4 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XM22_5 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XM22_6 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XM22_7 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XM22C NSC PCA A22 VDD sg13_hv_pmos w=20u l=1u ng=2
+
+* SUM DIODE
+* Strong inversion (gm/ID near 3) and 100 um2 keep the unit error near 0.2 %.
+XMNS BS NS VSS VSS sg13_hv_nmos w=5u l=20u
+XMNSC NS NSC BS VSS sg13_hv_nmos w=20u l=2u ng=2
+XRBS NSC NS VSS rppd w=1u l=190u b=0               ; 0.5 V at 10 uA keeps the units saturated
+
+* OUTPUT UNITS
+XMU0 U0 NS VSS VSS sg13_hv_nmos w=5u l=20u
+XMU0C ISINK NSC U0 VSS sg13_hv_nmos w=20u l=2u ng=2
+XMU1 U1 NS VSS VSS sg13_hv_nmos w=5u l=20u
+XMU1C ISINK NCS U1 VSS sg13_hv_nmos w=20u l=2u ng=2
+XMU2 U2 NS VSS VSS sg13_hv_nmos w=5u l=20u
+XMU2C ISINK NCS U2 VSS sg13_hv_nmos w=20u l=2u ng=2
+XMU3 U3 NS VSS VSS sg13_hv_nmos w=5u l=20u
+XMU3C ISINK NCS U3 VSS sg13_hv_nmos w=20u l=2u ng=2
+
+* CASCODE BIAS SINK, QUARTER UNIT
+XMQ UQ NS VSS VSS sg13_hv_nmos w=1.25u l=20u
+XMQC ICB NSC UQ VSS sg13_hv_nmos w=2.5u l=1u
+
+* RANGE DECODE
+XMI1N RB RANGE VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMI1P RB RANGE VDD VDD sg13_hv_pmos w=2u l=0.5u
+XMI2N RBB RB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMI2P RBB RB VDD VDD sg13_hv_pmos w=2u l=0.5u
+
+* CASCODE GATE SWITCH, UNITS 1 TO 3
+* Off cascodes hold about 1.5 V at 125 C in low range, so they are 2 um long to
+* keep their leakage out of the 10 uA.
+XMTN NSC RBB NCS VSS sg13_hv_nmos w=1u l=0.5u
+XMTP NSC RB NCS VDD sg13_hv_pmos w=1u l=0.5u
+XMOFF NCS RB VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* WIRE LOADS
+XCW_A20 A20 VSS cparasitic c=15f
+XCW_A22 A22 VSS cparasitic c=15f
+XCW_NSC NSC VSS cparasitic c=25f
+XCW_NCS NCS VSS cparasitic c=15f
+XCW_BS BS VSS cparasitic c=5f
+.ends sum_mirror
