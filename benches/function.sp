@@ -14,7 +14,7 @@ Xdut VDD 0 EN RANGE IOUT kedbiasref
 * The load's source is lifted after 80 us, so that IOUT sits near VDD - 1.0 V.
 Vout IOUT LD 0
 Xload LD LIFT bench_load
-Vlift LIFT 0 PWL(0 0 80u 0 81u {vdd-2.1})
+Vlift LIFT 0 PWL(0 0 80u 0 81u {vdd-2.0})
 
 .control
 tran 20n 120u

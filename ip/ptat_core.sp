@@ -1,5 +1,8 @@
 * PTAT core
 
+
+.subckt ptat_core VDD VSS PG PC NG
+
 * ONE ARRAY POSITION
 * Sixteen separate npn13G2, because the kit draws one 10 % Is error per instance
 * whatever its Nx. selft=0 because self-heating is negligible at 0.3 uA a device
@@ -22,8 +25,6 @@ Xq13 top top vss vss npn13G2 Nx=1 selft=0
 Xq14 top top vss vss npn13G2 Nx=1 selft=0
 Xq15 top top vss vss npn13G2 Nx=1 selft=0
 .ends ptat_position
-
-.subckt ptat_core VDD VSS PG PC NG
 
 * PMOS MIRROR, NINE UNITS A SIDE
 * 4/8 units near 1 uA a square (gm/ID about 7) for matching and low noise.

@@ -1,0 +1,18 @@
+kedbiasref line regulation, 3.0 to 3.6 V, low range
+.include ../ip/kedbiasref.sp
+.include load.sp
+
+Vdd VDD 0 {vdd}
+Ren VDD EN 1k
+Rrange RANGE 0 1k
+Xdut VDD 0 EN RANGE IOUT kedbiasref
+Vout IOUT LD 0
+Xload LD 0 bench_load
+
+.control
+set wr_vecnames
+set wr_singlescale
+dc vdd 3.0 3.6 0.02
+let iout = i(vout)
+wrdata line.dat iout
+.endc

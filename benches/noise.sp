@@ -1,0 +1,24 @@
+kedbiasref output current noise, low range
+.include ../ip/kedbiasref.sp
+.include load.sp
+
+Vdd VDD 0 {vdd} ac 1
+Ren VDD EN 1k
+Rrange RANGE 0 1k
+Xdut VDD 0 EN RANGE IOUT kedbiasref
+Vout IOUT LD 0
+Xload LD 0 bench_load
+
+* CURRENT READOUT
+* .noise takes a voltage output, so the load current is read at 1 V/A.
+Hsense SENSE 0 Vout 1
+Rsense SENSE 0 1G
+
+.control
+set wr_vecnames
+set wr_singlescale
+noise v(sense) vdd dec 20 10 10Meg
+setplot noise1
+let inoise = onoise_spectrum
+wrdata noise.dat inoise
+.endc

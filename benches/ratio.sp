@@ -1,0 +1,23 @@
+kedbiasref range ratio, one mismatch sample
+.include ../ip/kedbiasref.sp
+.include load.sp
+
+Vdd VDD 0 {vdd}
+Ren VDD EN 1k
+Vrange RANGES 0 0
+Rrange RANGES RANGE 1k
+Xdut VDD 0 EN RANGE IOUT kedbiasref
+Vout IOUT LD 0
+Xload LD 0 bench_load
+
+* RANGE is raised to the supply after the first operating point, so both
+* ranges are read on the same mismatch draw.
+.control
+op
+let low = i(vout)
+let supply = v(vdd)
+alter vrange dc = $&supply
+op
+let ratio_error_pct = (i(vout) / op1.low / 4 - 1) * 100
+print ratio_error_pct
+.endc

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and were given only the specification and the plan. They worked concrete
+cases by hand from the kit's models, with no simulation, and reported only
+faults that they could show with a failing case. The plan was fixed before
+the first circuit. A second reading of the plan and the specification added
+case R2-1 after the first circuit existed.
+
+The last column names the bench or run that covers each case. Rows are judged
+by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - The drain of the non-diode NMOS of each core sits on the PMOS diode
+       and follows the 0.6 V supply range. Its VGS shift adds to the 54 mV
+       of delta-VBE, about 1.7 % of the output against the 1 % line limit,
+       and the same gap bends the drift over temperature.
+     - serious
+     - Both cores cascode their NMOS pair (MN3C, MN4C) with a self-biased
+       cascode, resistor RBN in the MN4 diode branch.
+     - ``line`` bench, row line_regulation at both temperature ends;
+       ``drift`` bench
+   * - DR2
+     - A self-biased cascode resistor in the output diode carries 10 or
+       40 uA. Sized for one range it starves the other, and the high range
+       falls short at the slow corner.
+     - serious
+     - MPO1C and MPO2C take their gate (ICB) from a stack fed by a fixed
+       2.5 uA from a quarter unit of the bank, the same in both ranges.
+       Compliance is VDD - 1.0 V.
+     - ``function`` bench, row function: high range with the load's source
+       lifted so that IOUT sits near VDD - 1.0 V; row range_ratio
+   * - DR3
+     - Node S of the start-up circuit floats in power-down. After a short
+       enable pulse S stays high and the kick devices fight the pull-ups
+       for tens of uA.
+     - serious
+     - An NMOS on the inverted enable (MDS) holds S at VSS in power-down.
+     - ``powerdown`` bench, entered after a 0.5 us enable pulse, at -40 and
+       125 C
+   * - DR4
+     - The kit draws one 10 % Is error for every npn13G2 instance. With four
+       devices a position, sigma(delta-VBE) is 1.37 mV and a -3 sigma part
+       drifts 1.55 % at the HBT-fast corners.
+     - serious
+     - Each of the nine array positions holds 16 separate npn13G2 (144 in
+       all), sigma(delta-VBE) 0.69 mV.
+     - ``ip/ptat_core.sp`` (subcircuit ptat_position); the drift mismatch
+       yield of the error model is not built yet and is listed as pending
+   * - DR5
+     - MPO1 and MPO2 work at different gm/ID in the two ranges, so their VT
+       mismatch does not cancel in the ratio. At 25 um2 a 50-sample run can
+       print over 1.5 %.
+     - moderate
+     - MPO1 and MPO2 are 40/4 um (160 um2). Common centroid follows with
+       the layout.
+     - ``ratio`` bench, row range_ratio (50 samples at typical)
+   * - DR6
+     - A pull-up on the filtered gate PGF leaks through R_F at 125 C, and
+       each nA moves IOUT by about 10 nA.
+     - moderate
+     - No switch on PGF. Only PGO is pulled up, and PGF follows through R_F.
+     - ``drift`` bench at the fast corner
+   * - DR7
+     - Off devices (cascodes of units 1 to 3, kick devices) leak into the
+       signal path at 125 C, about +0.6 % with no line in the drift budget.
+     - moderate
+     - Off devices are long (kick devices 10 um, switched cascodes 2 um,
+       power-down switches 4 um), S is held at VSS once the cores run, and
+       the budget carries 0.2 % of leakage.
+     - ``drift`` bench at the fast corner, both ranges
+   * - DR8
+     - The drift budget added its terms in RSS, but they all pull the same
+       way at 125 C.
+     - moderate
+     - The budget is a linear sum (1.0 %).
+     - ``drift`` bench at every corner
+   * - DR9
+     - The PTAT loop's return ratio cannot fall below 0.45 and is about
+       0.65 in weak inversion, so its mirror noise gain is about 2.
+     - moderate
+     - The noise budget uses that gain.
+     - ``loops`` bench; ``noise`` bench
+   * - DR10
+     - In the CTAT core I*RB falls with temperature, leaving about 30 mV on
+       its self-biased cascode at the fast corner.
+     - moderate
+     - RB and RBN of the CTAT core are 220 um of rppd (0.3 V at 5 uA). An
+       operating point at the fast corner, 125 C and 3.0 V, run by hand on
+       the schematic and not kept, left 0.19 V on the CTAT pair drains and
+       0.33 V on its mirror.
+     - ``line`` bench at -40 and 125 C at every corner; a block bench of the
+       CTAT core alone is not written
+   * - DR11
+     - If the output devices run in weak inversion, gm(MPO2) at 125 C lifts
+       the kT/C noise of C_F from 1 nA to 5.5 nA.
+     - moderate
+     - The fixed cascode bias keeps the output devices at their planned
+       overdrive. C_F is 82 x 82 um of MIM (about 10 pF).
+     - ``noise`` bench at the fast corner
+   * - R2-1
+     - High-range drift is never held to 1.5 %. With a fixed cascode gate the
+       output mirror can leave saturation at 125 C and 40 uA while every
+       locked row passes.
+     - serious
+     - The cascode bias stack has one threshold (MB1) and one resistor
+       (RCB), so it tracks the cascode over temperature and holds about
+       0.45 V on MPO1 at 40 uA. The drift bench runs both ranges.
+     - own row drift_high in ``signoff/kedbiasref.toml`` (``drift`` bench,
+       every corner)
+
+Cases that held in the review: current directions along the whole path, the
+loop arrangement (NMOS diode over the unit HBT, PMOS diode over the resistor
+branch), core headroom at the slow corner, HBT ratings, power-down entry,
+start-up settling, supply current, power-down leakage with S held low, and
+CI time.
