@@ -21,9 +21,9 @@ XMDNS NS ENB VSS VSS sg13_hv_nmos w=1u l=4u
 XMDS S ENB VSS VSS sg13_hv_nmos w=1u l=1u                ; holds S low in power-down, so the kick devices never fight the pull-ups
 
 * START-UP
-* The weak pull-up gives about 0.1 uA. Both sense devices must conduct, that
+* The weak pull-up gives about 0.35 uA. Both sense devices must conduct, that
 * is both cores must run, before S falls and the kick devices let go.
-XMSP S ENB VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMSP S ENB VDD VDD sg13_hv_pmos w=0.5u l=120u            ; long, because its current flows through the sense devices while the IP runs
 XMSN1 S NG SM VSS sg13_hv_nmos w=2u l=1u
 XMSN2 SM NGA VSS VSS sg13_hv_nmos w=2u l=1u
 XMK1 PG S VSS VSS sg13_hv_nmos w=1u l=10u                ; long, to leak little into PG at 125 C

@@ -1,0 +1,26 @@
+kedbiasref supply current less the output, low range
+.include ../ip/kedbiasref.sp
+.include load.sp
+
+* SUPPLY AND PINS
+Vdd VDD 0 {vdd}
+Ven ENS 0 PWL(0 0 1u 0 1.01u {vdd})
+Ren ENS EN 1k
+Rrange RANGE 0 1k
+Xdut VDD 0 EN RANGE IOUT kedbiasref
+
+* LOAD
+Vout IOUT LD 0
+Xload LD 0 bench_load
+
+.control
+save i(vdd) i(vout)
+tran 20n 60u
+
+* SETTLED CURRENTS
+let isupply = -i(vdd)
+meas tran supply avg isupply from=40u to=60u
+meas tran output avg i(vout) from=40u to=60u
+let iq_ua = (supply - output) * 1e6
+print iq_ua
+.endc

@@ -1,0 +1,34 @@
+kedbiasref supply current in power-down, entered after a 0.5 us and a 0.25 us enable pulse
+.include ../ip/kedbiasref.sp
+.include load.sp
+
+* SUPPLY AND PINS
+* The supply ramps up in power-down, because the operating point with EN low
+* does not converge at every corner.
+* Where the cores start within the first pulse, the second, shorter one still
+* ends while S is high. Together they show a start-up node left floating high.
+Vdd VDD 0 PWL(0 0 1u {vdd})
+Ven ENS 0 PWL(0 0 5u 0 5.01u {vdd} 5.51u {vdd} 5.52u 0 250u 0 250.01u {vdd} 250.26u {vdd} 250.27u 0)
+Ren ENS EN 1k
+Rrange RANGE 0 1k
+Xdut VDD 0 EN RANGE IOUT kedbiasref
+
+* LOAD
+Vout IOUT LD 0
+Xload LD 0 bench_load
+
+.control
+save i(vdd)
+tran 100n 500u
+
+* LEAKAGE AFTER EACH PULSE
+* At 125 C the mirror source nodes take about 200 us to charge through leakage,
+* so each window starts 200 us after EN falls.
+let isupply = -i(vdd)
+meas tran leakage_long avg isupply from=200u to=250u
+meas tran leakage_short avg isupply from=450u to=500u
+let ipd_na = leakage_long * 1e9
+print ipd_na
+let ipd_na = leakage_short * 1e9
+print ipd_na
+.endc

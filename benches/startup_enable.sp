@@ -1,0 +1,25 @@
+kedbiasref start-up from enable, supply already up, low range
+.include ../ip/kedbiasref.sp
+.include load.sp
+
+* SUPPLY AND PINS
+Vdd VDD 0 {vdd}
+Ven ENS 0 PWL(0 0 5u 0 5.01u {vdd})
+Ren ENS EN 1k
+Rrange RANGE 0 1k
+Xdut VDD 0 EN RANGE IOUT kedbiasref
+
+* LOAD
+Vout IOUT LD 0
+Xload LD 0 bench_load
+
+.control
+save i(vout)
+tran 20n 90u
+
+* ERROR 20 US AFTER ENABLE
+meas tran early find i(vout) at=25.01u
+meas tran final avg i(vout) from=80u to=90u
+let settle_error_pct = abs(early - final) / final * 100
+print settle_error_pct
+.endc

@@ -1,0 +1,24 @@
+kedbiasref start-up from a 10 us supply ramp, enable tied high, low range
+.include ../ip/kedbiasref.sp
+.include load.sp
+
+* SUPPLY AND PINS
+Vdd VDD 0 PWL(0 0 10u {vdd})
+Ren VDD EN 1k
+Rrange RANGE 0 1k
+Xdut VDD 0 EN RANGE IOUT kedbiasref
+
+* LOAD
+Vout IOUT LD 0
+Xload LD 0 bench_load
+
+.control
+save i(vout)
+tran 20n 90u
+
+* ERROR 20 US AFTER THE RAMP
+meas tran early find i(vout) at=30u
+meas tran final avg i(vout) from=80u to=90u
+let settle_error_pct = abs(early - final) / final * 100
+print settle_error_pct
+.endc

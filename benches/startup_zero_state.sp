@@ -1,0 +1,32 @@
+kedbiasref release from the zero-current state, supply and enable high, low range
+.include ../ip/kedbiasref.sp
+.include load.sp
+
+* SUPPLY AND PINS
+Vdd VDD 0 {vdd}
+Ren VDD EN 1k
+Rrange RANGE 0 1k
+Xdut VDD 0 EN RANGE IOUT kedbiasref
+
+* LOAD
+Vout IOUT LD 0
+Xload LD 0 bench_load
+
+* ZERO-CURRENT STATE
+* The gate nets are held off through the operating point and let go at t = 0.
+* Without uic the rest of the IP starts from a solution that agrees with them.
+* S starts low as well, and the weak pull-up must raise it before the kick
+* devices act.
+.ic v(xdut.pg)={vdd} v(xdut.pga)={vdd} v(xdut.pgo)={vdd}
+.ic v(xdut.ng)=0 v(xdut.nga)=0 v(xdut.ns)=0 v(xdut.xstart.s)=0
+
+.control
+save i(vout)
+tran 20n 90u
+
+* ERROR 20 US AFTER RELEASE
+meas tran early find i(vout) at=20u
+meas tran final avg i(vout) from=80u to=90u
+let settle_error_pct = abs(early - final) / final * 100
+print settle_error_pct
+.endc
