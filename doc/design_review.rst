@@ -46,8 +46,8 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
        for tens of uA.
      - serious
      - An NMOS on the inverted enable (MDS) holds S at VSS in power-down.
-     - ``powerdown`` bench, entered after a 0.5 us enable pulse, at -40 and
-       125 C
+     - ``powerdown`` bench, entered after a 0.5 us and a 0.25 us enable
+       pulse, at -40 and 125 C
    * - DR4
      - The kit draws one 10 % Is error for every npn13G2 instance. With four
        devices a position, sigma(delta-VBE) is 1.37 mV and a -3 sigma part
@@ -55,8 +55,9 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
      - serious
      - Each of the nine array positions holds 16 separate npn13G2 (144 in
        all), sigma(delta-VBE) 0.69 mV.
-     - ``ip/ptat_core.sp`` (subcircuit ptat_position); the drift mismatch
-       yield of the error model is not built yet and is listed as pending
+     - ``make drift-mismatch``, 50 fixed-seed samples of the drift bench at
+       typical, recorded in ``doc/records/drift_mismatch_typ.txt``; the
+       1000-sample yield of the error model is not built yet
    * - DR5
      - MPO1 and MPO2 work at different gm/ID in the two ranges, so their VT
        mismatch does not cancel in the ratio. At 25 um2 a 50-sample run can

@@ -28,7 +28,7 @@ XRB PGA PCA VSS rppd w=1u l=220u b=0                 ; 0.3 V of mirror VSD at 5 
 * NMOS PAIR AND ITS CASCODES
 XMN3 B3 NGA S3 VSS sg13_hv_nmos w=40u l=4u ng=4      ; weak inversion, 160 um2 for offset
 XMN4 B4 NGA E2 VSS sg13_hv_nmos w=40u l=4u ng=4
-XMN3C PCA NC B3 VSS sg13_hv_nmos w=20u l=1u ng=2
+XMN3C PCA NC B3 VSS sg13_hv_nmos w=20u l=1u ng=2    ; VGS near the pair's, so the pair keeps about I*RBN of VDS
 XMN4C NGA NC B4 VSS sg13_hv_nmos w=20u l=1u ng=2
 XRBN NC NGA VSS rppd w=1u l=220u b=0               ; holds the pair drains 0.3 V above saturation
 

@@ -24,7 +24,7 @@ XMDS S ENB VSS VSS sg13_hv_nmos w=1u l=1u                ; holds S low in power-
 * The weak pull-up gives about 0.35 uA. Both sense devices must conduct, that
 * is both cores must run, before S falls and the kick devices let go.
 XMSP S ENB VDD VDD sg13_hv_pmos w=0.5u l=120u            ; long, because its current flows through the sense devices while the IP runs
-XMSN1 S NG SM VSS sg13_hv_nmos w=2u l=1u
+XMSN1 S NG SM VSS sg13_hv_nmos w=2u l=1u                ; sinks many times the pull-up once both gates are up
 XMSN2 SM NGA VSS VSS sg13_hv_nmos w=2u l=1u
 XMK1 PG S VSS VSS sg13_hv_nmos w=1u l=10u                ; long, to leak little into PG at 125 C
 XMK2 PGA S VSS VSS sg13_hv_nmos w=1u l=10u

@@ -10,7 +10,7 @@ XM20_3 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XM20_4 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XM20_5 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XM20_6 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
-XM20C NSC PC A20 VDD sg13_hv_pmos w=20u l=1u ng=2
+XM20C NSC PC A20 VDD sg13_hv_pmos w=20u l=1u ng=2     ; same bias as MP1C, so the copy sees the core VSD
 
 * CTAT COPY, WEIGHT 8/7
 * The weights set the PTAT and CTAT terms near 4.1 and 5.9 uA, where their
@@ -28,10 +28,12 @@ XM22C NSC PCA A22 VDD sg13_hv_pmos w=20u l=1u ng=2
 * SUM DIODE
 * Strong inversion (gm/ID near 3) and 100 um2 keep the unit error near 0.2 %.
 XMNS BS NS VSS VSS sg13_hv_nmos w=5u l=20u
-XMNSC NS NSC BS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMNSC NS NSC BS VSS sg13_hv_nmos w=20u l=2u ng=2      ; wide, so its VGS leaves the unit 0.9 V
 XRBS NSC NS VSS rppd w=1u l=190u b=0               ; 0.5 V at 10 uA keeps the units saturated
 
 * OUTPUT UNITS
+* Cascodes of units 1 to 3 sit off with about 1.5 V across them in low range,
+* so every cascode is 2 um long to keep 125 C leakage out of the 10 uA.
 XMU0 U0 NS VSS VSS sg13_hv_nmos w=5u l=20u
 XMU0C ISINK NSC U0 VSS sg13_hv_nmos w=20u l=2u ng=2
 XMU1 U1 NS VSS VSS sg13_hv_nmos w=5u l=20u
@@ -43,7 +45,7 @@ XMU3C ISINK NCS U3 VSS sg13_hv_nmos w=20u l=2u ng=2
 
 * CASCODE BIAS SINK, QUARTER UNIT
 XMQ UQ NS VSS VSS sg13_hv_nmos w=1.25u l=20u
-XMQC ICB NSC UQ VSS sg13_hv_nmos w=2.5u l=1u
+XMQC ICB NSC UQ VSS sg13_hv_nmos w=5u l=2u
 
 * RANGE DECODE
 XMI1N RB RANGE VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -52,8 +54,6 @@ XMI2N RBB RB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMI2P RBB RB VDD VDD sg13_hv_pmos w=2u l=0.5u
 
 * CASCODE GATE SWITCH, UNITS 1 TO 3
-* Off cascodes hold about 1.5 V at 125 C in low range, so they are 2 um long to
-* keep their leakage out of the 10 uA.
 XMTN NSC RBB NCS VSS sg13_hv_nmos w=1u l=0.5u
 XMTP NSC RB NCS VDD sg13_hv_pmos w=1u l=0.5u
 XMOFF NCS RB VSS VSS sg13_hv_nmos w=1u l=0.5u
