@@ -4,7 +4,7 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 
 ## Summing weights gave a 4 % tilt
 
-The first weights were 9/10 for the PTAT copy and 11/10 for the CTAT copy, from the plan's 4.5 and 5.5 uA split. The drift bench showed the output rising 4 % from -40 to 125 C. Probing the two copies showed 4.75 uA rising 3330 ppm/K and 5.68 uA falling 2340 ppm/K, so the CTAT term is weaker than planned once the rppd tc1 and the curvature of VBE at 5 uA are in.
+The first weights were 9/10 for the PTAT copy and 11/10 for the CTAT copy, from the plan's 4.5 and 5.5 uA split. The drift bench showed the output rising 4 % from -40 to 125 C. Probing the two copies with 0 V sources in a scratch copy of the schematic (a DC temperature sweep run by hand, not kept) showed 4.75 uA rising 3330 ppm/K and 5.68 uA falling 2340 ppm/K, so the CTAT term is weaker than planned once the rppd tc1 and the curvature of VBE at 5 uA are in.
 
 We moved to 7/9 (PTAT) and 8/7 (CTAT), which puts the terms near 4.1 and 5.9 uA. The core mirrors now have nine and seven units a side. The residual is the concave bow of VBE, about 0.75 % at 125 C at typical.
 
@@ -16,7 +16,7 @@ The stack is now one cascode-like diode (MB1, one quarter finger of MPO1C at the
 
 ## Start-up pull-up drew 1 uA
 
-The weak pull-up on node S (XMSP, 0.5/40 um) was meant to give about 0.1 uA, but gave 1.05 to 1.14 uA across the corners. Its current flows through the sense devices for as long as the IP runs, so it was twice the start-up budget of 0.5 uA. XMSP is now 0.5/120 um, which gives 0.35 to 0.38 uA. The iq bench at typical went from 44.34 to 43.57 uA, the output current did not move, and the cores now start 0.4 to 1.0 us after EN rises instead of 0.2 to 0.5 us. A stack of 0.5/40 um devices was tried first and stopped ngspice with 'timestep too small' at the EN edge.
+The weak pull-up on node S (XMSP, 0.5/40 um) was meant to give about 0.1 uA, but gave 1.05 to 1.14 uA across the corners in scratch runs of the iq bench (not kept). Its current flows through the sense devices for as long as the IP runs, so it was twice the start-up budget of 0.5 uA. XMSP is now 0.5/120 um, which gives 0.35 to 0.38 uA. The iq bench at typical went from 44.34 to 43.57 uA, the output current did not move, and the cores now start 0.4 to 1.0 us after EN rises instead of 0.2 to 0.5 us. A stack of 0.5/40 um devices was tried first and stopped ngspice with 'timestep too small' at the EN edge.
 
 ## Power-down bench
 
@@ -31,4 +31,4 @@ We checked that rppd makes thermal noise in `.noise` before trusting the noise f
 
 ## Supply ripple at 100 kHz
 
-The stretch row asks for 1 %/V at 100 kHz. The schematic gives 4.2 %/V at typical. The ripple rises 20 dB a decade up to 100 kHz, so it is capacitive. At 100 kHz the core gate PG sits 6.6 mV/V off VDD and PGA 3.4 mV/V, which moves the summing copies by about 0.3 uA/V. That reaches NS and then PGO, and R_F C_F (160 kHz corner) passes it to the output. A lower filter corner would cut it, but the start-up limit of 20 us leaves no room for a slower filter. This row is open.
+The stretch row asks for 1 %/V at 100 kHz. The schematic gives 4.2 %/V at typical. The ripple rises 20 dB a decade up to 100 kHz, so it is capacitive. In an AC run by hand on the schematic (not kept), at 100 kHz the core gate PG sits 6.6 mV/V off VDD and PGA 3.4 mV/V, which moves the summing copies by about 0.3 uA/V. That reaches NS and then PGO, and R_F C_F (160 kHz corner) passes it to the output. A lower filter corner would cut it, but the start-up limit of 20 us leaves no room for a slower filter. This row is open.
