@@ -1,6 +1,5 @@
 * PTAT core
 
-
 .subckt ptat_core VDD VSS PG PC NG
 
 * ONE ARRAY POSITION
