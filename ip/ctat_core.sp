@@ -2,9 +2,9 @@
 
 .subckt ctat_core VDD VSS PGA PCA NGA
 
-* PMOS MIRROR, SEVEN UNITS A SIDE
+* PMOS MIRROR, EIGHT UNITS A SIDE
 * 4/8 units near 1 uA a square (gm/ID about 7) for matching and low noise.
-* The count sets the CTAT weight 8/7 of the summing mirror.
+* The count sets the CTAT weight 9/8 of the summing mirror.
 XMP1_0 A1 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMP1_1 A1 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMP1_2 A1 PGA VDD VDD sg13_hv_pmos w=4u l=8u
@@ -12,6 +12,7 @@ XMP1_3 A1 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMP1_4 A1 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMP1_5 A1 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMP1_6 A1 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XMP1_7 A1 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMP2_0 A2 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMP2_1 A2 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMP2_2 A2 PGA VDD VDD sg13_hv_pmos w=4u l=8u
@@ -19,18 +20,19 @@ XMP2_3 A2 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMP2_4 A2 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMP2_5 A2 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMP2_6 A2 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XMP2_7 A2 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 
 * PMOS CASCODES
 XMP1C PGA PCA A1 VDD sg13_hv_pmos w=20u l=1u ng=2    ; wide, so VSG stays under the mirror's
 XMP2C NC PCA A2 VDD sg13_hv_pmos w=20u l=1u ng=2
-XRB PGA PCA VSS rppd w=1u l=220u b=0                 ; 0.3 V of mirror VSD at 5 uA
+XRB PGA PCA VSS rppd w=1u l=18.85u b=10              ; 0.3 V of mirror VSD at 5 uA, 220 um folded in eleven legs
 
 * NMOS PAIR AND ITS CASCODES
 XMN3 B3 NGA S3 VSS sg13_hv_nmos w=40u l=4u ng=4      ; weak inversion, 160 um2 for offset
 XMN4 B4 NGA E2 VSS sg13_hv_nmos w=40u l=4u ng=4
 XMN3C PCA NC B3 VSS sg13_hv_nmos w=20u l=1u ng=2    ; VGS near the pair's, so the pair keeps about I*RBN of VDS
 XMN4C NGA NC B4 VSS sg13_hv_nmos w=20u l=1u ng=2
-XRBN NC NGA VSS rppd w=1u l=220u b=0               ; holds the pair drains 0.3 V above saturation
+XRBN NC NGA VSS rppd w=1u l=18.85u b=10            ; holds the pair drains 0.3 V above saturation
 
 * VBE ACROSS R1A
 * 25 unit segments, the same segment as R1.
@@ -67,12 +69,4 @@ XQ2A_1 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2A_2 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2A_3 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
 
-* WIRE LOADS
-XCW_A1 A1 VSS cparasitic c=15f
-XCW_A2 A2 VSS cparasitic c=15f
-XCW_NC NC VSS cparasitic c=10f
-XCW_B3 B3 VSS cparasitic c=5f
-XCW_B4 B4 VSS cparasitic c=5f
-XCW_S3 S3 VSS cparasitic c=10f
-XCW_E2 E2 VSS cparasitic c=20f
 .ends ctat_core

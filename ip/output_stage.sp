@@ -9,8 +9,11 @@ XMPO1C PGO ICB AO1 VDD sg13_hv_pmos w=40u l=1u ng=4    ; W/L 40, near 1 uA a squ
 
 * GATE FILTER
 * No switch on PGF, because its leakage would be multiplied by gm times R_F.
-XRF PGO PGF VSS rppd w=1u l=380u b=0                    ; about 100 kOhm
-XCF PGF VDD cap_cmim w=82u l=82u                        ; about 10 pF, so R_F C_F is near 1 us
+* R_F lies over an n-well on VDD. Its body capacitance to the substrate
+* otherwise carries supply ripple into PGF, 1.2 %/V of output at 100 kHz.
+XRF PGO PGF VDD rppd w=1u l=380u b=0                    ; about 100 kOhm
+XCF_0 PGF VDD cap_cmim w=67u l=67u                      ; two 6.7 pF plates, each under the PCell's 8 pF
+XCF_1 PGF VDD cap_cmim w=67u l=67u                      ; R_F C_F near 1.4 us
 
 * OUTPUT SIDE
 XMPO2 AO2 PGF VDD VDD sg13_hv_pmos w=40u l=4u ng=4

@@ -3,9 +3,9 @@
 .subckt ptat_core VDD VSS PG PC NG
 
 * ONE ARRAY POSITION
-* Sixteen separate npn13G2, because the kit draws one 10 % Is error per instance
-* whatever its Nx. selft=0 because self-heating is negligible at 0.3 uA a device
-* and stalls the solver at zero current.
+* 32 separate npn13G2, because the kit draws one 10 % Is error per instance
+* whatever its Nx, and that error tilts the drift. selft=0 because self-heating
+* is negligible at 0.15 uA a device and stalls the solver at zero current.
 .subckt ptat_position top vss
 Xq0  top top vss vss npn13G2 Nx=1 selft=0
 Xq1  top top vss vss npn13G2 Nx=1 selft=0
@@ -23,6 +23,22 @@ Xq12 top top vss vss npn13G2 Nx=1 selft=0
 Xq13 top top vss vss npn13G2 Nx=1 selft=0
 Xq14 top top vss vss npn13G2 Nx=1 selft=0
 Xq15 top top vss vss npn13G2 Nx=1 selft=0
+Xq16 top top vss vss npn13G2 Nx=1 selft=0
+Xq17 top top vss vss npn13G2 Nx=1 selft=0
+Xq18 top top vss vss npn13G2 Nx=1 selft=0
+Xq19 top top vss vss npn13G2 Nx=1 selft=0
+Xq20 top top vss vss npn13G2 Nx=1 selft=0
+Xq21 top top vss vss npn13G2 Nx=1 selft=0
+Xq22 top top vss vss npn13G2 Nx=1 selft=0
+Xq23 top top vss vss npn13G2 Nx=1 selft=0
+Xq24 top top vss vss npn13G2 Nx=1 selft=0
+Xq25 top top vss vss npn13G2 Nx=1 selft=0
+Xq26 top top vss vss npn13G2 Nx=1 selft=0
+Xq27 top top vss vss npn13G2 Nx=1 selft=0
+Xq28 top top vss vss npn13G2 Nx=1 selft=0
+Xq29 top top vss vss npn13G2 Nx=1 selft=0
+Xq30 top top vss vss npn13G2 Nx=1 selft=0
+Xq31 top top vss vss npn13G2 Nx=1 selft=0
 .ends ptat_position
 
 * PMOS MIRROR, NINE UNITS A SIDE
@@ -50,14 +66,14 @@ XMP2_8 A2 PG VDD VDD sg13_hv_pmos w=4u l=8u
 * PMOS CASCODES
 XMP1C PG PC A1 VDD sg13_hv_pmos w=20u l=1u ng=2    ; wide, so VSG stays under the mirror's
 XMP2C NC PC A2 VDD sg13_hv_pmos w=20u l=1u ng=2
-XRB PG PC VSS rppd w=1u l=220u b=0                 ; 0.3 V of mirror VSD at 5 uA
+XRB PG PC VSS rppd w=1u l=18.85u b=10              ; 0.3 V of mirror VSD at 5 uA, 220 um folded in eleven legs
 
 * NMOS PAIR AND ITS CASCODES
 XMN3 B3 NG S3 VSS sg13_hv_nmos w=40u l=4u ng=4      ; weak inversion, 160 um2 for offset
 XMN4 B4 NG E2 VSS sg13_hv_nmos w=40u l=4u ng=4
 XMN3C PC NC B3 VSS sg13_hv_nmos w=20u l=1u ng=2    ; VGS near the pair's, so the pair keeps about I*RBN of VDS
 XMN4C NG NC B4 VSS sg13_hv_nmos w=20u l=1u ng=2
-XRBN NC NG VSS rppd w=1u l=220u b=0               ; holds the pair drains 0.3 V above saturation
+XRBN NC NG VSS rppd w=1u l=18.85u b=10            ; holds the pair drains 0.3 V above saturation
 
 * DELTA-VBE
 * R1 is two of the unit segments that also make R1a, so sheet spread and tc1 track.
@@ -75,13 +91,4 @@ Xarr_5 E1 VSS ptat_position
 Xarr_6 E1 VSS ptat_position
 Xarr_7 E1 VSS ptat_position
 
-* WIRE LOADS
-XCW_A1 A1 VSS cparasitic c=15f
-XCW_A2 A2 VSS cparasitic c=15f
-XCW_NC NC VSS cparasitic c=10f
-XCW_B3 B3 VSS cparasitic c=5f
-XCW_B4 B4 VSS cparasitic c=5f
-XCW_S3 S3 VSS cparasitic c=10f
-XCW_E1 E1 VSS cparasitic c=60f
-XCW_E2 E2 VSS cparasitic c=20f
 .ends ptat_core

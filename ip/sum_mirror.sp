@@ -12,9 +12,10 @@ XM20_5 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XM20_6 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XM20C NSC PC A20 VDD sg13_hv_pmos w=20u l=1u ng=2     ; same bias as MP1C, so the copy sees the core VSD
 
-* CTAT COPY, WEIGHT 8/7
-* The weights set the PTAT and CTAT terms near 4.1 and 5.9 uA, where their
-* slopes, rppd tc1 included, cancel at 27 C.
+* CTAT COPY, WEIGHT 9/8
+* The weights set the PTAT and CTAT terms near 4.1 and 5.8 uA. The CTAT share
+* is 1.6 % under a zero slope at 27 C, which centres the tilt that the
+* resistor and HBT skews give the curve.
 XM22_0 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XM22_1 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XM22_2 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
@@ -23,13 +24,14 @@ XM22_4 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XM22_5 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XM22_6 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XM22_7 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XM22_8 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XM22C NSC PCA A22 VDD sg13_hv_pmos w=20u l=1u ng=2
 
 * SUM DIODE
 * Strong inversion (gm/ID near 3) and 100 um2 keep the unit error near 0.2 %.
 XMNS BS NS VSS VSS sg13_hv_nmos w=5u l=20u
 XMNSC NS NSC BS VSS sg13_hv_nmos w=20u l=2u ng=2      ; wide, so its VGS leaves the unit 0.9 V
-XRBS NSC NS VSS rppd w=1u l=190u b=0               ; 0.5 V at 10 uA keeps the units saturated
+XRBS NSC NS VSS rppd w=1u l=16.12u b=10            ; 0.5 V at 10 uA keeps the units saturated, 190 um folded in eleven legs
 
 * OUTPUT UNITS
 * Cascodes of units 1 to 3 sit off with about 1.5 V across them in low range,
@@ -58,10 +60,4 @@ XMTN NSC RBB NCS VSS sg13_hv_nmos w=1u l=0.5u
 XMTP NSC RB NCS VDD sg13_hv_pmos w=1u l=0.5u
 XMOFF NCS RB VSS VSS sg13_hv_nmos w=1u l=0.5u
 
-* WIRE LOADS
-XCW_A20 A20 VSS cparasitic c=15f
-XCW_A22 A22 VSS cparasitic c=15f
-XCW_NSC NSC VSS cparasitic c=25f
-XCW_NCS NCS VSS cparasitic c=15f
-XCW_BS BS VSS cparasitic c=5f
 .ends sum_mirror
