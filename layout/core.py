@@ -1,0 +1,576 @@
+import os
+import re
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout")
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+NBURIED = (32, 0)
+THICKOX = (44, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METALS = [None, METAL1, METAL2, METAL3, METAL4]
+CUTS = [None, VIA1, VIA2, VIA3]
+
+TRACK_PITCH = 0.8
+SPINE_PITCH = 1.2
+
+
+def count(netlist, pattern):
+    return len(re.findall(pattern, netlist, re.M))
+
+
+class Block:
+
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.pcells = {}
+        self.taps = {}            # net -> [(x, y)] where a track meets its spine
+        self.x_left = -3.0        # spines lie left of this
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*layer)).insert(
+            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def pcell(self, pcell, params):
+        key = (pcell, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(pcell, "SG13_dev", params)
+        return self.pcells[key]
+
+    def place(self, pcell, params, x, y):
+        cell = self.pcell(pcell, params)
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+        return cell
+
+    def shapes(self, cell, layer, x=0.0, y=0.0):
+        boxes = []
+        iterator = cell.begin_shapes_rec(self.layout.layer(*layer))
+        while not iterator.at_end():
+            if not iterator.shape().is_text():
+                box = iterator.shape().dbbox().transformed(iterator.dtrans())
+                boxes.append(box.moved(x, y))
+            iterator.next()
+        return boxes
+
+    def via(self, x, y, lower, upper, pad=0.4):
+        for level in range(lower, upper + 1):
+            self.box(METALS[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        for level in range(lower, upper):
+            self.box(CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def label(self, net, x, y, level=3):
+        number = METALS[level][0]
+        self.cell.shapes(self.layout.layer(number, 25)).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
+        self.box((number, 2), x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+    def write(self):
+        os.makedirs(OUT, exist_ok=True)
+        self.layout.write(os.path.join(OUT, self.name + ".gds"))
+
+
+# DEVICE ROWS
+# A row is a list of devices side by side. Every terminal drops on Metal1 to
+# its net's Metal2 track below the row (drains, sources, bottom resistor ends)
+# or rises to a track above it (gates, top resistor ends). Tracks end on the
+# spines, vertical Metal3 lines at the left edge of the block.
+
+def mos(kind, w, l, ng, gate, source, drain):
+    return {"pcell": kind, "params": {"w": w, "l": l, "ng": ng},
+            "gate": gate, "source": source, "drain": drain}
+
+
+def dummy(kind, w, l, net):
+    return mos(kind, w, l, 1, net, net, net) | {"dummy": True}
+
+
+def resistor(params, bottom, top):
+    return {"pcell": "rppd", "params": params, "bottom": bottom, "top": top}
+
+
+def draw_mos(block, device, x, y):
+    cell = block.place(device["pcell"], device["params"], x, y)
+    active = max(block.shapes(cell, ACTIV, x, y), key=lambda b: b.area())
+    finger = active.height()
+    bars = sorted((b for b in block.shapes(cell, METAL1, x, y) if b.height() >= finger - 0.01),
+                  key=lambda b: b.left)
+    gates = block.shapes(cell, GATPOLY, x, y)
+    left = min(g.left for g in gates)
+    right = max(g.right for g in gates)
+    top = active.top
+
+    # gate contact strip above the channel
+    block.box(GATPOLY, left, top + 0.18, right, top + 0.7)
+    n = max(1, int((right - left - 0.3) / 0.36) + 1)
+    start = (left + right) / 2 - (n - 1) * 0.18
+    for gate in gates:
+        for i in range(n):
+            cx = start + i * 0.36
+            if gate.left + 0.15 <= cx <= gate.right - 0.15:
+                block.box(CONT, cx - 0.08, top + 0.36, cx + 0.08, top + 0.52)
+    block.box(METAL1, left, top + 0.31, right, top + 0.57)
+
+    terminals = []
+    for k, bar in enumerate(bars):
+        net = device["source"] if k % 2 == 0 else device["drain"]
+        terminals.append((bar.center().x, active.bottom, "down", net))
+    if device.get("dummy"):
+        block.box(METAL1, bars[0].left, top - 0.3, bars[-1].right, top + 0.57)
+    else:
+        terminals.append(((left + right) / 2, top + 0.57, "up", device["gate"]))
+    return cell, terminals
+
+
+def draw_resistor(block, device, x, y):
+    cell = block.place("rppd", device["params"], x, y)
+    heads = sorted(block.shapes(cell, METAL1, x, y), key=lambda b: b.bottom)
+    return cell, [(heads[0].center().x, heads[0].bottom, "down", device["bottom"]),
+                  (heads[-1].center().x, heads[-1].top, "up", device["top"])]
+
+
+def row(block, devices, y, tap=None, spines=(), cover=(), straps=()):
+    """Draw devices left to right from x = 0 and return the extent of the row."""
+    down_nets = []
+    up_nets = []
+    placed = []
+    x = 0.0
+    previous = None
+    for device in devices:
+        if previous and previous != device["pcell"]:
+            x += 2.0
+        previous = device["pcell"]
+        frame = block.pcell(device["pcell"], device["params"]).dbbox()
+        origin = x - frame.left
+        draw = draw_resistor if device["pcell"] == "rppd" else draw_mos
+        cell, terminals = draw(block, device, origin, y)
+        placed.append(frame.moved(origin, y))
+        if device["pcell"] != "rppd":
+            for layer in cover:
+                block.box(layer, origin + frame.left - 0.5, y + frame.bottom - 0.1,
+                          origin + frame.right + 0.5, y + frame.top + 0.6)
+        for terminal in terminals:
+            nets = down_nets if terminal[2] == "down" else up_nets
+            if terminal[3] not in nets and terminal[3] not in straps:
+                nets.append(terminal[3])
+        device["terminals"] = terminals
+        x = origin + frame.right + 1.0
+    terminals = [t for d in devices for t in d["terminals"]]
+    height = max(frame.top for frame in placed) - y
+    bottom = min(t[1] for t in terminals if t[2] == "down")
+    ceiling = max((t[1] for t in terminals if t[2] == "up"), default=y)
+    x_end = placed[-1].right
+
+    tracks = {}
+    for i, net in enumerate(down_nets):
+        tracks[("down", net)] = bottom - 0.6 - i * TRACK_PITCH
+    for i, net in enumerate(up_nets):
+        tracks[("up", net)] = ceiling + 0.6 + i * TRACK_PITCH
+
+    for net in straps:
+        ends = [t for t in terminals if t[3] == net]
+        edge = ends[0][1] + (0.3 if ends[0][2] == "down" else -0.3)
+        block.box(METAL1, min(t[0] for t in ends) - 0.4, ends[0][1], max(t[0] for t in ends) + 0.4, edge)
+    terminals = [t for t in terminals if t[3] not in straps]
+
+    for tx, ty, side, net in terminals:
+        track = tracks[(side, net)]
+        block.box(METAL1, tx - 0.1, ty, tx + 0.1, track)
+        block.via(tx, track, 1, 2)
+
+    for (side, net), track in tracks.items():
+        xs = [t[0] for t in terminals if t[2] == side and t[3] == net]
+        left = min(xs) - 0.3
+        if net in spines:
+            left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
+            block.taps.setdefault(net, []).append((left + 0.4, track))
+        block.box(METAL2, left, track - 0.2, max(xs) + 0.3, track + 0.2)
+
+    low = min(tracks.values()) - 0.4
+    high = max(max(tracks.values()) + 0.4, y + height + 0.3)
+    if tap:
+        high = tap_strip(block, tap[0], tap[1], placed[0].left - 0.5, high + 0.7, x_end + 0.5, spines)
+    return {"x_end": x_end, "low": low, "high": high}
+
+
+def tap_strip(block, kind, net, x1, y, x2, spines):
+    length = round(x2 - x1, 2)
+    block.place(kind, {"w": "%gu" % length, "l": "1u"}, x1, y)
+    for i in range(int((length - 1.0) / 2.0) + 1):
+        block.box(VIA1, x1 + 0.5 + 2.0 * i, y + 0.405, x1 + 0.69 + 2.0 * i, y + 0.595)
+    left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
+    block.box(METAL2, left, y + 0.3, x2, y + 0.7)
+    block.taps.setdefault(net, []).append((left + 0.4, y + 0.5))
+    return y + 1.5
+
+
+def draw_spines(block, spines, ports):
+    for i, net in enumerate(spines):
+        points = block.taps.get(net, [])
+        if not points:
+            continue
+        x = block.x_left - 0.2 - SPINE_PITCH * i
+        ys = [p[1] for p in points]
+        block.box(METAL3, x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
+        for _, py in points:
+            block.box(VIA2, x - 0.095, py - 0.095, x + 0.095, py + 0.095)
+        if net in ports:
+            block.label(net, x, max(ys))
+
+
+def pmos_well(block, pmos, spines):
+    """Close the PMOS rows in one well inside an ntap1 ring."""
+    x1 = -2.5
+    y1 = pmos[1]["low"] - 2.5
+    x2 = max(r["x_end"] for r in pmos[1:]) + 2.5
+    y2 = pmos[-1]["high"] + 2.0
+    ring(block, x1, y1, x2, y2, spines, "ntap1", "VDD")
+    block.box(NWELL, x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
+
+
+# HBT ARRAY
+# Positions of per_position npn13G2 each, cols x rows devices a position, 3 x 3
+# positions with the unit in the centre. Collector and base join on Metal1 and
+# run on Metal2 along each device row. Emitters drop on Metal3 to the VSS bus
+# below, outer positions reach the array net on Metal3, and the centre position
+# leaves on Metal4 over the top positions.
+
+NPN_PITCH_X = 6.7
+NPN_PITCH_Y = 7.11
+
+
+def diode(block, cx, cy):
+    """npn13G2 centred on (cx, cy) with collector and base joined up to the Metal2 row."""
+    block.place("npn13G2", {"Nx": 1}, cx, cy)
+    block.box(METAL1, cx + 0.6, cy - 1.26, cx + 0.9, cy + 1.95)
+    block.box(VIA1, cx + 0.655, cy + 1.705, cx + 0.845, cy + 1.895)
+    block.box(VIA2, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+
+
+def hbt_array(block, x, y, cols, rows, unit, array, spines):
+    for row_index in range(3 * rows):
+        for col_index in range(3 * cols):
+            cx = x + 3.35 + col_index * NPN_PITCH_X
+            cy = y + 3.33 + row_index * NPN_PITCH_Y
+            diode(block, cx, cy)
+
+    top = y + 3 * rows * NPN_PITCH_Y
+    right = x + 3 * cols * NPN_PITCH_X
+    bus_array_top = top + 1.0
+    bus_unit = top + 2.0
+    bus_array_bottom = y - 1.0
+    bus_vss = y - 2.0
+
+    # collector rows, one piece per position
+    for row_index in range(3 * rows):
+        cy = y + 3.33 + row_index * NPN_PITCH_Y
+        for position in range(3):
+            x1 = x + 3.35 + position * cols * NPN_PITCH_X
+            x2 = x1 + (cols - 1) * NPN_PITCH_X
+            block.box(METAL2, x1 + 0.4, cy + 1.6, x2 + 2.0, cy + 2.0)
+
+    for col_index in range(3 * cols):
+        cx = x + 3.35 + col_index * NPN_PITCH_X
+        line = cx + 1.7
+        first = y + 3.33 + 1.8
+        last = first + (3 * rows - 1) * NPN_PITCH_Y
+        for row_index in range(3 * rows):
+            block.box(VIA2, line - 0.095, first + row_index * NPN_PITCH_Y - 0.095,
+                      line + 0.095, first + row_index * NPN_PITCH_Y + 0.095)
+
+        # emitters
+        block.box(METAL3, cx - 0.3, bus_vss - 0.3, cx + 0.3, last - 1.8 + 0.5)
+        block.box(VIA2, cx - 0.095, bus_vss - 0.095, cx + 0.095, bus_vss + 0.095)
+
+        # collectors
+        if col_index // cols == 1:
+            lower_end = first + (rows - 1) * NPN_PITCH_Y
+            upper_start = first + 2 * rows * NPN_PITCH_Y
+            unit_first = first + rows * NPN_PITCH_Y
+            unit_last = unit_first + (rows - 1) * NPN_PITCH_Y
+            block.box(METAL3, line - 0.2, bus_array_bottom - 0.2, line + 0.2, lower_end + 0.2)
+            block.box(METAL3, line - 0.2, upper_start - 0.2, line + 0.2, bus_array_top + 0.2)
+            block.box(METAL3, line - 0.2, unit_first - 0.2, line + 0.2, unit_last + 0.2)
+            block.box(VIA3, line - 0.095, unit_last - 0.095, line + 0.095, unit_last + 0.095)
+            block.box(METAL4, line - 0.2, unit_last - 0.2, line + 0.2, bus_unit + 0.2)
+            block.via(line, bus_unit, 2, 4)
+        else:
+            block.box(METAL3, line - 0.2, bus_array_bottom - 0.2, line + 0.2, bus_array_top + 0.2)
+        block.box(VIA2, line - 0.095, bus_array_bottom - 0.095, line + 0.095, bus_array_bottom + 0.095)
+        block.box(VIA2, line - 0.095, bus_array_top - 0.095, line + 0.095, bus_array_top + 0.095)
+
+    for net, track, width in ((array, bus_array_top, 0.4), (unit, bus_unit, 0.4),
+                              (array, bus_array_bottom, 0.4), ("VSS", bus_vss, 0.6)):
+        left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
+        block.box(METAL2, left, track - width / 2, right + 1.0, track + width / 2)
+        block.taps.setdefault(net, []).append((left + 0.4, track))
+
+    return {"x_end": right, "low": bus_vss - 0.5, "high": bus_unit + 0.4}
+
+
+def hbt_row(block, x, y, n, node, spines):
+    """n diode-connected npn13G2 side by side, emitters to a VSS bus below."""
+    bus_vss = y - 1.0
+    cy = y + 3.33
+    for i in range(n):
+        cx = x + 3.35 + i * NPN_PITCH_X
+        diode(block, cx, cy)
+        block.box(METAL3, cx - 0.3, bus_vss - 0.3, cx + 0.3, cy + 0.5)
+        block.box(VIA2, cx - 0.095, bus_vss - 0.095, cx + 0.095, bus_vss + 0.095)
+    right = x + n * NPN_PITCH_X
+    for net, track, width in ((node, cy + 1.8, 0.4), ("VSS", bus_vss, 0.6)):
+        left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
+        block.box(METAL2, left, track - width / 2, right + 1.0, track + width / 2)
+        block.taps.setdefault(net, []).append((left + 0.4, track))
+    return {"x_end": right, "low": bus_vss - 0.5, "high": y + NPN_PITCH_Y + 0.5}
+
+
+def ring(block, x1, y1, x2, y2, spines, kind="ptap1", net="VSS"):
+    """Tap ring; its lower side carries the block's bus of that net."""
+    width = "%gu" % round(x2 - x1, 2)
+    height = "%gu" % round(y2 - y1 - 2.6, 2)
+    block.place(kind, {"w": width, "l": "1u"}, x1, y1)
+    block.place(kind, {"w": width, "l": "1u"}, x1, y2 - 1.0)
+    block.place(kind, {"w": "1u", "l": height}, x1, y1 + 1.3)
+    block.place(kind, {"w": "1u", "l": height}, x2 - 1.0, y1 + 1.3)
+
+    # close the corners without contacts, which would sit too close there
+    fill = ((ACTIV, 0.0), (METAL1, -0.08))
+    fill += ((PSD, 0.03),) if kind == "ptap1" else ((NWELL, 0.24), (NBURIED, 0.24))
+    for layer, grow in fill:
+        block.box(layer, x1 - grow, y1 - grow, x1 + 1.0 + grow, y2 + grow)
+        block.box(layer, x2 - 1.0 - grow, y1 - grow, x2 + grow, y2 + grow)
+
+    bus = y1 + 0.5
+    left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
+    block.box(METAL2, left, bus - 0.3, x2, bus + 0.3)
+    block.taps.setdefault(net, []).append((left + 0.4, bus))
+    for i in range(int((x2 - x1 - 1.0) / 2.0) + 1):
+        block.box(VIA1, x1 + 0.4 + 2.0 * i, bus - 0.095, x1 + 0.59 + 2.0 * i, bus + 0.095)
+
+
+def stack(block, rows_below, devices, **options):
+    """Place a row above the previous one, leaving room for its lower tracks."""
+    nets = []
+    resistors = False
+    for device in devices:
+        if device["pcell"] == "rppd":
+            resistors = True
+            terminals = [device["bottom"]]
+        else:
+            terminals = [device["source"], device["drain"]]
+        nets += [n for n in terminals if n not in nets and n not in options.get("straps", ())]
+    y = rows_below[-1]["high"] + 1.2 + 0.6 + TRACK_PITCH * (len(nets) - 1) + (0.43 if resistors else 0)
+    rows_below.append(row(block, devices, y, **options))
+    return rows_below[-1]
+
+
+# BLOCKS
+
+SEGMENT = {"w": "1u", "l": "20u", "b": 0}
+
+
+def folded(netlist, name, bends=10):
+    """rppd parameters for a long resistor, folded unless the schematic already is."""
+    line = re.search(r"^%s\s.*\brppd\b(.*)$" % name, netlist, re.M).group(1)
+    values = dict(re.findall(r"(\w+)=([\w.]+)", line))
+    if int(values.get("b", 0)) > 0:
+        return {"w": values["w"], "l": values["l"], "b": int(values["b"])}
+
+    # LVS reads a folded rppd as (b + 1) l + b (w + ps) long, so pick the
+    # stripe that gives the schematic's straight length
+    length = float(values["l"].rstrip("u"))
+    return {"w": values["w"], "l": "%gu" % round((length - bends * 2.18) / (bends + 1), 2), "b": bends}
+
+
+def read(name):
+    with open(os.path.join(ROOT, "ip", name + ".sp")) as handle:
+        return handle.read()
+
+
+def interleave(counts):
+    """Spread each net's units evenly along one sequence."""
+    total = sum(counts.values())
+    placed = dict.fromkeys(counts, 0)
+    sequence = []
+    for i in range(total):
+        net = max(counts, key=lambda n: counts[n] * (i + 1) / total - placed[n])
+        placed[net] += 1
+        sequence.append(net)
+    return sequence
+
+
+def mirror_rows(counts, gates, supply="VDD"):
+    """Two rows of 4/8 PMOS units, the second reversed, so both sides share one centroid."""
+    sequence = interleave(counts)
+    half = (len(sequence) + 1) // 2
+    rows = []
+    for part in (sequence[:half], sequence[half:][::-1]):
+        devices = [mos("pmosHV", "4u", "8u", 1, gates[drain], supply, drain) for drain in part]
+        rows.append([dummy("pmosHV", "4u", "8u", supply)] + devices + [dummy("pmosHV", "4u", "8u", supply)])
+    return rows
+
+
+def pair_row(gate, first, second):
+    """MN3 and MN4 each as two halves in ABBA order between dummies."""
+    devices = [dummy("nmosHV", "10u", "4u", "VSS")]
+    for source, drain in (first, second, second, first):
+        devices.append(mos("nmosHV", "20u", "4u", 2, gate, source, drain))
+    return devices + [dummy("nmosHV", "10u", "4u", "VSS")]
+
+
+def nmos_rows(block, rows, row_list, spines, ring_bottom):
+    for devices in row_list:
+        stack(block, rows, devices, tap=("ptap1", "VSS"), spines=spines, cover=[THICKOX])
+    right = max(r["x_end"] for r in rows if "x_end" in r) + 2.5
+    ring(block, -2.5, ring_bottom, right, rows[-1]["high"] + 1.5, spines)
+
+
+def pmos_rows(block, rows, row_list, spines):
+    pmos = [{"high": rows[-1]["high"] + 6.0}]
+    for devices in row_list:
+        stack(block, pmos, devices, tap=("ntap1", "VDD"), spines=spines, cover=[THICKOX, PSD])
+    pmos_well(block, pmos, spines)
+
+
+def ptat_core():
+    netlist = read("ptat_core")
+    per_position = count(netlist, r"^Xq\d+\s")
+    units = count(netlist, r"^XMP1_\d+\s")
+    block = Block("ptat_core")
+    spines = ["VDD", "VSS", "PG", "PC", "NG", "NC", "A1", "A2", "B3", "B4", "S3", "E1", "E2"]
+    cols = 8 if per_position % 8 == 0 else 4
+    rows = [hbt_array(block, 0.0, 0.0, cols, per_position // cols, "E2", "E1", spines)]
+
+    # resistors, pair and cascodes in one row
+    resistors = [
+        resistor(folded(netlist, "XRB"), "PG", "PC"),
+        resistor(folded(netlist, "XRBN"), "NC", "NG"),
+        resistor(SEGMENT, "VSS", "VSS"),
+        resistor(SEGMENT, "S3", "R1M"),
+        resistor(SEGMENT, "E1", "R1M"),
+        resistor(SEGMENT, "VSS", "VSS"),
+    ]
+    cascodes = [
+        mos("nmosHV", "20u", "1u", 2, "NC", "B3", "PC"),
+        mos("nmosHV", "20u", "1u", 2, "NC", "B4", "NG"),
+    ]
+    nmos_rows(block, rows, [resistors + pair_row("NG", ("S3", "B3"), ("E2", "B4")) + cascodes],
+              spines, rows[0]["low"])
+
+    # mirror, cascodes at the end of the first row
+    mirror = mirror_rows({"A1": units, "A2": units}, {"A1": "PG", "A2": "PG"})
+    mirror[0] += [
+        mos("pmosHV", "20u", "1u", 2, "PC", "A1", "PG"),
+        mos("pmosHV", "20u", "1u", 2, "PC", "A2", "NC"),
+    ]
+    pmos_rows(block, rows, mirror, spines)
+
+    draw_spines(block, spines, ["VDD", "VSS", "PG", "PC", "NG"])
+    block.write()
+
+
+def ctat_core():
+    netlist = read("ctat_core")
+    units = count(netlist, r"^XMP1_\d+\s")
+    segments = count(netlist, r"^XR1A_\d+\s")
+    diodes = count(netlist, r"^XQ2A_\d+\s")
+    block = Block("ctat_core")
+    spines = ["VDD", "VSS", "PGA", "PCA", "NGA", "NC", "A1", "A2", "B3", "B4", "S3", "E2"]
+    rows = [hbt_row(block, 0.0, 0.0, diodes, "E2", spines)]
+
+    # R1a as one serpentine of unit segments
+    chain = ["S3"] + ["R1A_%d" % i for i in range(1, segments)] + ["VSS"]
+    resistors = [
+        resistor(folded(netlist, "XRB"), "PGA", "PCA"),
+        resistor(folded(netlist, "XRBN"), "NC", "NGA"),
+        resistor(SEGMENT, "VSS", "VSS"),
+    ]
+    for i in range(segments):
+        lower, upper = (chain[i], chain[i + 1]) if i % 2 == 0 else (chain[i + 1], chain[i])
+        resistors.append(resistor(SEGMENT, lower, upper))
+    resistors.append(resistor(SEGMENT, "VSS", "VSS"))
+    stack(block, rows, resistors, spines=spines, straps=chain[1:-1])
+
+    cascodes = [
+        mos("nmosHV", "20u", "1u", 2, "NC", "B3", "PCA"),
+        mos("nmosHV", "20u", "1u", 2, "NC", "B4", "NGA"),
+    ]
+    nmos_rows(block, rows, [pair_row("NGA", ("S3", "B3"), ("E2", "B4")) + cascodes], spines, rows[0]["low"])
+
+    # mirror, cascodes at the end of the first row
+    mirror = mirror_rows({"A1": units, "A2": units}, {"A1": "PGA", "A2": "PGA"})
+    mirror[0] += [
+        mos("pmosHV", "20u", "1u", 2, "PCA", "A1", "PGA"),
+        mos("pmosHV", "20u", "1u", 2, "PCA", "A2", "NC"),
+    ]
+    pmos_rows(block, rows, mirror, spines)
+
+    draw_spines(block, spines, ["VDD", "VSS", "PGA", "PCA", "NGA"])
+    block.write()
+
+
+def sum_mirror():
+    netlist = read("sum_mirror")
+    counts = {"A20": count(netlist, r"^XM20_\d+\s"), "A22": count(netlist, r"^XM22_\d+\s")}
+    block = Block("sum_mirror")
+    ports = ["VDD", "VSS", "PG", "PC", "PGA", "PCA", "RANGE", "ISINK", "ICB", "NS"]
+    spines = ports + ["NSC", "NCS", "A20", "A22", "BS", "U0", "U1", "U2", "U3", "UQ", "RB", "RBB"]
+
+    # bank in common centroid around the sum diode
+    order = ["U2", "U0", "BS", "U1", "U3", "UQ"]
+    unit = "nmosHV", "5u", "20u"
+    bank = [dummy(*unit, "VSS")]
+    for drain in order:
+        bank.append(mos("nmosHV", "1.25u" if drain == "UQ" else "5u", "20u", 1, "NS", "VSS", drain))
+    bank.append(dummy(*unit, "VSS"))
+
+    # cascodes in the same order, then the range decode and cascode gate switch
+    outputs = {"U2": "ISINK", "U0": "ISINK", "BS": "NS", "U1": "ISINK", "U3": "ISINK", "UQ": "ICB"}
+    gates = {"U0": "NSC", "BS": "NSC", "UQ": "NSC"}
+    cascodes = [mos("nmosHV", "5u" if source == "UQ" else "20u", "2u", 1 if source == "UQ" else 2,
+                    gates.get(source, "NCS"), source, outputs[source]) for source in order]
+    decode = [
+        mos("nmosHV", "1u", "0.5u", 1, "RANGE", "VSS", "RB"),
+        mos("nmosHV", "1u", "0.5u", 1, "RB", "VSS", "RBB"),
+        mos("nmosHV", "1u", "0.5u", 1, "RBB", "NCS", "NSC"),
+        mos("nmosHV", "1u", "0.5u", 1, "RB", "VSS", "NCS"),
+    ]
+    rows = [{"high": 3.0}]    # room for the ring below the bank
+    nmos_rows(block, rows, [bank, cascodes + decode + [resistor(folded(netlist, "XRBS"), "NSC", "NS")]],
+              spines, rows[0]["high"] - 1.0)
+
+    # copies, then cascodes and the range inverters
+    mirror = mirror_rows(counts, {"A20": "PG", "A22": "PGA"})
+    mirror[0] += [
+        mos("pmosHV", "20u", "1u", 2, "PC", "A20", "NSC"),
+        mos("pmosHV", "20u", "1u", 2, "PCA", "A22", "NSC"),
+        mos("pmosHV", "2u", "0.5u", 1, "RANGE", "VDD", "RB"),
+        mos("pmosHV", "2u", "0.5u", 1, "RB", "VDD", "RBB"),
+        mos("pmosHV", "1u", "0.5u", 1, "RB", "NCS", "NSC"),
+    ]
+    pmos_rows(block, rows, mirror, spines)
+
+    draw_spines(block, spines, ports)
+    block.write()
+
+
+if __name__ == "__main__":
+    ptat_core()
+    ctat_core()
+    sum_mirror()
