@@ -1,0 +1,107 @@
+kedbiasref summing mirror alone, weights of the PTAT and CTAT copies in low range
+.include ../ip/sum_mirror.sp
+
+.param lrefp=1490u lrefn=1525u
+
+* SUPPLY AND PINS
+Vdd VDD 0 {vdd}
+Rrange RANGE 0 1k
+Xdut VDD 0 PG PC PGA PCA RANGE ISINK ICB NS sum_mirror
+
+* PTAT REFERENCE LEG
+* Built as the PTAT core's diode side, with rppd to VSS in place of the NMOS
+* pair, so that it carries about the core's 5.3 uA.
+XMP_0 AP PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMP_1 AP PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMP_2 AP PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMP_3 AP PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMP_4 AP PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMP_5 AP PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMP_6 AP PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMP_7 AP PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMP_8 AP PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMPC PG PC AP VDD sg13_hv_pmos w=20u l=1u ng=2
+XRBP PG PC 0 rppd w=1u l=220u b=0
+Vrefp PC RP 0
+XRP RP 0 0 rppd w=1u l={lrefp} b=0
+
+* CTAT REFERENCE LEG
+* Built as the CTAT core's diode side, about 5.2 uA.
+XMN_0 AN PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XMN_1 AN PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XMN_2 AN PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XMN_3 AN PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XMN_4 AN PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XMN_5 AN PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XMN_6 AN PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XMN_7 AN PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XMNC PGA PCA AN VDD sg13_hv_pmos w=20u l=1u ng=2
+XRBN PGA PCA 0 rppd w=1u l=220u b=0
+Vrefn PCA RN 0
+XRN RN 0 0 rppd w=1u l={lrefn} b=0
+
+* OUTPUT STAGE STAND-IN
+* The reference side of the output stage and its cascode bias.
+XMPO1 AO1 PGO VDD VDD sg13_hv_pmos w=40u l=4u ng=4
+XMPO1C PGO ICB AO1 VDD sg13_hv_pmos w=40u l=1u ng=4
+Vsink PGO ISINK 0
+XRCB VDD BM 0 rppd w=1u l=690u b=0
+XMB1 ICB ICB BM VDD sg13_hv_pmos w=2.5u l=1u
+
+* Each weight is the change of ISINK over the change of its own reference,
+* from two operating points on the same mismatch draw. ISINK carries unit 0
+* of the bank, so the unit-to-diode ratio is in both weights and cancels in
+* their balance.
+.control
+dc temp 27 27 1
+set base = $curplot
+dc temp -40 125 165
+set baseends = $curplot
+
+alterparam lrefp=1860u
+reset
+dc temp 27 27 1
+set lowp = $curplot
+dc temp -40 125 165
+set lowpends = $curplot
+
+alterparam lrefp=1490u
+alterparam lrefn=1905u
+reset
+dc temp 27 27 1
+set lown = $curplot
+dc temp -40 125 165
+set lownends = $curplot
+
+* WEIGHTS AT 27 C
+let dp1 = {$base}.i(vrefp) - {$lowp}.i(vrefp)
+let dn1 = {$base}.i(vrefn) - {$lowp}.i(vrefn)
+let ds1 = {$base}.i(vsink) - {$lowp}.i(vsink)
+let dp2 = {$base}.i(vrefp) - {$lown}.i(vrefp)
+let dn2 = {$base}.i(vrefn) - {$lown}.i(vrefn)
+let ds2 = {$base}.i(vsink) - {$lown}.i(vsink)
+let det = dp1 * dn2 - dn1 * dp2
+let wptat = (ds1 * dn2 - dn1 * ds2) / det
+let wctat = (dp1 * ds2 - ds1 * dp2) / det
+let iref_ptat_ua = {$base}.i(vrefp) * 1e6
+let iref_ctat_ua = {$base}.i(vrefn) * 1e6
+let isink_ua = {$base}.i(vsink) * 1e6
+let weight_ptat_error_pct = (wptat / (7/9) - 1) * 100
+let weight_ctat_error_pct = (wctat / (9/8) - 1) * 100
+let weight_balance_pct = weight_ptat_error_pct - weight_ctat_error_pct
+print iref_ptat_ua iref_ctat_ua isink_ua
+print weight_ptat_error_pct weight_ctat_error_pct weight_balance_pct
+
+* WEIGHTS AT -40 AND 125 C
+let dp1 = {$baseends}.i(vrefp) - {$lowpends}.i(vrefp)
+let dn1 = {$baseends}.i(vrefn) - {$lowpends}.i(vrefn)
+let ds1 = {$baseends}.i(vsink) - {$lowpends}.i(vsink)
+let dp2 = {$baseends}.i(vrefp) - {$lownends}.i(vrefp)
+let dn2 = {$baseends}.i(vrefn) - {$lownends}.i(vrefn)
+let ds2 = {$baseends}.i(vsink) - {$lownends}.i(vsink)
+let det = dp1 * dn2 - dn1 * dp2
+let balance = ((ds1 * dn2 - dn1 * ds2) / det / (7/9) - (dp1 * ds2 - ds1 * dp2) / det / (9/8)) * 100
+let weight_balance_cold_pct = balance[0]
+let weight_balance_hot_pct = balance[1]
+print weight_balance_cold_pct weight_balance_hot_pct
+.endc
