@@ -6,35 +6,99 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function drift line psrr ratio noise startup_supply startup_enable \
            startup_zero_state loops iq powerdown
 
-.PHONY: all characterise plots test drift-mismatch
+.PHONY: all layout characterise plots test drift-mismatch crossings skews
 
 all: characterise plots
 
+# LAYOUT
+# The drawn core blocks, from the kit's PCells. The GDS stays in build/.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+CORE := ptat_core ctat_core sum_mirror
+GDS := $(patsubst %,build/layout/%.gds,$(CORE))
+
+# KLayout exits 0 after a script error, so the log and the files are checked.
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	$(KLAYOUT) -r layout/core.py 2>&1 | tee build/layout/core.log
+	! grep -q "ERROR" build/layout/core.log
+	for gds in $(GDS); do test -s $$gds || { echo "missing $$gds" >&2; exit 1; }; done
+
 # TYPICAL CHARACTERISATION
-characterise:
+characterise: layout
 	for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/kedbiasref.toml $$bench --corner typ || exit 1; \
+	  $(SIGNOFF) sim signoff/kedbiasref.toml $$bench --corner typ --samples 0 || exit 1; \
 	done
 
-plots:
+plots: layout
 	$(PYTHON) -m kedbiasref.plots build/signoff doc/plots
+	$(KLAYOUT) -r layout/png.py 2>&1 | tee build/layout/png.log
+	! grep -q "ERROR" build/layout/png.log
 
 # TESTS AND SIGN-OFF
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # RECORDED RUNS
-# Drift over 50 fixed-seed mismatch samples at typical, both ranges.
-drift-mismatch:
-	mkdir -p doc/records
-	$(SIGNOFF) sim signoff/kedbiasref.toml drift --corner typ --samples 50 \
-	  --out build/drift_mismatch | tee build/drift_mismatch.log
-	{ echo "# make drift-mismatch: schematic, typical corner, 3.3 V, seeds 1 to 50"; \
-	  echo "# each range is its own instance of the IP, so the two columns are separate draws"; \
-	  grep -h "mismatch:" build/drift_mismatch.log; \
-	  for run in build/drift_mismatch/spec/drift/typ_sample_*; do \
-	    echo "$${run##*_} $$(grep -h "_pct = " $$run/post.log | tr '\n' ' ')"; \
-	  done | sort -n; } > doc/records/drift_mismatch_typ.txt
+# Drift under fixed-seed mismatch, both ranges: 50 samples at typical and 100
+# at res_slow_hbt_fast, where the skews leave the least margin.
+drift-mismatch: layout
+	$(call drift_record,typ,50)
+	$(call drift_record,res_slow_hbt_fast,100)
+
+define drift_record
+mkdir -p doc/records
+$(SIGNOFF) sim signoff/kedbiasref.toml drift --corner $(1) --samples $(2) -j $(JOBS) \
+  --out build/drift_mismatch_$(1) | tee build/drift_mismatch_$(1).log
+{ echo "# make drift-mismatch: core extracted (ptat_core, ctat_core, sum_mirror), the rest schematic, $(1) corner, 3.3 V, seeds 1 to $(2)"; \
+  echo "# each range is its own instance of the IP, so the two columns are separate draws"; \
+  grep -h -e "mismatch:" -e "^row drift.*mismatch" build/drift_mismatch_$(1).log; \
+  for run in build/drift_mismatch_$(1)/spec/drift/$(1)_*sample_*; do \
+    echo "$${run##*_} $$(grep -h "_pct = " $$run/post.log | tr '\n' ' ')"; \
+  done | sort -n; } > doc/records/drift_mismatch_$(1).txt
+endef
+
+# CORNERS OUTSIDE THE LOCKED FIVE
+# Their configurations are generated into build/, because make test runs
+# every configuration in signoff/. A run that misses a row exits 1 and is
+# kept in the record, which holds what signoff printed: its row lines, with
+# the worst case of each figure, and then every run's figures.
+JOBS ?= 3
+CORNERS_DIR ?= build/corners
+CROSSINGS_OUT ?= build/crossings
+SKEWS_OUT ?= build/skews
+CROSSINGS = $(shell $(PYTHON) -m kedbiasref.corners names crossings)
+SKEWS = $(shell $(PYTHON) -m kedbiasref.corners names skews)
+
+crossings: layout
+	$(PYTHON) -m kedbiasref.corners configs crossings $(CORNERS_DIR)
+	rm -rf $(CROSSINGS_OUT) && mkdir -p $(CROSSINGS_OUT) doc/records
+	for base in kedbiasref $(CORE); do \
+	  benches=$$base; [ $$base = kedbiasref ] && benches="startup_enable function"; \
+	  { $(SIGNOFF) sim $(CORNERS_DIR)/$${base}_crossings.toml $$benches \
+	      --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)/$$base || [ $$? -eq 1 ]; } \
+	    | tee $(CROSSINGS_OUT)/$$base.log; \
+	done
+	{ echo "# make crossings: each block's shortest bench once a case, 3.0 V"; \
+	  echo "# slow: ss, wcs passives and HBT, -40 C; fast_hot_3v0: ff, bcs, 125 C"; \
+	  echo "# ss_bcs_cold, ss_bcs_hot, ff_wcs_cold, ff_wcs_hot: MOS against passives and HBT, -40 and 125 C"; \
+	  echo "# block benches sweep -40 to 125 C in the deck, so their cold and hot cases are the same run"; \
+	  for base in kedbiasref $(CORE); do \
+	    echo; echo "## $$base"; \
+	    grep -h -e "^row " -e "^Not a sign-off" $(CROSSINGS_OUT)/$$base.log; \
+	    grep -h -v -e "^row " -e "^Not a sign-off" $(CROSSINGS_OUT)/$$base.log; \
+	  done; } > doc/records/crossings.txt
+
+skews: layout
+	$(PYTHON) -m kedbiasref.corners configs skews $(CORNERS_DIR)
+	rm -rf $(SKEWS_OUT) && mkdir -p $(SKEWS_OUT) doc/records
+	{ $(SIGNOFF) sim $(CORNERS_DIR)/kedbiasref_skews.toml drift function \
+	    --corner $(SKEWS) --samples 0 -j $(JOBS) --out $(SKEWS_OUT)/kedbiasref || [ $$? -eq 1 ]; } \
+	  | tee $(SKEWS_OUT)/kedbiasref.log
+	{ echo "# make skews: 3.3 V, 27 C, every MOS, rppd, MIM and npn13G2 skew, drift and function benches"; \
+	  echo "# combination: MOS_rRPPD_cMIM_hHBT"; \
+	  grep -h -e "^row " -e "^Not a sign-off" $(SKEWS_OUT)/kedbiasref.log; \
+	  grep -h -v -e "^row " -e "^Not a sign-off" $(SKEWS_OUT)/kedbiasref.log; } > doc/records/skews.txt
