@@ -448,6 +448,16 @@ def pmos_rows(block, rows, row_list, spines):
     pmos_well(block, pmos, spines)
 
 
+def core_mirror(block, rows, units, gate, cascode, spines):
+    """A core's PMOS mirror rows, with its two cascodes at the end of the first row."""
+    mirror = mirror_rows({"A1": units, "A2": units}, {"A1": gate, "A2": gate})
+    mirror[0] += [
+        mos("pmosHV", "20u", "1u", 2, cascode, "A1", gate),
+        mos("pmosHV", "20u", "1u", 2, cascode, "A2", "NC"),
+    ]
+    pmos_rows(block, rows, mirror, spines)
+
+
 def ptat_core():
     netlist = read("ptat_core")
     per_position = count(netlist, r"^Xq\d+\s")
@@ -473,14 +483,7 @@ def ptat_core():
     nmos_rows(block, rows, [resistors + pair_row("NG", ("S3", "B3"), ("E2", "B4")) + cascodes],
               spines, rows[0]["low"])
 
-    # mirror, cascodes at the end of the first row
-    mirror = mirror_rows({"A1": units, "A2": units}, {"A1": "PG", "A2": "PG"})
-    mirror[0] += [
-        mos("pmosHV", "20u", "1u", 2, "PC", "A1", "PG"),
-        mos("pmosHV", "20u", "1u", 2, "PC", "A2", "NC"),
-    ]
-    pmos_rows(block, rows, mirror, spines)
-
+    core_mirror(block, rows, units, "PG", "PC", spines)
     draw_spines(block, spines, ["VDD", "VSS", "PG", "PC", "NG"])
     block.write()
 
@@ -513,14 +516,7 @@ def ctat_core():
     ]
     nmos_rows(block, rows, [pair_row("NGA", ("S3", "B3"), ("E2", "B4")) + cascodes], spines, rows[0]["low"])
 
-    # mirror, cascodes at the end of the first row
-    mirror = mirror_rows({"A1": units, "A2": units}, {"A1": "PGA", "A2": "PGA"})
-    mirror[0] += [
-        mos("pmosHV", "20u", "1u", 2, "PCA", "A1", "PGA"),
-        mos("pmosHV", "20u", "1u", 2, "PCA", "A2", "NC"),
-    ]
-    pmos_rows(block, rows, mirror, spines)
-
+    core_mirror(block, rows, units, "PGA", "PCA", spines)
     draw_spines(block, spines, ["VDD", "VSS", "PGA", "PCA", "NGA"])
     block.write()
 
