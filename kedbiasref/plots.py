@@ -11,7 +11,7 @@ from kedbiasref.measure import MeasureError, read_table  # noqa: E402
 
 DRIFT = "kedbiasref.sim.drift/spec/drift/typ_vdd_3.3/drift_{}.dat"
 NOISE = "kedbiasref.sim.noise/spec/noise/typ/noise.dat"
-NOTE = "schematic, typical corner, from `make` (signoff sim)"
+NOTE = "core extracted, typical corner, from `make` (signoff sim)"
 
 
 def drift_plot(build, out):
