@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function drift line psrr ratio noise startup_supply startup_enable \
            startup_zero_state loops iq powerdown
 
-.PHONY: all layout characterise plots test drift-mismatch crossings skews
+.PHONY: all layout extracted characterise plots test drift-mismatch crossings skews
 
 all: characterise plots
 
@@ -24,8 +24,24 @@ layout:
 	! grep -q "ERROR" build/layout/core.log
 	for gds in $(GDS); do test -s $$gds || { echo "missing $$gds" >&2; exit 1; }; done
 
+# Magic's extraction leaves every npn13G2 at the kit's selft=1. With HBT
+# self-heating on, transients from a dead supply and some mismatch operating
+# points of the extracted core ran for over 20 minutes, against 20 to 40 s
+# with the schematic's selft=0. The netlists that are simulated get selft=0
+# back, and signoff matches them against the schematic and Magic's
+# capacitance before use. signoff extract reads each block's configuration
+# without the extracted key, which names this target's output.
+extracted: layout
+	rm -rf build/extracted build/extracted_sim && mkdir -p build/extracted_sim
+	for cell in $(CORE); do \
+	  grep -v '^extracted = ' signoff/$$cell.toml > build/layout/$$cell.extract.toml; \
+	  $(SIGNOFF) extract build/layout/$$cell.extract.toml $$cell; \
+	  sed 's/ npn13g2 nx=1$$/& selft=0/' build/extracted/$$cell.spice > build/extracted_sim/$$cell.spice; \
+	  test "$$(grep -c ' npn13g2 ' build/extracted/$$cell.spice)" = "$$(grep -c ' npn13g2 .* selft=0$$' build/extracted_sim/$$cell.spice)"; \
+	done
+
 # TYPICAL CHARACTERISATION
-characterise: layout
+characterise: extracted
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/kedbiasref.toml $$bench --corner typ --samples 0 || exit 1; \
 	done
@@ -36,7 +52,7 @@ plots: layout
 	! grep -q "ERROR" build/layout/png.log
 
 # TESTS AND SIGN-OFF
-test: layout
+test: extracted
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -45,7 +61,7 @@ test: layout
 # RECORDED RUNS
 # Drift under fixed-seed mismatch, both ranges: 50 samples at typical and 100
 # at res_slow_hbt_fast, where the skews leave the least margin.
-drift-mismatch: layout
+drift-mismatch: extracted
 	$(call drift_record,typ,50)
 	$(call drift_record,res_slow_hbt_fast,100)
 
@@ -73,7 +89,7 @@ SKEWS_OUT ?= build/skews
 CROSSINGS = $(shell $(PYTHON) -m kedbiasref.corners names crossings)
 SKEWS = $(shell $(PYTHON) -m kedbiasref.corners names skews)
 
-crossings: layout
+crossings: extracted
 	$(PYTHON) -m kedbiasref.corners configs crossings $(CORNERS_DIR)
 	rm -rf $(CROSSINGS_OUT) && mkdir -p $(CROSSINGS_OUT) doc/records
 	for base in kedbiasref $(CORE); do \
@@ -92,7 +108,7 @@ crossings: layout
 	    grep -h -v -e "^row " -e "^Not a sign-off" $(CROSSINGS_OUT)/$$base.log; \
 	  done; } > doc/records/crossings.txt
 
-skews: layout
+skews: extracted
 	$(PYTHON) -m kedbiasref.corners configs skews $(CORNERS_DIR)
 	rm -rf $(SKEWS_OUT) && mkdir -p $(SKEWS_OUT) doc/records
 	{ $(SIGNOFF) sim $(CORNERS_DIR)/kedbiasref_skews.toml drift function \

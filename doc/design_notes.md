@@ -29,6 +29,78 @@ The weak pull-up on node S (XMSP, 0.5/40 um) was meant to give about 0.1 uA, but
 
 We checked that rppd makes thermal noise in `.noise` before trusting the noise figure. One 1/20 um segment at 0 V bias gave 1.784 pA/rtHz at 27 C, which is 4kT/R for 5208 Ohm, the same as its DC resistance (5208.4 Ohm). With 1 V across it, flicker noise appears on top as well. No noise is added by hand in the noise bench.
 
+## Drift under mismatch at res_slow_hbt_fast
+
+A 100-sample mismatch run of the first circuit at res_slow_hbt_fast (schematic, 3.3 V, run in the review of that circuit and not kept here) gave a low-range mean of 1.05 % with sigma 0.18 %, so mean plus 3 sigma was 1.58 % against 1.5 %. Two causes add up there.
+
+- The corner mean. Both the wcs sheet and the bcs HBT lower VBE, which steepens the CTAT slope against fixed weights, so the curve tilts down and its 125 C end, where the bow of VBE is already largest, falls furthest. The opposite crossing (res_fast_hbt_slow) tilts up by about the same amount, and typical sat in the middle with its slopes balanced at 27 C.
+- The spread. A gain error of the PTAT term tilts the curve by about 13 % of itself over the 98 K above 27 C, and a gain error of the CTAT term by about 15 %. Summed over the mismatch sources, the kit's 10 % Is draw for every npn13G2 instance gives a PTAT gain error of 1.27 % a sigma with 16 devices a position (0.16 % of drift), and the summing copies give about 0.5 % on each weight (0.07 % of drift each). Offsets that are flat in temperature, such as the VT offset of the PTAT pair, move the 27 C value but hardly tilt the curve.
+
+We fixed both at the cause, before the core is drawn.
+
+1. The CTAT weight went from 8/7 to 9/8 (eight units a side in the CTAT core, nine in the copy), 1.6 % less CTAT current. The curve now peaks near 45 C at typical, and the worst nominal drift of the two skew crossings went from 1.05 % to 0.90 %. The typical output fell from 10.01 to 9.92 uA, inside the nominal window. A 50-sample run at res_slow_hbt_fast (scratch, not kept) then gave mean plus 3 sigma of 1.41 % (low range) and 1.30 % (high range), too little margin.
+2. Each array position went from 16 to 32 npn13G2 (288 in all), so the PTAT gain error is 0.90 % a sigma. The same 50-sample run (scratch, not kept) gave 1.23 % and 1.11 %, with sigma 0.134 % and 0.105 %. The drift bench takes about 2.4 times as long.
+
+The own rows drift_mismatch and drift_high_mismatch hold mean plus 3 sigma of 50 samples to 1.5 % at typical and at res_slow_hbt_fast. `make drift-mismatch` records 50 samples at typical and 100 at res_slow_hbt_fast, with the core extracted. Mean plus 3 sigma came to 0.99 % (low range) and 0.95 % (high range) at typical, and 1.26 % and 1.25 % at res_slow_hbt_fast, where the largest single sample was 1.21 %.
+
+The bow of VBE is not corrected, so drift_stretch (0.75 %) is still missed.
+
 ## Supply ripple at 100 kHz
 
-The stretch row asks for 1 %/V at 100 kHz. The schematic gives 4.2 %/V at typical. The ripple rises 20 dB a decade up to 100 kHz, so it is capacitive. In an AC run by hand on the schematic (not kept), at 100 kHz the core gate PG sits 6.6 mV/V off VDD and PGA 3.4 mV/V, which moves the summing copies by about 0.3 uA/V. That reaches NS and then PGO, and R_F C_F (160 kHz corner) passes it to the output. A lower filter corner would cut it, but the start-up limit of 20 us leaves no room for a slower filter. This row is open.
+The stretch row asks for 1 %/V at 100 kHz. The first circuit gave 4.2 %/V at typical, rising 20 dB a decade up to 100 kHz, so the path is capacitive. An AC probe of the inner nets (a scratch copy of the schematic with 0 V sources in the core and copy branches, typical corner, not kept) showed at 100 kHz:
+
+| Net or branch | Ripple a volt of supply |
+|---|---|
+| PTAT core branch current | 216 nA (4.5 % of its current) |
+| CTAT core branch current | 95 nA (1.9 %) |
+| PG, PC against VDD | 6.6 mV, 16.6 mV |
+| PGA, PCA against VDD | 3.2 mV, 6.4 mV |
+| NS, NSC | 12 mV, 26 mV |
+| PGO, PGF against VDD | 5.1 mV, 6.1 mV |
+
+The core gate nets must follow VDD, so any capacitance from them to the substrate draws a displacement current through the diode side of the core, and the positive loop (return ratio about 0.65 in the PTAT core) multiplies it. This is why a capacitor from PG to VDD did not help. Moving one group of capacitances at a time from VSS to VDD in the same scratch copy gave:
+
+| Capacitance moved to VDD | Ripple at typical |
+|---|---|
+| none | 4.21 %/V |
+| wire loads of PG, PC, PGA, PCA | 2.92 %/V |
+| bodies of RB in both cores | 3.71 %/V |
+| body of R_F | 3.05 %/V |
+| all of the above, and RBN, RBS | 1.60 %/V |
+
+PGF moved more than PGO, so the filter was adding ripple of its own. The body of R_F (380 um of rppd) is lumped onto PGF against the substrate, and the 10 pF of C_F is not enough to hold PGF to VDD against it.
+
+We made one attempt at the output stage, which is not drawn yet. R_F now lies over an n-well on VDD (the kit's LVS deck takes an rppd body from the well under it), and C_F is two 67 x 67 um plates (13.4 pF). The ripple is 2.71 %/V at typical. Three plates (20 pF) gave 2.15 %/V but left start-up from enable at 0.72 % error at the slow corner, too close to the 1 % limit, so we kept two. The rest comes from the cores' gate nets and would need their wiring and RB shielded by VDD, which the drawn core does not do. The row stays listed.
+
+## Drawn core
+
+`layout/core.py` draws ptat_core, ctat_core and sum_mirror from the kit's PCells, and `make layout` writes their GDS to build/layout/. Each passes the kit's KLayout DRC deck with no error and matches its schematic in LVS (`signoff run signoff/ptat_core.toml` and the other two).
+
+| Block | Area | Wiring capacitance (C-only extraction) |
+|---|---|---|
+| ptat_core | 30,385 um2 | 1153 fF, of which E1 561, PG 167, E2 126 |
+| ctat_core | 13,836 um2 | 566 fF, of which PGA 153, NGA 74 |
+| sum_mirror | 21,098 um2 | 790 fF, of which NS 117, NSC 85 |
+
+These figures are from the extraction runs made while drawing. The matching is as follows.
+
+- The 1:8 array is a 3 x 3 common centroid of 32-device positions with the unit position in the centre.
+- Each core mirror is two rows of 4/8 units sharing one centroid, with dummies at the row ends, and MN3/MN4 are drawn ABBA between dummies.
+- R1 and R1a are rows of the same 1/20 um segment, upright and with dummy segments at both ends.
+- The summing copies are spread evenly over two rows, and the bank row is symmetric about the sum diode for units 0 to 3.
+
+The wiring capacitance is several times the estimated wire loads (59 fF on A1 against 15 fF), so the leaf blocks lost their estimates once drawn. The loads between blocks in the top level stay.
+
+## Long resistors folded
+
+RB, RBN and RBS were straight 220 and 190 um rppd in the schematic. Drawn folded with the PCell's bend count (b=10) and LVS-matched against the straight length, the extracted netlist simulated about 4 % low, because the kit model adds the bends to the length in its own way. The CTAT pair kept 0.289 V of VDS in place of 0.300 V. The schematic now carries the drawn form (l=18.85u b=10 for RB and RBN, l=16.12u b=10 for RBS), which the model reads as 220 and 190 um as before.
+
+## Extracted core stalled
+
+With the core extracted, some runs sat in ngspice for over 20 minutes where the schematic took 30 s: drift at typical with mismatch seeds 15 and 23 (gmin stepping in the operating point), function at ff and 125 C with 3.0 V, start-up from enable at ss with bcs passives and 125 C, and, in a first whole run, start-up from the supply ramp at the fast corner and a drift sample at res_slow_hbt_fast. Magic's extraction leaves every npn13G2 with the kit's self-heating on (the schematic sets selft=0), and the logs showed singular matrices at HBT emitters and inside the R1 chain.
+
+Neither fix alone cleared every case. A shunt of 1 TOhm on every node (`rshunt=1e12` in the configurations' options) cleared the operating points but not the start-up from a dead supply, and selft=0 alone did not clear mismatch seed 15. With both, each of these runs takes 17 to 80 s. `make extracted` writes Magic's extraction with selft=0 added to each npn13G2, and the configurations name it as their extracted netlist, which signoff matches against the schematic and Magic's capacitance. The shunts add about 1.5 nA to the power-down current (typical, both temperature ends), which is left in the figure.
+
+## CTAT slope over the skews
+
+The block bench of the CTAT core holds its slope to -2467 plus or minus 35 ppm/K, which is the 0.2 % of drift that the budget gave the HBT skew. The extracted block misses that window at three locked corners (-2414 ppm/K at slow, -2559 at res_slow_hbt_fast and -2357 at res_fast_hbt_slow). The budget took the HBT skew as a 21 ppm/K shift of the output, from the Is spread alone. The slope of VBE also moves with the current that R1a sets, so the sheet skew adds to it, and together they move the CTAT slope by about 100 ppm/K, or 60 ppm/K of output tilt. The whole-IP drift rows still hold at every corner, because the weights are set to centre that tilt between the two crossings. We keep the budget's window and list the row, and the drift budget needs its HBT line raised.
