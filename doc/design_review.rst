@@ -6,7 +6,8 @@ it and were given only the specification and the plan. They worked concrete
 cases by hand from the kit's models, with no simulation, and reported only
 faults that they could show with a failing case. The plan was fixed before
 the first circuit. A second reading of the plan and the specification added
-case R2-1 after the first circuit existed.
+case R2-1 after the first circuit existed, and a review of the first circuit
+over corners and mismatch added cases R3-1 to R3-3.
 
 The last column names the bench or run that covers each case. Rows are judged
 by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
@@ -100,8 +101,9 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
        operating point at the fast corner, 125 C and 3.0 V, run by hand on
        the schematic and not kept, left 0.19 V on the CTAT pair drains and
        0.33 V on its mirror.
-     - ``line`` bench at -40 and 125 C at every corner; a block bench of the
-       CTAT core alone is not written
+     - ``line`` bench at -40 and 125 C at every corner; ``ctat_core`` block
+       bench (pair VDS and mirror VSD at both temperature ends), run by
+       ``make crossings``
    * - DR11
      - If the output devices run in weak inversion, gm(MPO2) at 125 C lifts
        the kT/C noise of C_F from 1 nA to 5.5 nA.
@@ -119,6 +121,37 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
        0.45 V on MPO1 at 40 uA. The drift bench runs both ranges.
      - own row drift_high in ``signoff/kedbiasref.toml`` (``drift`` bench,
        every corner)
+   * - R3-1
+     - Drift under mismatch at res_slow_hbt_fast: 100 samples gave a mean
+       of 1.05 % and sigma 0.18 %, so mean plus 3 sigma was 1.58 % and two
+       high-range samples were over 1.5 %. The skews tilt the CTAT term
+       against fixed weights, and the kit's Is draw for every npn13G2
+       tilts the PTAT term.
+     - serious
+     - CTAT weight 9/8 in place of 8/7, which centres the tilt between the
+       two skew crossings, and 32 npn13G2 a position in place of 16.
+     - own rows drift_mismatch and drift_high_mismatch (50 samples at typ
+       and res_slow_hbt_fast); ``make drift-mismatch`` records 100 samples
+       at res_slow_hbt_fast
+   * - R3-2
+     - Supply ripple at 100 kHz is 4.2 %/V at typical against the 1 %/V
+       stretch goal, and a capacitor from PG to VDD does not help.
+     - moderate (stretch)
+     - An AC probe found the path (capacitance of the core gate nets and
+       rppd bodies to the substrate, multiplied by the core loops, and the
+       body of R_F on PGF). R_F now lies over an n-well on VDD and C_F is
+       13.4 pF, which gives 2.7 %/V on the schematic and 3.8 %/V with
+       the core extracted. Still missed and listed.
+     - ``psrr`` bench at typical (row supply_ripple, stretch)
+   * - R3-3
+     - No block has a bench of its own, so the crossings cannot be run
+       block by block and DR10 has no CTAT-core bench.
+     - moderate
+     - One bench for each of ptat_core, ctat_core and sum_mirror, printing
+       the figures that the error model takes, each with a row in its own
+       configuration.
+     - ``signoff/ptat_core.toml``, ``signoff/ctat_core.toml``,
+       ``signoff/sum_mirror.toml``; ``make crossings``
 
 Cases that held in the review: current directions along the whole path, the
 loop arrangement (NMOS diode over the unit HBT, PMOS diode over the resistor

@@ -6,7 +6,7 @@ The output is the weighted sum of a PTAT current and a CTAT current, both made a
 
     I_REF = (Z20/Z1) ln(8) VT/R1 + (Z22/Z1a) VBE/R1a
 
-The weights (7/9 and 8/7) balance the two slopes with the rppd temperature coefficient included. R1 and R1a are series counts of one rppd segment, so the sheet-resistance corner moves only the absolute value, which is not bound.
+The weights (7/9 and 9/8) balance the two slopes with the rppd temperature coefficient included, leaning a little to PTAT so that the tilt of the resistor and HBT skews is centred. R1 and R1a are series counts of one rppd segment, so the sheet-resistance corner moves only the absolute value, which is not bound.
 
 ## Block diagram
 
@@ -17,7 +17,7 @@ The weights (7/9 and 8/7) balance the two slopes with the rppd temperature coeff
  +----------+ +----------+ +------------+    +--------------+
  | ptat_core| | ctat_core| | sum_mirror |    | output_stage |
  | 1:8 HBT  | | VBE/R1a  | | 7/9 PTAT + |PGO | MPO1 diode,  |
- | dVBE/R1  | |          | | 8/7 CTAT,  |--->| R_F C_F gate |---> IOUT
+ | dVBE/R1  | |          | | 9/8 CTAT,  |--->| R_F C_F gate |---> IOUT
  +----------+ +----------+ | x1/x4 bank | ICB| filter, MPO2 |
    PG PC NG    PGA PCA NGA | (RANGE)    |--->| cascoded     |
       |           |        +------------+    +--------------+
@@ -37,34 +37,50 @@ The weights (7/9 and 8/7) balance the two slopes with the rppd temperature coeff
 | RANGE | low selects 10 uA, high selects 40 uA |
 | IOUT | sources the current into a grounded load, compliance VSS to VDD - 1.0 V |
 
-Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/kedbiasref.sp` wires them with estimated wire loads. The devices are sg13_hv MOS, npn13G2, rppd and cap_cmim from the kit. The datasheet is `doc/datasheet.md`.
+Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/kedbiasref.sp` wires them with estimated wire loads between blocks. The devices are sg13_hv MOS, npn13G2, rppd and cap_cmim from the kit. The datasheet is `doc/datasheet.md`.
+
+The PTAT core, CTAT core and summing mirror are drawn by `layout/core.py` from the kit's PCells (`make layout`, GDS in `build/layout/`). Every row of the IP simulates their C-only extraction (`make extracted`), and the start-up circuit and output stage as schematics.
+
+| Block | Drawn | Area |
+|---|---|---|
+| ptat_core | ![ptat_core](doc/plots/layout_ptat_core.png) | 30,536 um2 |
+| ctat_core | ![ctat_core](doc/plots/layout_ctat_core.png) | 13,951 um2 |
+| sum_mirror | ![sum_mirror](doc/plots/layout_sum_mirror.png) | 21,271 um2 |
+
+There is no logic block. EN and RANGE are decoded by transistor inverters inside the start-up circuit and the summing mirror.
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), simulated by `signoff run signoff/kedbiasref.toml` as `make test` runs it, at the five corners of the locked limits. The worst corner is the one nearest its limit.
+The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make test` runs it, at the five corners of the locked limits: the run of `.ci/run` on a clean clone of commit a2d9f68. The PTAT core, CTAT core and summing mirror are simulated from their C-only extraction (with the schematic's selft=0 on each npn13G2, see the design notes) and the start-up circuit and output stage from the schematic, which signoff prints as "on the schematic". The worst corner is the one nearest its limit.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| nominal, low-range output | 9.8 to 10.2 uA | 10.01 uA | (typical only) | met |
-| function, high-range output | 32 to 48 uA | 40.06 uA | 44.89 uA (res_fast_hbt_slow) | met |
-| drift, low range, -40 to 125 C | 1.5 % | 0.75 % | 1.05 % (res_slow_hbt_fast) | met |
-| drift_high, high range (own row) | 1.5 % | 0.72 % | 1.02 % (res_slow_hbt_fast) | met |
-| drift_stretch | 0.75 % | 0.75 % | 1.05 % (res_slow_hbt_fast) | missed, stretch |
-| line_regulation, 3.0 to 3.6 V | 1 % | 0.028 % | 0.029 % (fast, 125 C) | met |
-| supply_ripple at 100 kHz | 1 %/V | 4.2 %/V | (typical only) | missed, stretch |
-| range_ratio, 3 sigma of 50 samples | 1.5 % | 0.66 % | (typical only) | met |
-| noise, 100 Hz to 1 MHz | 10 nA rms | 2.14 nA | 2.42 nA (fast) | met |
-| startup_supply, error 20 us after ramp | 1 % | 0.000 % | 0.0001 % (res_slow_hbt_fast) | met |
-| startup_enable, error 20 us after EN | 1 % | 0.000 % | 0.001 % (res_slow_hbt_fast) | met |
-| startup_zero_state, error 20 us after release | 1 % | 0.000 % | 0.001 % (res_slow_hbt_fast) | met |
+| nominal, low-range output | 9.8 to 10.2 uA | 9.92 uA | (typical only) | met |
+| function, high-range output | 32 to 48 uA | 39.68 uA | 44.47 uA (res_fast_hbt_slow) | met |
+| drift, low range, -40 to 125 C | 1.5 % | 0.67 % | 0.90 % (res_fast_hbt_slow) | met |
+| drift_high, high range (own row) | 1.5 % | 0.68 % | 0.92 % (res_fast_hbt_slow) | met |
+| drift_mismatch, low range, mean and 3 sigma of 50 samples (own row) | 1.5 % | see below | 1.21 % (res_slow_hbt_fast) | met |
+| drift_high_mismatch, high range, the same (own row) | 1.5 % | see below | 1.31 % (res_slow_hbt_fast) | met |
+| drift_stretch | 0.75 % | 0.67 % | 0.90 % (res_fast_hbt_slow) | missed, stretch |
+| line_regulation, 3.0 to 3.6 V | 1 % | 0.029 % | 0.030 % (fast, 125 C) | met |
+| supply_ripple at 100 kHz | 1 %/V | 3.83 %/V | (typical only) | missed, stretch |
+| range_ratio, 3 sigma of 50 samples | 1.5 % | -0.84 to 0.77 % | (typical only) | met |
+| noise, 100 Hz to 1 MHz | 10 nA rms | 1.97 nA | 2.22 nA (fast) | met |
+| startup_supply, error 20 us after ramp | 1 % | 0.000 % | 0.004 % (res_slow_hbt_fast) | met |
+| startup_enable, error 20 us after EN | 1 % | 0.003 % | 0.026 % (res_slow_hbt_fast) | met |
+| startup_zero_state, error 20 us after release | 1 % | 0.003 % | 0.025 % (res_slow_hbt_fast) | met |
 | loop_peaking | 3 dB | 0 dB | 0 dB | met |
-| supply_current, less output | 60 uA | 43.6 uA | (typical only) | met |
-| powerdown_current, -40 and 125 C | 200 nA | 1.75 nA (125 C) | 4.60 nA (fast, 125 C) | met |
+| supply_current, less output | 60 uA | 43.4 uA | (typical only) | met |
+| powerdown_current, -40 and 125 C | 200 nA | 3.1 nA (125 C) | 5.2 nA (fast, 125 C) | met |
 | model_agreement | 0.3 % | | | open, the error model is not built |
 
-The absolute value is reported and not bound. The low range reads 9.04 uA (res_slow_hbt_fast) to 11.22 uA (res_fast_hbt_slow) over the five corners in the function bench, which follows the rppd sheet corner. At the compliance point of the function bench (IOUT 0.95 to 1.05 V below VDD) the high range falls by 0.11 % at most (fast corner).
+The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options. The noise and drift of the output stage and start-up circuit come from their schematics with estimated wire loads.
 
-A drift run over 50 fixed-seed mismatch samples at typical (`make drift-mismatch`, schematic) gave 0.62 to 1.05 % in low range and 0.61 to 1.22 % in high range. Its record is `doc/records/drift_mismatch_typ.txt`.
+Each drawn block has its own configuration with DRC, LVS, extraction and one row from its block bench. In the same run, `signoff/ptat_core.toml` and `signoff/sum_mirror.toml` ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow (listed in `signoff/pending`, with its cause in the design notes). The areas read by LVS are 30,536 um2 (ptat_core), 13,951 um2 (ctat_core) and 21,271 um2 (sum_mirror). Both planted faults were caught. The whole `.ci/run` took 10 min 43 s on 8 cores.
+
+The absolute value is reported and not bound. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews`, run on the schematic before the core was drawn), the low range reads 8.96 to 11.11 uA and follows the rppd sheet corner, and the drift stays between 0.61 and 0.90 % (high range 0.62 to 0.92 %).
+
+`make drift-mismatch` (core extracted, with Magic's default self-heating on the HBTs and the node shunts, run before selft=0 was restored) gave mean plus 3 sigma of 0.99 % (low range) and 0.95 % (high range) over 50 samples at typical, and 1.26 % and 1.25 % over 100 samples at res_slow_hbt_fast. `make crossings` (same netlists) met every whole-IP row and the PTAT and summing-mirror block rows, and the CTAT slope row missed in the three HBT-slow cases.
 
 Open items, unmet stretch rows and parts not built yet are listed in `signoff/pending`.
 
@@ -73,9 +89,17 @@ Open items, unmet stretch rows and parts not built yet are listed in `signoff/pe
 Two commands serve a fresh machine that has the IHP kit under `$PDK_ROOT`, ngspice and `signoff`:
 
     make            # typical-corner characterisation and the datasheet plots
-    make test       # pytest, the open items, and signoff run on every configuration in signoff/
+    make test       # the layout, pytest, the open items, and signoff run on every configuration in signoff/
 
-`make test` is what CI runs (`.ci/run`, which first installs make and the Python packages of `requirements.txt` into `build/venv`).
+`make test` is what CI runs (`.ci/run`, which first installs make and the Python packages of `requirements.txt` into `build/venv`). KLayout must be on the path as well.
+
+Longer runs are make targets whose records are committed in `doc/records/`, failures included:
+
+| Target | Record | What it runs |
+|---|---|---|
+| `make drift-mismatch` | `drift_mismatch_typ.txt`, `drift_mismatch_res_slow_hbt_fast.txt` | drift of both ranges over 50 fixed-seed mismatch samples at typical and 100 at res_slow_hbt_fast |
+| `make crossings` | `crossings.txt` | each block's shortest bench at slow and cold, fast and hot at 3.0 V, and slow MOS against fast passives and the reverse |
+| `make skews` | `skews.txt` | drift and function over the full cross of MOS, rppd, MIM and npn13G2 skews (135 combinations) at 3.3 V and 27 C |
 
 The project needs `signoff`, the sign-off tool installed on the machine. It judges the benches against the locked limits in `signoff/kedbiasref.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which CI prints.
 
@@ -83,15 +107,27 @@ While designing, one bench runs at one corner with
 
     signoff sim signoff/kedbiasref.toml drift --corner typ
 
+## Planted faults
+
+Each is a patch that `signoff run` applies to a copy of the project, and must turn a passing check into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/start_hold_missing.patch` | the device that holds the start-up node S at VSS in power-down is left out of `ip/startup.sp` | row powerdown_current in `signoff/kedbiasref.toml` |
+| `tests/faults/array_strap_short.patch` | the unit position's collector strap in `layout/core.py` runs on into the array position above it | LVS in `signoff/ptat_core.toml` |
+
+The fault that moves a figure of the error model comes with the model.
+
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `ip/` | the five blocks and the top level |
-| `benches/` | one ngspice deck for each bench, and the output load |
-| `kedbiasref/` | `measure.py` (box drift, line regulation, integrated noise) and `plots.py` |
-| `signoff/` | the configuration, the copy of the locked limits, and the open items |
-| `tests/` | pytest cases of the measurement code, with their inputs in `tests/cases/` |
+| `layout/` | the KLayout script of the drawn core, and its pictures |
+| `benches/` | one ngspice deck for each bench, the block benches, and the output load |
+| `kedbiasref/` | `measure.py` (box drift, line regulation, integrated noise), `plots.py`, and `corners.py` (the configurations of `make crossings` and `make skews`) |
+| `signoff/` | the configuration of the IP, one of kind analog for each drawn block, the copy of the locked limits, and the open items |
+| `tests/` | pytest cases of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
 
-The plots in `doc/plots/` are generated by `make plots` (`kedbiasref/plots.py`) from the typical runs of `make`.
+The plots in `doc/plots/` are generated by `make plots` (`kedbiasref/plots.py` from the typical runs of `make`, and `layout/png.py` from the GDS).

@@ -70,7 +70,7 @@ The core gate nets must follow VDD, so any capacitance from them to the substrat
 
 PGF moved more than PGO, so the filter was adding ripple of its own. The body of R_F (380 um of rppd) is lumped onto PGF against the substrate, and the 10 pF of C_F is not enough to hold PGF to VDD against it.
 
-We made one attempt at the output stage, which is not drawn yet. R_F now lies over an n-well on VDD (the kit's LVS deck takes an rppd body from the well under it), and C_F is two 67 x 67 um plates (13.4 pF). The ripple is 2.71 %/V at typical. Three plates (20 pF) gave 2.15 %/V but left start-up from enable at 0.72 % error at the slow corner, too close to the 1 % limit, so we kept two. The rest comes from the cores' gate nets and would need their wiring and RB shielded by VDD, which the drawn core does not do. The row stays listed.
+We made one attempt at the output stage, which is not drawn yet. R_F now lies over an n-well on VDD (the kit's LVS deck takes an rppd body from the well under it), and C_F is two 67 x 67 um plates (13.4 pF). The ripple is 2.71 %/V at typical. Three plates (20 pF) gave 2.15 %/V but left start-up from enable at 0.72 % error at the slow corner, too close to the 1 % limit, so we kept two. The rest comes from the cores' gate nets and would need their wiring and RB shielded by VDD, which the drawn core does not do. With the core extracted the figure is 3.83 %/V (the whole run of `make test`), because the drawn gate nets carry more capacitance to the substrate than the estimated wire loads. The row stays listed.
 
 ## Drawn core
 
@@ -78,11 +78,11 @@ We made one attempt at the output stage, which is not drawn yet. R_F now lies ov
 
 | Block | Area | Wiring capacitance (C-only extraction) |
 |---|---|---|
-| ptat_core | 30,385 um2 | 1153 fF, of which E1 561, PG 167, E2 126 |
-| ctat_core | 13,836 um2 | 566 fF, of which PGA 153, NGA 74 |
-| sum_mirror | 21,098 um2 | 790 fF, of which NS 117, NSC 85 |
+| ptat_core | 30,536 um2 | 1153 fF, of which E1 561, PG 167, E2 126 |
+| ctat_core | 13,951 um2 | 566 fF, of which PGA 153, NGA 74 |
+| sum_mirror | 21,271 um2 | 790 fF, of which NS 117, NSC 85 |
 
-These figures are from the extraction runs made while drawing. The matching is as follows.
+The areas are those that LVS reads in `make test`, and the capacitances are from the extraction runs made while drawing. The matching is as follows.
 
 - The 1:8 array is a 3 x 3 common centroid of 32-device positions with the unit position in the centre.
 - Each core mirror is two rows of 4/8 units sharing one centroid, with dummies at the row ends, and MN3/MN4 are drawn ABBA between dummies.
