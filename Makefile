@@ -3,8 +3,6 @@ SHELL := bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function drift line psrr ratio noise startup_supply startup_enable \
-           startup_zero_state loops iq powerdown
 
 .PHONY: all layout extracted characterise plots test drift-mismatch crossings skews
 
@@ -40,14 +38,14 @@ extracted: layout
 	  test "$$(grep -c ' npn13g2 ' build/extracted/$$cell.spice)" = "$$(grep -c ' npn13g2 .* selft=0$$' build/extracted_sim/$$cell.spice)"; \
 	done
 
-# TYPICAL CHARACTERISATION
+# CHARACTERISATION
+# The whole run of the IP at the five corners, with the error model. Its
+# folders feed the plots and the datasheet's table (spec/values.csv).
 characterise: extracted
-	for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/kedbiasref.toml $$bench --corner typ --samples 0 || exit 1; \
-	done
+	$(SIGNOFF) run signoff/kedbiasref.toml
 
 plots: layout
-	$(PYTHON) -m kedbiasref.plots build/signoff doc/plots
+	$(PYTHON) -m kedbiasref.plots build/signoff/kedbiasref doc/plots
 	$(KLAYOUT) -r layout/png.py 2>&1 | tee build/layout/png.log
 	! grep -q "ERROR" build/layout/png.log
 

@@ -2,7 +2,7 @@ kedbiasref CTAT core alone, current at 27 C, its slope and the cascode margins f
 .include ../ip/ctat_core.sp
 
 * SUPPLY AND CORE
-Vdd VDD 0 {vdd}
+Vdd VDD 0 {vdd} ac 1
 Xdut VDD 0 PGA PCA NGA ctat_core
 
 * COPY LEG
@@ -18,6 +18,11 @@ XMC_7 AC PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMCC DC PCA AC VDD sg13_hv_pmos w=20u l=1u ng=2
 Vctat DC NSC 0
 
+* NOISE READOUT
+* .noise takes a voltage output, so the copy current is read at 1 V/A.
+Hsense SENSE 0 Vctat 1
+Rsense SENSE 0 1G
+
 * SUM DIODE STAND-IN
 XMNS BS NS 0 0 sg13_hv_nmos w=5u l=20u
 XMNSC NS NSC BS 0 sg13_hv_nmos w=20u l=2u ng=2
@@ -28,6 +33,18 @@ XRBS NSC NS 0 rppd w=1u l=190u b=0
 .nodeset v(PGA)={vdd-0.95} v(PCA)={vdd-1.25} v(NGA)=1.5
 
 .control
+set wr_vecnames
+set wr_singlescale
+
+* NOISE OF EACH DEVICE
+* The last argument lists every device's share, so that the model can keep
+* the core's own noise apart from the copy leg's.
+noise v(sense) vdd dec 10 0.1 100 1
+setplot noise1
+set filetype=ascii
+write ctat_core_noise.raw
+setplot const
+
 dc temp 27 27 1
 let ictat_ua = i(vctat) * 1e6
 print ictat_ua
@@ -42,6 +59,8 @@ let ctat_slope_ppm = mean(dt * (y - mean(y))) / mean(dt * dt) * 1e6
 let ictat_min_ua = vecmin(i(vctat)) * 1e6
 print ctat_slope_ppm
 print ictat_min_ua
+let ictat = i(vctat)
+wrdata ctat_core.dat ictat
 
 * CASCODE MARGINS AT BOTH ENDS
 * MN3 and MN4 run in weak inversion and saturate above about 4 VT (80 mV at

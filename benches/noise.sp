@@ -17,7 +17,7 @@ Rsense SENSE 0 1G
 .control
 set wr_vecnames
 set wr_singlescale
-noise v(sense) vdd dec 20 10 10Meg
+noise v(sense) vdd dec 20 0.1 10Meg
 setplot noise1
 let inoise = onoise_spectrum
 wrdata noise.dat inoise

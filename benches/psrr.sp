@@ -1,4 +1,4 @@
-kedbiasref supply ripple at 100 kHz, low range
+kedbiasref supply ripple, 10 Hz to 10 MHz, low range
 .include ../ip/kedbiasref.sp
 .include load.sp
 
@@ -10,9 +10,16 @@ Vout IOUT LD 0
 Xload LD 0 bench_load
 
 .control
+set wr_vecnames
+set wr_singlescale
 op
 let idc = i(vout)
-ac lin 1 100k 100k
-let ripple_pct_per_v = mag(i(vout)) / op1.idc * 100
+ac dec 10 10 10Meg
+let ripple = mag(i(vout)) / op1.idc * 100
+wrdata ripple.dat ripple
+
+* FIGURE AT 100 KHZ
+meas ac ripple_100k find ripple at=100k
+let ripple_pct_per_v = ripple_100k
 print ripple_pct_per_v
 .endc

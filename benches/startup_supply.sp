@@ -13,7 +13,9 @@ Vout IOUT LD 0
 Xload LD 0 bench_load
 
 .control
-save i(vout)
+set wr_vecnames
+set wr_singlescale
+save i(vout) v(vdd)
 tran 20n 90u
 
 * ERROR 20 US AFTER THE RAMP
@@ -21,4 +23,9 @@ meas tran early find i(vout) at=30u
 meas tran final avg i(vout) from=80u to=90u
 let settle_error_pct = abs(early - final) / final * 100
 print settle_error_pct
+
+* WAVEFORMS
+let iout = i(vout)
+let supply = v(vdd)
+wrdata startup_supply.dat iout supply
 .endc

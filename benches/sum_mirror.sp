@@ -4,7 +4,7 @@ kedbiasref summing mirror alone, weights of the PTAT and CTAT copies in low rang
 .param lrefp=1490u lrefn=1525u
 
 * SUPPLY AND PINS
-Vdd VDD 0 {vdd}
+Vdd VDD 0 {vdd} ac 1
 Rrange RANGE 0 1k
 Xdut VDD 0 PG PC PGA PCA RANGE ISINK ICB NS sum_mirror
 
@@ -48,11 +48,25 @@ Vsink PGO ISINK 0
 XRCB VDD BM 0 rppd w=1u l=690u b=0
 XMB1 ICB ICB BM VDD sg13_hv_pmos w=2.5u l=1u
 
+* NOISE READOUT
+* .noise takes a voltage output, so the sink current is read at 1 V/A.
+Hsense SENSE 0 Vsink 1
+Rsense SENSE 0 1G
+
 * Each weight is the change of ISINK over the change of its own reference,
 * from two operating points on the same mismatch draw. ISINK carries unit 0
 * of the bank, so the unit-to-diode ratio is in both weights and cancels in
 * their balance.
 .control
+* NOISE OF EACH DEVICE
+* The last argument lists every device's share, so that the model can keep
+* the mirror's own noise apart from the reference legs'.
+noise v(sense) vdd dec 10 0.1 100 1
+setplot noise1
+set filetype=ascii
+write sum_mirror_noise.raw
+setplot const
+
 dc temp 27 27 1
 set base = $curplot
 dc temp -40 125 165
@@ -100,8 +114,15 @@ let dp2 = {$baseends}.i(vrefp) - {$lownends}.i(vrefp)
 let dn2 = {$baseends}.i(vrefn) - {$lownends}.i(vrefn)
 let ds2 = {$baseends}.i(vsink) - {$lownends}.i(vsink)
 let det = dp1 * dn2 - dn1 * dp2
-let balance = ((ds1 * dn2 - dn1 * ds2) / det / (7/9) - (dp1 * ds2 - ds1 * dp2) / det / (9/8)) * 100
-let weight_balance_cold_pct = balance[0]
-let weight_balance_hot_pct = balance[1]
+let ptat_error = ((ds1 * dn2 - dn1 * ds2) / det / (7/9) - 1) * 100
+let ctat_error = ((dp1 * ds2 - ds1 * dp2) / det / (9/8) - 1) * 100
+let weight_ptat_error_cold_pct = ptat_error[0]
+let weight_ptat_error_hot_pct = ptat_error[1]
+let weight_ctat_error_cold_pct = ctat_error[0]
+let weight_ctat_error_hot_pct = ctat_error[1]
+let weight_balance_cold_pct = ptat_error[0] - ctat_error[0]
+let weight_balance_hot_pct = ptat_error[1] - ctat_error[1]
+print weight_ptat_error_cold_pct weight_ptat_error_hot_pct
+print weight_ctat_error_cold_pct weight_ctat_error_hot_pct
 print weight_balance_cold_pct weight_balance_hot_pct
 .endc

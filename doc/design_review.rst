@@ -58,7 +58,7 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
        all), sigma(delta-VBE) 0.69 mV.
      - ``make drift-mismatch``, 50 fixed-seed samples of the drift bench at
        typical, recorded in ``doc/records/drift_mismatch_typ.txt``; the
-       1000-sample yield of the error model is not built yet
+       model bench's 1000-sample yield at typical
    * - DR5
      - MPO1 and MPO2 work at different gm/ID in the two ranges, so their VT
        mismatch does not cancel in the ratio. At 25 um2 a 50-sample run can

@@ -104,3 +104,13 @@ Neither fix alone cleared every case. A shunt of 1 TOhm on every node (`rshunt=1
 ## CTAT slope over the skews
 
 The block bench of the CTAT core holds its slope to -2467 plus or minus 35 ppm/K, which is the 0.2 % of drift that the budget gave the HBT skew. The extracted block misses that window at three locked corners (-2414 ppm/K at slow, -2559 at res_slow_hbt_fast and -2357 at res_fast_hbt_slow). The budget took the HBT skew as a 21 ppm/K shift of the output, from the Is spread alone. The slope of VBE also moves with the current that R1a sets, so the sheet skew adds to it, and together they move the CTAT slope by about 100 ppm/K, or 60 ppm/K of output tilt. The whole-IP drift rows still hold at every corner, because the weights are set to centre that tilt between the two crossings. We keep the budget's window and list the row, and the drift budget needs its HBT line raised.
+
+## Error model
+
+The model bench (`kedbiasref/model_bench.py`) fits each block's curve from its own bench at the same corner and sums the terms with their weights (see the datasheet for the equations). Three faults were found while building it.
+
+- The first PTAT term was (1 + a_P) ln(8) VT + V_OS across R1, with R1 from the rppd segment. It left a bow of 0.35 % in the fit of the PTAT core, and the model's drift sat 0.24 % from the transistors' at typical, too close to the 0.3 % limit (`signoff sim` of the model bench, typical, schematic of start-up and output stage). The PTAT core's current does not follow VT exactly, because the unit and the array run at current densities eight times apart. A term d_eta VT ln(T/T0), the difference of the two sides' curvature exponents, brought the fit error to 0.08 % and the gap to 0.07 % (high range) at every corner. d_eta fits to about 0.26.
+- The first noise estimate took only the two cores and the summing mirror, and gave 0.55 nA rms from 0.1 to 10 Hz at typical, against 0.75 nA from the `noise` bench on the whole IP. The output stage's PMOS pair adds its own flicker noise through a mirror of unit gain. A short deck of the output stage, fed by a stand-in NMOS sink, now adds that block's density, and the estimate is 0.71 nA.
+- The parameter table took text after "#" as a comment, so a garbled value such as 0.0039#1589 was read as 0.0039. The pytest case for a garbled table caught it. A comment now takes a whole line.
+
+The fitted eta of the CTAT term is about 7.7, far above the 3 to 4 of a junction at a fixed or PTAT current. The CTAT core biases its HBTs with I_N itself, which falls with temperature, so the fitted exponent also holds that current's temperature exponent. It is a fit constant of this core, not a device parameter.
