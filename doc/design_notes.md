@@ -105,6 +105,19 @@ Neither fix alone cleared every case. A shunt of 1 TOhm on every node (`rshunt=1
 
 The block bench of the CTAT core holds its slope to -2467 plus or minus 35 ppm/K, which is the 0.2 % of drift that the budget gave the HBT skew. The extracted block misses that window at three locked corners (-2414 ppm/K at slow, -2559 at res_slow_hbt_fast and -2357 at res_fast_hbt_slow). The budget took the HBT skew as a 21 ppm/K shift of the output, from the Is spread alone. The slope of VBE also moves with the current that R1a sets, so the sheet skew adds to it, and together they move the CTAT slope by about 100 ppm/K, or 60 ppm/K of output tilt. The whole-IP drift rows still hold at every corner, because the weights are set to centre that tilt between the two crossings. We keep the budget's window and list the row, and the drift budget needs its HBT line raised.
 
+The slope of a VBE/R current moves with VBE at 27 C by about VG0/(T0 VBE^2), some 10 ppm/K per mV here. Split over the corners, the npn13G2 Is skew moves VBE by about 7 mV (71 ppm/K) and the rppd sheet skew by 2.5 mV through the current (30 ppm/K), and the two add at the mixed crossings. We made three attempts on the schematic of the block, each run at the five corners with the block bench and recorded in `doc/records/ctat_slope_attempt_1.txt` to `_3.txt`.
+
+| Attempt | Change | Slope over the five corners | Result |
+|---|---|---|---|
+| 1 | seven pnpMPA diodes, and an 8 um rhigh segment (about 8 %) added to R1a | -2490 to -2440 ppm/K | met, not taken |
+| 2 | one npn13G2 in place of four (four times the density) | -2194 to -2018 ppm/K | missed, spread 176 ppm/K |
+| 3 | four pnpMPA diodes, R1a all rppd | -2565 to -2468 ppm/K | missed, spread 97 ppm/K |
+
+- Raising the density lifts VBE by 36 mV, which lowers the sensitivity by only about 10 %, so no npn13G2 count can bring the HBT term under the window.
+- In a pnpMPA diode the kit's Is and beta corners nearly cancel in the emitter current, and the rhigh share, whose sheet moves 25 % over the corners against 10 % for rppd, cancels the sheet term. Together they met the window. We did not take it. R1a would no longer be rppd alone, so the cancellation of the resistor's coefficient between the two terms would change over the sheet corners, and the kit has no mismatch model for pnpMPA, so the drift-under-mismatch rows could not see its spread. The layout, LVS and whole-IP rows of that core were not run.
+
+The row is recorded as out of reach in `signoff/ctat_core.toml` and stays in `signoff/pending`.
+
 ## Error model
 
 The model bench (`kedbiasref/model_bench.py`) fits each block's curve from its own bench at the same corner and sums the terms with their weights (see the datasheet for the equations). Three faults were found while building it.
