@@ -112,7 +112,7 @@ skews: extracted
 	{ $(SIGNOFF) sim $(CORNERS_DIR)/kedbiasref_skews.toml drift function \
 	    --corner $(SKEWS) --samples 0 -j $(JOBS) --out $(SKEWS_OUT)/kedbiasref || [ $$? -eq 1 ]; } \
 	  | tee $(SKEWS_OUT)/kedbiasref.log
-	{ echo "# make skews: 3.3 V, 27 C, every MOS, rppd, MIM and npn13G2 skew, drift and function benches"; \
+	{ echo "# make skews: 3.3 V, 27 C, every MOS, rppd, MIM and npn13G2 skew, drift and function benches, core extracted"; \
 	  echo "# combination: MOS_rRPPD_cMIM_hHBT"; \
 	  grep -h -e "^row " -e "^Not a sign-off" $(SKEWS_OUT)/kedbiasref.log; \
 	  grep -h -v -e "^row " -e "^Not a sign-off" $(SKEWS_OUT)/kedbiasref.log; } > doc/records/skews.txt
