@@ -197,14 +197,14 @@ def test_low_frequency_noise_of_flicker():
 
 
 def test_block_noise_keeps_the_instance():
-    frequency, density = block_noise(CASES / "model_noise.raw")
+    frequency, density = block_noise(CASES / "model_noise_ascii_raw.txt")
     assert frequency == pytest.approx([1.0, 10.0])
     assert density == pytest.approx([5.0, 0.5], rel=1e-12)
 
 
 def test_block_noise_that_does_not_add_up_fails():
     with pytest.raises(BenchError, match="add up"):
-        block_noise(CASES / "model_noise_short.raw")
+        block_noise(CASES / "model_noise_short_ascii_raw.txt")
 
 
 # PARAMETER TABLE
