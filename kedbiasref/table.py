@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -33,11 +34,13 @@ def load(configuration):
 
 
 def run_label(netlist, extracted):
-    """signoff marks a run "schematic" when any of its cells has no layout."""
+    """signoff marks a run "schematic" when any of its cells has no layout,
+    so a run of a configuration with extracted cells and a "schematic" mark
+    has those cells extracted and the others from their schematics."""
     if not extracted:
         return "schematic"
     if netlist == "schematic":
-        return f"{', '.join(extracted)} extracted, the rest schematic"
+        return "core extracted"
     return "extracted"
 
 
@@ -82,7 +85,7 @@ def table(values_path, configuration):
         if row is None:
             raise TableError(f"{values_path}: no row {name} in {configuration}")
         numbers = [value for _, value, _ in points]
-        typical = [value for where, value, _ in points if where.split()[0] == "typ"]
+        typical = [value for where, value, _ in points if re.split(r"[ ,]", where)[0] == "typ"]
         typ = number(typical[0]) if len(typical) == 1 else \
             f"{number(min(typical))} to {number(max(typical))}" if typical else ""
         runs = {run_label(record["netlist"], extracted) for _, _, record in points}

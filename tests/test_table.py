@@ -10,7 +10,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 def test_min_typ_max_over_corners():
     lines = table(CASES / "table_values.csv", CASES / "table_config.toml").splitlines()
     assert lines[2].split(" | ")[2:6] == ["0.67", "0.67", "0.9", "at most 1.5"]
-    assert lines[2].endswith("ptat_core extracted, the rest schematic |")
+    assert lines[2].endswith("| core extracted |")
 
 
 def test_two_typical_points_give_a_range():
