@@ -65,6 +65,8 @@ ctat_slope misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is record
 
 ## Curves
 
+The curves are drawn by `make plots` from the run folders of the same run, core extracted.
+
 Drift of both ranges at 3.3 V at the five corners, from the `drift` bench:
 
 ![drift at every corner](plots/drift_corners.png)
@@ -76,6 +78,8 @@ Output current noise density of the low range into the bench load, from the `noi
 Output ripple against the frequency of a supply ripple, low range, from the `psrr` bench at the typical corner:
 
 ![supply ripple](plots/ripple_typ.png)
+
+The ripple stays above the 1 %/V stretch goal from about 20 kHz upwards (see the design notes).
 
 Start-up from a 10 us supply ramp with EN tied high, and from EN with the supply up, low range, from the `startup_supply` and `startup_enable` benches at the typical corner:
 
