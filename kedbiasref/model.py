@@ -199,7 +199,7 @@ def fit_ctat(temperature_c, current, resistor):
 
 
 def fit_error_pct(model_current, simulated_current):
-    """Largest gap of a fitted curve from its simulation, % of the simulated 27 C value."""
+    """Largest gap of a fitted curve from its simulation, % of the largest simulated value."""
     simulated_current = np.asarray(simulated_current, dtype=float)
     return float(np.max(np.abs(np.asarray(model_current) - simulated_current))
                  / np.abs(simulated_current).max() * 100.0)
