@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout extracted characterise plots test drift-mismatch crossings skews
+.PHONY: all layout extracted characterise plots test drift-mismatch crossings skews trim-skews
 
 all: characterise plots
 
@@ -84,6 +84,7 @@ JOBS ?= 3
 CORNERS_DIR ?= build/corners
 CROSSINGS_OUT ?= build/crossings
 SKEWS_OUT ?= build/skews
+TRIM_SKEWS_OUT ?= build/trim_skews
 CROSSINGS = $(shell $(PYTHON) -m kedbiasref.corners names crossings)
 SKEWS = $(shell $(PYTHON) -m kedbiasref.corners names skews)
 
@@ -116,3 +117,30 @@ skews: extracted
 	  echo "# combination: MOS_rRPPD_cMIM_hHBT"; \
 	  grep -h -e "^row " -e "^Not a sign-off" $(SKEWS_OUT)/kedbiasref.log; \
 	  grep -h -v -e "^row " -e "^Not a sign-off" $(SKEWS_OUT)/kedbiasref.log; } > doc/records/skews.txt
+
+# TRIM OVER THE SKEWS
+# The trim search at every skew combination, then on 20 fixed-seed mismatch
+# samples at typical and at both rppd sheet corners. Each sample is one run
+# folder, whose post.log holds the search's figures.
+TRIM_SAMPLED = typ,tt_rwcs_ctyp_htyp,tt_rbcs_ctyp_htyp
+
+trim-skews: extracted
+	$(PYTHON) -m kedbiasref.corners configs skews $(CORNERS_DIR)
+	rm -rf $(TRIM_SKEWS_OUT) && mkdir -p $(TRIM_SKEWS_OUT) doc/records
+	{ $(SIGNOFF) sim $(CORNERS_DIR)/kedbiasref_skews.toml trim_search \
+	    --corner $(SKEWS) --samples 0 -j $(JOBS) --out $(TRIM_SKEWS_OUT)/skews || [ $$? -eq 1 ]; } \
+	  | tee $(TRIM_SKEWS_OUT)/skews.log
+	{ $(SIGNOFF) sim $(CORNERS_DIR)/kedbiasref_skews.toml trim_search \
+	    --corner $(TRIM_SAMPLED) --samples 20 -j $(JOBS) --out $(TRIM_SKEWS_OUT)/samples || [ $$? -eq 1 ]; } \
+	  | tee $(TRIM_SKEWS_OUT)/samples.log
+	{ echo "# make trim-skews on $$(git rev-parse --short HEAD): trim search at 27 C, 3.3 V, low range, core extracted"; \
+	  echo "# skew combination: MOS_rRPPD_cMIM_hHBT; samples: seeds 1 to 20 at $(TRIM_SAMPLED)"; \
+	  echo "# trim_code is the code nearest 10.00 uA and trim_error_pct its error"; \
+	  echo; echo "## skews"; \
+	  grep -h -e "^row " -e "^Not a sign-off" $(TRIM_SKEWS_OUT)/skews.log; \
+	  grep -h -v -e "^row " -e "^Not a sign-off" $(TRIM_SKEWS_OUT)/skews.log; \
+	  echo; echo "## mismatch samples"; \
+	  grep -h -e "^row " -e "^Not a sign-off" -e "mismatch:" $(TRIM_SKEWS_OUT)/samples.log; \
+	  for run in $(TRIM_SKEWS_OUT)/samples/spec/trim_search/*sample_*; do \
+	    echo "$${run##*/} $$(grep -h "^trim_" $$run/post.log | tr '\n' ' ')"; \
+	  done | sort -V; } > doc/records/trim_skews.txt

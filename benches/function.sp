@@ -1,6 +1,8 @@
 kedbiasref function, low and high range, high range again at the compliance limit
 .include ../ip/kedbiasref.sp
 .include load.sp
+.include trim_code.sp
+.param trim=0
 
 * SUPPLY AND PINS
 Vdd VDD 0 {vdd}
@@ -8,7 +10,8 @@ Ven ENS 0 PWL(0 0 1u 0 1.01u {vdd})
 Ren ENS EN 1k
 Vrange RANGES 0 PWL(0 0 40u 0 40.01u {vdd})
 Rrange RANGES RANGE 1k
-Xdut VDD 0 EN RANGE IOUT kedbiasref
+Xdut VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT kedbiasref
+Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code={trim} high={vdd}
 
 * LOAD
 * The load's source is lifted after 80 us, so that IOUT sits near VDD - 1.0 V.

@@ -1,12 +1,15 @@
 kedbiasref core loops, small-signal response at the gate nets
 .include ../ip/kedbiasref.sp
 .include load.sp
+.include trim_code.sp
+.param trim=0
 
 * SUPPLY AND PINS
 Vdd VDD 0 {vdd}
 Ren VDD EN 1k
 Rrange RANGE 0 1k
-Xdut VDD 0 EN RANGE IOUT kedbiasref
+Xdut VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT kedbiasref
+Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code={trim} high={vdd}
 
 * LOAD
 Vout IOUT LD 0

@@ -1,6 +1,8 @@
 kedbiasref supply current in power-down, entered after a 0.5 us and a 0.25 us enable pulse
 .include ../ip/kedbiasref.sp
 .include load.sp
+.include trim_code.sp
+.param trim=0
 
 * SUPPLY AND PINS
 * The supply ramps up in power-down, because the operating point with EN low
@@ -11,7 +13,8 @@ Vdd VDD 0 PWL(0 0 1u {vdd})
 Ven ENS 0 PWL(0 0 5u 0 5.01u {vdd} 5.51u {vdd} 5.52u 0 250u 0 250.01u {vdd} 250.26u {vdd} 250.27u 0)
 Ren ENS EN 1k
 Rrange RANGE 0 1k
-Xdut VDD 0 EN RANGE IOUT kedbiasref
+Xdut VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT kedbiasref
+Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code={trim} high={vdd}
 
 * LOAD
 Vout IOUT LD 0

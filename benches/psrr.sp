@@ -1,11 +1,14 @@
 kedbiasref supply ripple, 10 Hz to 10 MHz, low range
 .include ../ip/kedbiasref.sp
 .include load.sp
+.include trim_code.sp
+.param trim=0
 
 Vdd VDD 0 {vdd} ac 1
 Ren VDD EN 1k
 Rrange RANGE 0 1k
-Xdut VDD 0 EN RANGE IOUT kedbiasref
+Xdut VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT kedbiasref
+Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code={trim} high={vdd}
 Vout IOUT LD 0
 Xload LD 0 bench_load
 

@@ -7,7 +7,11 @@ cases by hand from the kit's models, with no simulation, and reported only
 faults that they could show with a failing case. The plan was fixed before
 the first circuit. A second reading of the plan and the specification added
 case R2-1 after the first circuit existed, and a review of the first circuit
-over corners and mismatch added cases R3-1 to R3-3.
+over corners and mismatch added cases R3-1 to R3-3. The trim plan had a review of its own,
+by a reviewer with no part in it who read the built netlists and worked
+cases by hand from the kit's model files. The first trim plan switched
+segments of R1 and R1a, and cases TR0 to TR5 moved the code to the output
+mirror.
 
 The last column names the bench or run that covers each case. Rows are judged
 by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
@@ -152,6 +156,61 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
        configuration.
      - ``signoff/ptat_core.toml``, ``signoff/ctat_core.toml``,
        ``signoff/sum_mirror.toml``; ``make crossings``
+   * - TR0
+     - Trim by R1 alone: at the wcs sheet (8.96 uA) the PTAT term must rise
+       about 28 % to reach 10 uA, which tilts the output by about
+       +330 ppm/K, 3.2 % of drift at 125 C.
+     - serious
+     - The code never scales one term alone. It scales the output mirror,
+       after the sum, so both terms move together.
+     - own rows drift_trim and drift_high_trim at c = -64 and +63, every
+       corner
+   * - TR1
+     - R1 switches at the slow corner (3.0 V, -40 C) get about 0.1 V of
+       overdrive from any VSS-referenced gate rail, about 200 Ohm at c = 0
+       (1.9 % of R1) and a 1.9 % step. Sizing them for 40 Ohm puts about
+       21 pF of gate on the R1 chain.
+     - serious
+     - No switch in a core loop and no gate rail. The steering cascodes
+       switch between ICB and VDD, as the RANGE bank does.
+     - own rows trim_step and trim_monotonic, every corner; ``loops`` bench
+   * - TR2
+     - Six bits cannot cover the skew spread with 3 sigma of mismatch
+       (8.74 to 11.39 uA) within a 0.5 % step.
+     - serious
+     - Seven bits, c from -64 to +63, linear in current with a step of
+       0.236 % of the c = 0 output.
+     - own rows trim_range_low, trim_range_high and trim_error, every
+       corner; ``make trim-skews``
+   * - TR3
+     - Equal switch resistances in the R1 chain change by four at the carry
+       from c = -1 to 0, so the step grows from 0.39 to 0.64 %.
+     - moderate
+     - No resistance in series with R1 changes with the code. The unit
+       currents set each step, and the small units are stacks of the same
+       finger as the large ones.
+     - own rows trim_step and trim_monotonic, every corner
+   * - TR4
+     - A code change while running puts about 1 pC of switch charge into
+       the PTAT loop and dips the output by 7 to 21 steps through the
+       filter.
+     - serious
+     - Steering keeps each unit's drain still, and nothing switches on PGF
+       or in a core. The steering gates still share their charge with ICB,
+       which is held by 2 pF to VDD (see the design notes).
+     - ``trim_change`` bench, own rows trim_change and trim_glitch, every
+       corner
+   * - TR5
+     - At the carry from c = -1 to 0, if the 64 unit turns off before the
+       lower units turn on, the output passes through a value 10.7 % below
+       both codes.
+     - serious
+     - Each steering pair switches make-before-break: the gate that goes to
+       ICB is driven by a transmission gate and the one that goes to VDD by
+       a weak pull-up, so both cascodes conduct for a moment and the unit's
+       drain never floats.
+     - ``trim_change`` bench at the carry in both directions, own row
+       trim_glitch (2 % for at most 1 us), every corner
 
 Cases that held in the review: current directions along the whole path, the
 loop arrangement (NMOS diode over the unit HBT, PMOS diode over the resistor

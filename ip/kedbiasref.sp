@@ -4,13 +4,15 @@
 .include sum_mirror.sp
 .include startup.sp
 .include output_stage.sp
+.include trim_decode.sp
 
-.subckt kedbiasref VDD VSS EN RANGE IOUT
+.subckt kedbiasref VDD VSS EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT
 Xptat VDD VSS PG PC NG ptat_core
 Xctat VDD VSS PGA PCA NGA ctat_core
 Xsum VDD VSS PG PC PGA PCA RANGE PGO ICB NS sum_mirror
 Xstart VDD VSS EN PG PGA NG NGA NS PGO startup
-Xout VDD VSS PGO ICB IOUT output_stage
+Xout VDD VSS PGO ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 output_stage
+Xtrim VDD VSS ICB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 trim_decode
 
 * WIRE LOADS BETWEEN BLOCKS
 XCW_PG PG VSS cparasitic c=40f
@@ -22,4 +24,18 @@ XCW_NGA NGA VSS cparasitic c=30f
 XCW_NS NS VSS cparasitic c=30f
 XCW_PGO PGO VSS cparasitic c=40f
 XCW_ICB ICB VSS cparasitic c=30f
+XCW_GO6 GO6 VSS cparasitic c=10f
+XCW_GO5 GO5 VSS cparasitic c=10f
+XCW_GO4 GO4 VSS cparasitic c=10f
+XCW_GO3 GO3 VSS cparasitic c=10f
+XCW_GO2 GO2 VSS cparasitic c=10f
+XCW_GO1 GO1 VSS cparasitic c=10f
+XCW_GO0 GO0 VSS cparasitic c=10f
+XCW_GS6 GS6 VSS cparasitic c=10f
+XCW_GS5 GS5 VSS cparasitic c=10f
+XCW_GS4 GS4 VSS cparasitic c=10f
+XCW_GS3 GS3 VSS cparasitic c=10f
+XCW_GS2 GS2 VSS cparasitic c=10f
+XCW_GS1 GS1 VSS cparasitic c=10f
+XCW_GS0 GS0 VSS cparasitic c=10f
 .ends kedbiasref

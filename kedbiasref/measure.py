@@ -188,6 +188,37 @@ def _linear_power(f1, f2, d1, d2, fa, fb):
     return (fb - fa) * (da * da + da * db + db * db) / 3.0
 
 
+TRIM_CODES = np.arange(-64, 64)
+
+
+def trim_search(code, current, target=10e-6):
+    """Figures of a sweep of every trim code.
+
+    code must hold each two's-complement code from -64 to +63 once, in any
+    order. Steps are between adjacent codes, in percent of the lower code's
+    current. The reach is the untrimmed current that the end codes bring to
+    the target: target I(0)/I(+63) and target I(0)/I(-64).
+    """
+    code, current = _sweep(code, current, "trim")
+    if not np.array_equal(code, TRIM_CODES):
+        raise MeasureError("trim: the sweep must hold every code from -64 to +63 once")
+    if np.any(current <= 0.0):
+        raise MeasureError("trim: a current is not positive")
+    if target <= 0.0:
+        raise MeasureError("trim: the target must be positive")
+    best = int(np.argmin(np.abs(current - target)))
+    steps = np.diff(current) / current[:-1] * 100.0
+    untrimmed = current[code == 0][0]
+    return {
+        "trim_code": float(code[best]),
+        "trim_error_pct": float((current[best] / target - 1.0) * 100.0),
+        "trim_step_max_pct": float(np.max(steps)),
+        "trim_step_min_pct": float(np.min(steps)),
+        "trim_reach_low_ua": float(target * untrimmed / current[-1] * 1e6),
+        "trim_reach_high_ua": float(target * untrimmed / current[0] * 1e6),
+    }
+
+
 class _Parser(argparse.ArgumentParser):
     def error(self, message):
         raise MeasureError(message)
@@ -219,32 +250,40 @@ def _parser():
                        help="upper band edge in Hz (default 1e6)")
     noise.add_argument("--name", default="inoise_na",
                        help="name of the printed figure")
+    trim = kinds.add_parser("trim", help="figures of a trim code sweep")
+    trim.add_argument("file")
+    trim.add_argument("--target", type=float, default=10e-6,
+                      help="target current in A (default 10e-6)")
     return parser
 
 
-def _figure(args):
+def _figures(args):
     if args.kind == "noise":
         table = read_table(args.file, [None, "inoise"])
         rms = integrated_noise(table[None], table["inoise"],
                                low=args.low, high=args.high)
-        return args.name, rms * 1e9
+        return {args.name: rms * 1e9}
     table = read_table(args.file, [None, "iout"])
+    if args.kind == "trim":
+        return trim_search(table[None], table["iout"], target=args.target)
     if args.kind == "drift":
-        return args.name, box_drift_pct(table[None], table["iout"],
-                                          reference=args.reference)
-    return args.name, line_regulation_pct(table[None], table["iout"],
-                                           reference=args.reference)
+        return {args.name: box_drift_pct(table[None], table["iout"],
+                                         reference=args.reference)}
+    return {args.name: line_regulation_pct(table[None], table["iout"],
+                                           reference=args.reference)}
 
 
 def main(argv=None):
     try:
-        name, value = _figure(_parser().parse_args(argv))
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
+        figures = _figures(_parser().parse_args(argv))
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
     except (MeasureError, ArithmeticError) as err:
         print(f"measure: error: {err}", file=sys.stderr)
         return 2
-    print(f"{name} = {float(value)!r}")
+    for name, value in figures.items():
+        print(f"{name} = {float(value)!r}")
     return 0
 
 

@@ -13,6 +13,7 @@ from kedbiasref.measure import (
     integrated_noise,
     line_regulation_pct,
     read_table,
+    trim_search,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -182,6 +183,76 @@ def test_noise_band_not_covered_fails():
         integrated_noise(frequency, np.full_like(frequency, 1e-12))
 
 
+# trim
+
+CODES = np.arange(-64, 64)
+
+
+def linear_trim(untrimmed=9e-6, step=0.0025):
+    return untrimmed * (1.0 + CODES * step)
+
+
+def test_trim_linear_known_answers():
+    figures = trim_search(CODES, linear_trim())
+    # (10 / 9 - 1) / 0.25 % = 44.4, so c = 44 gives 9 * 1.11 = 9.99 uA
+    assert figures["trim_code"] == 44
+    assert figures["trim_error_pct"] == pytest.approx(-0.1, rel=1e-9)
+    # the step is 0.25 % of I(0), so largest a share of I(-64) = 0.84 I(0)
+    assert figures["trim_step_max_pct"] == pytest.approx(0.25 / 0.84, rel=1e-9)
+    assert figures["trim_step_min_pct"] == pytest.approx(0.25 / 1.155, rel=1e-9)
+    assert figures["trim_reach_low_ua"] == pytest.approx(10.0 / 1.1575, rel=1e-9)
+    assert figures["trim_reach_high_ua"] == pytest.approx(10.0 / 0.84, rel=1e-9)
+
+
+def test_trim_any_order():
+    order = np.random.default_rng(3).permutation(CODES.size)
+    assert trim_search(CODES[order], linear_trim()[order]) \
+        == trim_search(CODES, linear_trim())
+
+
+@pytest.mark.parametrize("big, small", [(-40, 30), (30, -40)])
+def test_trim_largest_and_smallest_step_either_end(big, small):
+    current = linear_trim()
+    current[CODES > big] += 0.5 * 0.0025 * 9e-6
+    current[CODES > small] -= 0.8 * 0.0025 * 9e-6
+    steps = np.diff(current) / current[:-1] * 100.0
+    figures = trim_search(CODES, current)
+    assert figures["trim_step_max_pct"] == pytest.approx(steps[big + 64], rel=1e-9)
+    assert figures["trim_step_min_pct"] == pytest.approx(steps[small + 64], rel=1e-9)
+    # both stand out of the linear sweep's own extremes
+    assert steps[big + 64] > 0.25 / 0.84 and steps[small + 64] < 0.25 / 1.155
+
+
+def test_trim_non_monotonic_step_is_negative():
+    current = linear_trim()
+    current[CODES >= 0] -= 2 * 0.0025 * 9e-6
+    assert trim_search(CODES, current)["trim_step_min_pct"] < 0.0
+
+
+@pytest.mark.parametrize("offset, code", [(0.3, 44), (0.7, 45)])
+def test_trim_nearest_of_unequal_neighbours(offset, code):
+    # 10 uA lies 30 % or 70 % of a step above c = 44
+    untrimmed = 10e-6 / (1.0 + (44 + offset) * 0.0025)
+    figures = trim_search(CODES, linear_trim(untrimmed))
+    assert figures["trim_code"] == code
+    expected = ((1.0 + code * 0.0025) / (1.0 + (44 + offset) * 0.0025) - 1.0) * 100.0
+    assert figures["trim_error_pct"] == pytest.approx(expected, rel=1e-9)
+    assert (figures["trim_error_pct"] < 0) == (code == 44)
+
+
+@pytest.mark.parametrize("codes", [CODES[1:], CODES * 2, np.append(CODES[:-1], 62)])
+def test_trim_codes_not_every_one_fails(codes):
+    with pytest.raises(MeasureError):
+        trim_search(codes, np.full(codes.size, 10e-6))
+
+
+def test_trim_non_positive_current_fails():
+    current = linear_trim()
+    current[5] = 0.0
+    with pytest.raises(MeasureError):
+        trim_search(CODES, current)
+
+
 # read_table
 
 def test_read_table_ngspice_noise_file():
@@ -281,3 +352,32 @@ def test_cli_name():
     assert figure(run("drift", CASES / "drift.dat", "--name", "drift_high_pct"),
                   "drift_high_pct") \
         == figure(run("drift", CASES / "drift.dat"), "drift_pct")
+
+
+def write_trim_table(path, current):
+    lines = [" code            iout"]
+    lines += [f" {code:.8e}  {value:.10e}" for code, value in zip(CODES, current)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_cli_trim(tmp_path):
+    write_trim_table(tmp_path / "trim.dat", linear_trim())
+    result = run("trim", tmp_path / "trim.dat")
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["trim_code"]) == 44
+    assert float(printed["trim_error_pct"]) == pytest.approx(-0.1, rel=1e-6)
+    assert float(printed["trim_reach_high_ua"]) == pytest.approx(10.0 / 0.84, rel=1e-6)
+    result = run("trim", tmp_path / "trim.dat", "--target", "9e-6")
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["trim_code"]) == 0
+    assert float(printed["trim_reach_low_ua"]) == pytest.approx(9.0 / 1.1575, rel=1e-6)
+
+
+def test_cli_trim_short_sweep_fails(tmp_path):
+    write_trim_table(tmp_path / "trim.dat", linear_trim())
+    text = (tmp_path / "trim.dat").read_text().splitlines()
+    (tmp_path / "short.dat").write_text("\n".join(text[:-1]) + "\n")
+    result = run("trim", tmp_path / "short.dat")
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -1,12 +1,12 @@
 # kedbiasref
 
-kedbiasref is a bias-current IP for a power-management chip on IHP SG13G2. It sources 10 uA or 40 uA, selected by one pin, and holds within 1.5 % of its 27 C value from -40 to 125 C without trim. It is quiet enough to bias the chip's LDO error amplifiers and oscillator directly.
+kedbiasref is a bias-current IP for a power-management chip on IHP SG13G2. It sources 10 uA or 40 uA, selected by one pin, and holds within 1.5 % of its 27 C value from -40 to 125 C without trim. A seven-bit trim code from the chip's fuses then sets the absolute value to within 0.3 % of 10 uA, in steps of 0.236 %, without moving the drift. It is quiet enough to bias the chip's LDO error amplifiers and oscillator directly.
 
 The output is the weighted sum of a PTAT current and a CTAT current, both made across rppd resistors, with no bandgap voltage and no buffer amplifier in the path:
 
     I_REF = (Z20/Z1) ln(8) VT/R1 + (Z22/Z1a) VBE/R1a
 
-The weights (7/9 and 9/8) balance the two slopes with the rppd temperature coefficient included, leaning a little to PTAT so that the tilt of the resistor and HBT skews is centred. R1 and R1a are series counts of one rppd segment, so the sheet-resistance corner moves only the absolute value, which is not bound.
+The weights (7/9 and 9/8) balance the two slopes with the rppd temperature coefficient included, leaning a little to PTAT so that the tilt of the resistor and HBT skews is centred. R1 and R1a are series counts of one rppd segment, so the sheet-resistance corner moves only the absolute value. The trim code corrects that value at the output mirror, after the sum, so both terms scale alike and the drift and the ratio between ranges stay as they are.
 
 ## Block diagram
 
@@ -19,14 +19,16 @@ The weights (7/9 and 9/8) balance the two slopes with the rppd temperature coeff
  | 1:8 HBT  | | VBE/R1a  | | 7/9 PTAT + |PGO | MPO1 diode,  |
  | dVBE/R1  | |          | | 9/8 CTAT,  |--->| R_F C_F gate |---> IOUT
  +----------+ +----------+ | x1/x4 bank | ICB| filter, MPO2 |
-   PG PC NG    PGA PCA NGA | (RANGE)    |--->| cascoded     |
-      |           |        +------------+    +--------------+
-      |           |           ^    NS             ^ PGO
-      +-----+-----+-----------+----+--------------+
-            |                                     
-      +-----------+
-      |  startup  |<--- EN   (power-down switches, kick until both cores run)
-      +-----------+
+   PG PC NG    PGA PCA NGA | (RANGE)    |--->| and 7 steered|
+      |           |        +------------+    | trim units   |
+      |           |           ^    NS        +--------------+
+      |           |           |    |            ^ PGO   ^ GO, GS
+      +-----+-----+-----------+----+------------+       |
+            |                                    +-------------+
+      +-----------+                              | trim_decode |<--- TRIM6..TRIM0
+      |  startup  |<--- EN                       | pull-downs, |
+      +-----------+                              | selectors   |
+  (power-down switches, kick until both cores run) +-------------+
 ```
 
 | Pin | Function |
@@ -35,9 +37,10 @@ The weights (7/9 and 9/8) balance the two slopes with the rppd temperature coeff
 | VSS | ground and substrate |
 | EN | high runs the IP, low is power-down with leakage only |
 | RANGE | low selects 10 uA, high selects 40 uA |
+| TRIM6 to TRIM0 | trim code c, two's complement from -64 to +63; each pin has a weak pull-down, so an open bus is c = 0, the untrimmed design |
 | IOUT | sources the current into a grounded load, compliance VSS to VDD - 1.0 V |
 
-Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/kedbiasref.sp` wires them with estimated wire loads between blocks. The devices are sg13_hv MOS, npn13G2, rppd and cap_cmim from the kit. The datasheet is `doc/datasheet.md`.
+Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/kedbiasref.sp` wires the six of them with estimated wire loads between blocks. The devices are sg13_hv MOS, npn13G2, rppd and cap_cmim from the kit. The datasheet is `doc/datasheet.md`.
 
 The PTAT core, CTAT core and summing mirror are drawn by `layout/core.py` from the kit's PCells (`make layout`, GDS in `build/layout/`). Every row of the IP simulates their C-only extraction (`make extracted`), and the start-up circuit and output stage as schematics.
 
@@ -47,7 +50,7 @@ The PTAT core, CTAT core and summing mirror are drawn by `layout/core.py` from t
 | ctat_core | ![ctat_core](doc/plots/layout_ctat_core.png) | 13,951 um2 |
 | sum_mirror | ![sum_mirror](doc/plots/layout_sum_mirror.png) | 21,271 um2 |
 
-There is no logic block. EN and RANGE are decoded by transistor inverters inside the start-up circuit and the summing mirror.
+There is no logic block. EN, RANGE and the trim code are decoded by transistor inverters inside the start-up circuit, the summing mirror and trim_decode. The start-up circuit, the output stage with its trim units and trim_decode are simulated as schematics and are not drawn yet.
 
 ## Results
 
@@ -102,6 +105,7 @@ Longer runs are make targets whose records are committed in `doc/records/`, fail
 | `make drift-mismatch` | `drift_mismatch_typ.txt`, `drift_mismatch_res_slow_hbt_fast.txt` | drift of both ranges over 50 fixed-seed mismatch samples at typical and 100 at res_slow_hbt_fast |
 | `make crossings` | `crossings.txt` | each block's shortest bench at slow and cold, fast and hot at 3.0 V, and slow MOS against fast passives and the reverse |
 | `make skews` | `skews.txt` | drift and function over the full cross of MOS, rppd, MIM and npn13G2 skews (135 combinations) at 3.3 V and 27 C |
+| `make trim-skews` | `trim_skews.txt` | the trim search over the same 135 combinations, and over 20 fixed-seed mismatch samples at typical and at both rppd sheet corners |
 
 The project needs `signoff`, the sign-off tool installed on the machine. It judges the benches against the locked limits in `signoff/kedbiasref.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which CI prints.
 
@@ -117,15 +121,16 @@ Each is a patch that `signoff run` applies to a copy of the project, and must tu
 |---|---|---|
 | `tests/faults/start_hold_missing.patch` | the device that holds the start-up node S at VSS in power-down is left out of `ip/startup.sp` | row powerdown_current in `signoff/kedbiasref.toml` |
 | `tests/faults/array_strap_short.patch` | the unit position's collector strap in `layout/core.py` runs on into the array position above it | LVS in `signoff/ptat_core.toml` |
+| `tests/faults/trim_bits_crossed.patch` | code bits 4 and 5 are wired to each other's steering pairs in `ip/kedbiasref.sp` | row trim_monotonic in `signoff/kedbiasref.toml` |
 | `tests/faults/ctat_copy_unit_missing.patch` | the CTAT summing copy in `ip/sum_mirror.sp` has eight units in place of nine, which moves the model's CTAT weight from 9/8 to 1; the layout script counts the units from the schematic, so the drawn block matches it | row weight_balance in `signoff/sum_mirror.toml` |
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| `ip/` | the five blocks and the top level |
+| `ip/` | the six blocks and the top level |
 | `layout/` | the KLayout script of the drawn core, and its pictures |
-| `benches/` | one ngspice deck for each bench, the block benches, the output load, and in `benches/model/` the model's own decks (an rppd segment, the output stage alone) |
+| `benches/` | one ngspice deck for each bench, the block benches, the output load, the trim code driver, and in `benches/model/` the model's own decks (an rppd segment, the output stage alone) |
 | `kedbiasref/` | `measure.py` (box drift, line regulation, integrated noise), `model.py` (the error model), `model_bench.py` (the model's command bench), `plots.py`, `table.py` (the datasheet's table from a run), and `corners.py` (the configurations of `make crossings` and `make skews`) |
 | `signoff/` | the configuration of the IP, one of kind analog for each drawn block, the copy of the locked limits, and the open items |
 | `tests/` | pytest cases of the measurement code, the error model and the table, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
