@@ -7,6 +7,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import MultipleLocator  # noqa: E402
 import numpy as np  # noqa: E402
 
 from kedbiasref import model  # noqa: E402
@@ -16,6 +17,10 @@ CORNERS = ("typ", "slow", "fast", "res_slow_hbt_fast", "res_fast_hbt_slow")
 RANGES = (("low", "10 uA"), ("high", "40 uA"))
 DRIFT_POINT = re.compile(r"(?P<corner>\w+?)_vdd_3\.3")
 DRIFT_LIMIT = 1.5  # %
+TRIM_TARGET = 10e-6  # A
+TRIM_STEP_LIMIT = 0.3  # %
+TRIM_CHANGES = ((10, "-1 to 0"), (35, "0 to -1"), (60, "-1 to -64"),
+                (85, "-64 to +63"))  # us
 RIPPLE_GOAL = 1.0  # %/V, stretch
 SIZE = (5, 3.2)
 DPI = 100
@@ -33,14 +38,15 @@ def point_folder(run, bench, point):
 
 
 def drift_points(run):
-    """Each corner's drift run folder, mismatch samples left out."""
+    """Each corner's drift run folder at c = 0, mismatch samples left out."""
     bench = run / "spec" / "drift"
     if not bench.is_dir():
         raise MeasureError(f"{bench}: no such bench folder")
     found = {}
     for folder in sorted(bench.iterdir()):
         match = DRIFT_POINT.fullmatch(folder.name)
-        if folder.is_dir() and match and "sample" not in folder.name:
+        skipped = "sample" in folder.name or "trim" in folder.name
+        if folder.is_dir() and match and not skipped:
             found[match["corner"]] = folder
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
@@ -136,6 +142,64 @@ def startup_plot(run, out, bench, column, label, title):
     finish(figure, out, f"{bench}.png")
 
 
+# TRIM
+def trim_code_plot(run, out):
+    figure, (level, step) = plt.subplots(
+        2, 1, figsize=SIZE, dpi=DPI, sharex=True,
+        gridspec_kw={"height_ratios": (2, 1)})
+    for corner in CORNERS:
+        path = point_folder(run, "trim_search", f"{corner}_temp_27_vdd_3.3")
+        table = read_table(path / "trim_search.dat", ["code", "iout"])
+        order = np.argsort(table["code"])
+        code, current = table["code"][order], table["iout"][order]
+        if not np.array_equal(code, np.arange(-64, 64)):
+            raise MeasureError(
+                f"{path}: the codes are not -64 to +63, each once")
+        level.plot(code, current * 1e6, linewidth=1, label=corner)
+        step.plot(code[:-1], np.diff(current) / current[:-1] * 100,
+                  linewidth=0.8)
+    level.axhline(TRIM_TARGET * 1e6, color="grey", linestyle="--",
+                  linewidth=0.8)
+    level.annotate(f"{TRIM_TARGET * 1e6:.2f} uA", (63, TRIM_TARGET * 1e6),
+                   xytext=(-2, -2), textcoords="offset points", ha="right",
+                   va="top", fontsize=6)
+    level.set_ylabel("output (uA)", fontsize=8)
+    level.legend(fontsize=6, loc="upper left")
+    step.axhline(TRIM_STEP_LIMIT, color="grey", linestyle="--", linewidth=0.8)
+    step.set_ylim(0, TRIM_STEP_LIMIT * 1.25)
+    step.set_yticks(np.arange(0, TRIM_STEP_LIMIT + 0.05, 0.1))
+    step.set_xlabel("trim code c", fontsize=8)
+    step.set_ylabel("step to c + 1 (%)", fontsize=8)
+    for axes in (level, step):
+        axes.set_xlim(-64, 63)
+        axes.tick_params(labelsize=7)
+        axes.grid(alpha=0.3)
+    figure.suptitle("Output against trim code, 10 uA, 27 C, 3.3 V\n"
+                    f"{source(f'{len(CORNERS)} corners')}", fontsize=7)
+    finish(figure, out, "trim_code.png")
+
+
+def trim_change_plot(run, out):
+    folder = point_folder(run, "trim_change", "typ")
+    table = read_table(folder / "trim_change.dat", [None, "iout"])
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.plot(table[None] * 1e6, table["iout"] * 1e6, linewidth=0.8)
+    bottom, top = axes.get_ylim()
+    axes.set_ylim(bottom, top + 0.12 * (top - bottom))
+    axes.yaxis.set_major_locator(MultipleLocator(2))
+    for time, label in TRIM_CHANGES:
+        axes.axvline(time, color="grey", linestyle=":", linewidth=0.8)
+        axes.annotate(label, (time, 1), xycoords=("data", "axes fraction"),
+                      xytext=(2, -2), textcoords="offset points", va="top",
+                      fontsize=6)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("output current (uA)")
+    axes.set_title(f"Trim code changed while running, 10 uA\n{source()}",
+                   fontsize=7)
+    axes.grid(alpha=0.3)
+    finish(figure, out, "trim_change.png")
+
+
 # ERROR MODEL
 def model_plot(run, out):
     folder = point_folder(run, "model", "typ_vdd_3.3")
@@ -190,6 +254,11 @@ def main(argv=None):
                      "supply (V)", "Start-up from a 10 us supply ramp")
         startup_plot(args.run, args.out, "startup_enable", "enable",
                      "EN pin (V)", "Start-up from enable")
+        trim_code_plot(args.run, args.out)
+        trim_change_plot(args.run, args.out)
+        startup_plot(args.run, args.out, "trim_undriven", "supply",
+                     "supply (V)",
+                     "Start-up from a 10 us supply ramp, trim pins open")
         model_plot(args.run, args.out)
     except MeasureError as error:
         print(f"plots: error: {error}", file=sys.stderr)
