@@ -64,23 +64,23 @@ XMT0_15 D0 PGF N0_14 VDD sg13_hv_pmos w=1.52u l=4u
 
 * STEERING CASCODES
 * Each unit's current goes to IOUT or to VSS, never nowhere, so its drain
-* stays still when the code changes. The channels are short, because every
-* steering gate that moves onto ICB shares its charge with ICB. W/L follows
-* the unit's current at MPO2C's density.
-XMS6O IOUT GO6 D6 VDD sg13_hv_pmos w=3u l=0.5u
-XMS6S VSS GS6 D6 VDD sg13_hv_pmos w=3u l=0.5u
-XMS5O IOUT GO5 D5 VDD sg13_hv_pmos w=1.5u l=0.5u
-XMS5S VSS GS5 D5 VDD sg13_hv_pmos w=1.5u l=0.5u
-XMS4O IOUT GO4 D4 VDD sg13_hv_pmos w=0.75u l=0.5u
-XMS4S VSS GS4 D4 VDD sg13_hv_pmos w=0.75u l=0.5u
-XMS3O IOUT GO3 D3 VDD sg13_hv_pmos w=0.5u l=0.5u
-XMS3S VSS GS3 D3 VDD sg13_hv_pmos w=0.5u l=0.5u
-XMS2O IOUT GO2 D2 VDD sg13_hv_pmos w=0.5u l=0.5u
-XMS2S VSS GS2 D2 VDD sg13_hv_pmos w=0.5u l=0.5u
-XMS1O IOUT GO1 D1 VDD sg13_hv_pmos w=0.5u l=0.5u
-XMS1S VSS GS1 D1 VDD sg13_hv_pmos w=0.5u l=0.5u
-XMS0O IOUT GO0 D0 VDD sg13_hv_pmos w=0.5u l=0.5u
-XMS0S VSS GS0 D0 VDD sg13_hv_pmos w=0.5u l=0.5u
+* stays still when the code changes. W/L and L follow MPO2C at the unit's
+* current, so each unit sees MPO2's drain voltage over temperature and in
+* both ranges. The stacked units get the smallest useful cascode.
+XMS6O IOUT GO6 D6 VDD sg13_hv_pmos w=6u l=1u ng=2
+XMS6S VSS GS6 D6 VDD sg13_hv_pmos w=6u l=1u ng=2
+XMS5O IOUT GO5 D5 VDD sg13_hv_pmos w=3u l=1u
+XMS5S VSS GS5 D5 VDD sg13_hv_pmos w=3u l=1u
+XMS4O IOUT GO4 D4 VDD sg13_hv_pmos w=1.5u l=1u
+XMS4S VSS GS4 D4 VDD sg13_hv_pmos w=1.5u l=1u
+XMS3O IOUT GO3 D3 VDD sg13_hv_pmos w=0.75u l=1u
+XMS3S VSS GS3 D3 VDD sg13_hv_pmos w=0.75u l=1u
+XMS2O IOUT GO2 D2 VDD sg13_hv_pmos w=0.75u l=1u
+XMS2S VSS GS2 D2 VDD sg13_hv_pmos w=0.75u l=1u
+XMS1O IOUT GO1 D1 VDD sg13_hv_pmos w=0.75u l=1u
+XMS1S VSS GS1 D1 VDD sg13_hv_pmos w=0.75u l=1u
+XMS0O IOUT GO0 D0 VDD sg13_hv_pmos w=0.75u l=1u
+XMS0S VSS GS0 D0 VDD sg13_hv_pmos w=0.75u l=1u
 
 * CASCODE BIAS, FIXED 2.5 UA
 * MB1 is a cascode finger at the cascode's high-range density, so the mirror

@@ -47,11 +47,26 @@ PARAMETERS = {
     "weight_ctat_error_cold_pct": "CTAT summing weight error at -40 C",
     "weight_ctat_error_pct": "CTAT summing weight error at 27 C",
     "weight_ctat_error_hot_pct": "CTAT summing weight error at 125 C",
+    "stage_gain": "I_OUT(0) over the current sunk from PGO, at 27 C",
+    "trim_step_cold_pct": "trim step Delta at -40 C, % of I_OUT(0)",
+    "trim_step_pct": "trim step Delta at 27 C, % of I_OUT(0)",
+    "trim_step_hot_pct": "trim step Delta at 125 C, % of I_OUT(0)",
 }
+TRIM_UNITS = range(7)   # unit k carries 2^k steps
+PARAMETERS |= {
+    f"trim_unit{unit}_error{suffix}_pct": f"trim unit {unit} error at {where}, % of 2^{unit} Delta"
+    for unit in reversed(TRIM_UNITS)
+    for suffix, where in (("_cold", "-40 C"), ("", "27 C"), ("_hot", "125 C"))}
 
 PTAT_KEYS = ("ptat_gain", "ptat_offset_v", "ptat_curvature")
 CTAT_KEYS = ("ctat_vg0_v", "ctat_vbe0_v", "ctat_eta")
 WEIGHT_KEYS = tuple(key for key in PARAMETERS if key.startswith("weight_"))
+STAGE_KEYS = ("stage_gain",) + tuple(key for key in PARAMETERS if key.startswith("trim_"))
+
+TRIM_CODES = np.arange(-64, 64)
+TRIM_OFFSET = 64          # the units are offset binary, u = c + 64
+TRIM_TARGET = 10e-6
+TRIM_LIMIT_PCT = 0.3
 
 
 def parse_table(text, source="table"):
@@ -76,8 +91,10 @@ def parse_table(text, source="table"):
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
         raise ModelError(f"{source}: missing {', '.join(missing)}")
-    if values["r_segment_ohm"] <= 0.0:
-        raise ModelError(f"{source}: r_segment_ohm must be positive")
+    for name in ("r_segment_ohm", "stage_gain", "trim_step_cold_pct", "trim_step_pct",
+                 "trim_step_hot_pct"):
+        if values[name] <= 0.0:
+            raise ModelError(f"{source}: {name} must be positive")
     return values
 
 
@@ -127,13 +144,16 @@ def ctat_current(values, temperature_c):
     return vbe(values, temperature_c) / resistance(values, temperature_c, R1A_SEGMENTS)
 
 
+def parabola(values, name, temperature_c):
+    """A parameter over temperature, through name_cold_pct, name_pct and name_hot_pct."""
+    points = [values[f"{name}{suffix}_pct"] for suffix in ("_cold", "", "_hot")]
+    coefficients = np.polyfit([-40.0, T0_C, 125.0], points, 2)
+    return np.polyval(coefficients, np.asarray(temperature_c, dtype=float))
+
+
 def weight_error(values, term, temperature_c):
     """Weight error of one term, a parabola through -40, 27 and 125 C."""
-    points = [values[f"weight_{term}_error_cold_pct"],
-              values[f"weight_{term}_error_pct"],
-              values[f"weight_{term}_error_hot_pct"]]
-    coefficients = np.polyfit([-40.0, T0_C, 125.0], points, 2)
-    return np.polyval(coefficients, np.asarray(temperature_c, dtype=float)) / 100.0
+    return parabola(values, f"weight_{term}_error", temperature_c) / 100.0
 
 
 def output_current(values, temperature_c, weights=(W_PTAT, W_CTAT)):
@@ -145,14 +165,88 @@ def output_current(values, temperature_c, weights=(W_PTAT, W_CTAT)):
             * ctat_current(values, temperature_c))
 
 
-def drift_pct(values, temperature_c=TEMPERATURES, weights=(W_PTAT, W_CTAT)):
-    current = output_current(values, temperature_c, weights)
-    reference = output_current(values, T0_C, weights)
+# TRIM
+def trim_step(values, temperature_c):
+    """Delta(T), the step of the trim as a share of I_OUT(0)."""
+    return parabola(values, "trim_step", temperature_c) / 100.0
+
+
+def trim_unit_error(values, unit, temperature_c):
+    """e_k(T), the error of unit k against 2^k Delta."""
+    return parabola(values, f"trim_unit{unit}_error", temperature_c) / 100.0
+
+
+def trim_bits(code):
+    """Bits b_k of u = c + 64, one array a unit, for codes -64 to +63."""
+    code = np.asarray(code)
+    if not (np.all(code == np.round(code)) and np.all((code >= -64) & (code <= 63))):
+        raise ModelError("trim: a code is not an integer from -64 to +63")
+    offset = code.astype(int) + TRIM_OFFSET
+    return [(offset >> unit) & 1 for unit in TRIM_UNITS]
+
+
+def trim_factor(values, code, temperature_c=T0_C):
+    """k(c) = I_OUT(c) / I_OUT(0) from the unit weights.
+
+    k(c) = 1 + Delta [sum_k b_k(u) 2^k (1 + e_k) - 64 (1 + e_6)], u = c + 64.
+    The last term takes away the 64 unit that c = 0 holds, so that k(0) = 1
+    exactly; with no unit errors k(c) = 1 + c Delta.
+    """
+    weight = sum(bit * 2**unit * (1.0 + trim_unit_error(values, unit, temperature_c))
+                 for unit, bit in zip(TRIM_UNITS, trim_bits(code)))
+    at_zero = 2**6 * (1.0 + trim_unit_error(values, 6, temperature_c))
+    return 1.0 + trim_step(values, temperature_c) * (weight - at_zero)
+
+
+def untrimmed_current(values):
+    """I_OUT(0) at 27 C, absolute: G I_REF.
+
+    output_current is the current that the summing mirror's bank sinks from
+    PGO in low range: the core currents are fitted as simulated, and the
+    weight errors hold the bank's unit-to-diode ratio. G, the output stage's
+    gain at c = 0, is read at 27 C from the output stage's own deck, whose
+    sink stand-in brings PGO near the same current.
+    """
+    return values["stage_gain"] * output_current(values, T0_C)
+
+
+def trimmed_current(values, code, temperature_c=T0_C):
+    """I_OUT(c, T) = G I_REF(T) k(c, T), low range.
+
+    G is held at its 27 C value over temperature, as the drift at c = 0
+    takes the output stage at unit gain.
+    """
+    return (values["stage_gain"] * output_current(values, temperature_c)
+            * trim_factor(values, code, temperature_c))
+
+
+def drift_pct(values, temperature_c=TEMPERATURES, weights=(W_PTAT, W_CTAT), code=0):
+    """I(T) k(c, T) against its 27 C value, in %; k(0, T) = 1."""
+    current = (output_current(values, temperature_c, weights)
+               * trim_factor(values, code, temperature_c))
+    reference = output_current(values, T0_C, weights) * trim_factor(values, code, T0_C)
     return (current / reference - 1.0) * 100.0
 
 
-def box_drift_pct(values, temperature_c=TEMPERATURES, weights=(W_PTAT, W_CTAT)):
-    return float(np.max(np.abs(drift_pct(values, temperature_c, weights))))
+def box_drift_pct(values, temperature_c=TEMPERATURES, weights=(W_PTAT, W_CTAT), code=0):
+    return float(np.max(np.abs(drift_pct(values, temperature_c, weights, code))))
+
+
+def trim_search(values, target=TRIM_TARGET):
+    """The code whose 27 C current is nearest the target, and its error in %.
+
+    values may hold arrays of drawn parts; code and error are then arrays.
+    """
+    codes = TRIM_CODES.reshape((-1,) + (1,) * np.ndim(untrimmed_current(values)))
+    current = trimmed_current(values, codes)
+    best = np.argmin(np.abs(current - target), axis=0)
+    nearest = np.take_along_axis(current, np.expand_dims(best, 0), axis=0)[0]
+    return TRIM_CODES[best], (nearest / target - 1.0) * 100.0
+
+
+def trim_reach(values, target=TRIM_TARGET):
+    """The untrimmed currents that c = +63 and c = -64 bring to the target."""
+    return target / trim_factor(values, 63), target / trim_factor(values, -64)
 
 
 # FITS TO BLOCK SIMULATIONS
@@ -205,40 +299,123 @@ def fit_error_pct(model_current, simulated_current):
                  / np.abs(simulated_current).max() * 100.0)
 
 
-def agreement_pct(values, temperature_c, simulated_current):
+def agreement_pct(values, temperature_c, simulated_current, code=0):
     """Largest gap between the model's drift and the transistors', % of the 27 C value."""
     temperature_c, simulated_current = _checked(temperature_c, simulated_current, "drift", 2)
     if not temperature_c.min() <= T0_C <= temperature_c.max():
         raise ModelError("drift: the sweep does not hold 27 C")
     reference = np.interp(T0_C, temperature_c, simulated_current)
     simulated = (simulated_current / reference - 1.0) * 100.0
-    return float(np.max(np.abs(drift_pct(values, temperature_c) - simulated)))
+    return float(np.max(np.abs(drift_pct(values, temperature_c, code=code) - simulated)))
+
+
+TRIM_FIT_CODES = (-64, -63, -62, -60, -56, -48, -32, 0)   # c = -64, then u = 2^k
+
+
+def _trim_currents(code, current):
+    """I_OUT by code; the codes must hold each of TRIM_FIT_CODES once."""
+    code = np.asarray(code, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if code.ndim != 1 or code.shape != current.shape:
+        raise ModelError("trim: codes and currents differ in shape")
+    if len(set(code.tolist())) != code.size or not set(TRIM_FIT_CODES) <= set(code.tolist()):
+        raise ModelError("trim: the codes must hold "
+                         f"{', '.join(map(str, TRIM_FIT_CODES))}, once each")
+    if not np.all(np.isfinite(current)) or np.any(current <= 0.0):
+        raise ModelError("trim: a current is not positive and finite")
+    return dict(zip(code.astype(int).tolist(), current))
+
+
+def fit_trim_units(code, current):
+    """Delta and the unit errors in % at one temperature, from I_OUT at TRIM_FIT_CODES.
+
+    Unit k alone carries I_k = I(2^k - 64) - I(-64); u = 64 is c = 0. Delta is
+    the mean step over the whole range, sum I_k / (127 I(0)), and
+    e_k = I_k / (2^k Delta I(0)) - 1, so that sum 2^k e_k = 0.
+    """
+    at = _trim_currents(code, current)
+    unit_current = np.array([at[2**unit - TRIM_OFFSET] - at[-64] for unit in TRIM_UNITS])
+    if np.any(unit_current <= 0.0):
+        raise ModelError("trim: a unit adds no current")
+    step = unit_current.sum() / (127.0 * at[0])
+    errors = unit_current / (2.0**np.arange(7) * step * at[0]) - 1.0
+    return float(step * 100.0), (errors * 100.0).tolist()
+
+
+def fit_trim(code, cold, typical, hot):
+    """The trim's parameters from I_OUT at TRIM_FIT_CODES at -40, 27 and 125 C."""
+    values = {}
+    for suffix, current in (("_cold", cold), ("", typical), ("_hot", hot)):
+        step, errors = fit_trim_units(code, current)
+        values[f"trim_step{suffix}_pct"] = step
+        for unit in TRIM_UNITS:
+            values[f"trim_unit{unit}_error{suffix}_pct"] = errors[unit]
+    return values
+
+
+def trim_fit_error_pct(values, code, cold, typical, hot, check=63):
+    """Largest gap of k(check) from the simulated I(check) / I(0), in % of I_OUT(0).
+
+    Taken at -40, 27 and 125 C. The fit holds the codes of TRIM_FIT_CODES
+    exactly; at c = +63 every unit is on, so the gap shows how far the units
+    fail to add.
+    """
+    gaps = []
+    for temperature, current in ((-40.0, cold), (T0_C, typical), (125.0, hot)):
+        at = _trim_currents(code, current)
+        if check not in at:
+            raise ModelError(f"trim: no current at code {check}")
+        gaps.append(trim_factor(values, check, temperature) - at[check] / at[0])
+    return float(np.max(np.abs(gaps)) * 100.0)
 
 
 # MISMATCH YIELD
-def drift_yield(nominal, samples, draws=1000, seed=1, limit_pct=DRIFT_LIMIT_PCT):
-    """Share of drawn parts within the drift limit.
+def draw_parts(nominal, samples, draws=1000, seed=1):
+    """Parameters of drawn parts, one array of draws a parameter.
 
     Each block's parameters are drawn from a normal distribution around the
     nominal set, with the covariance of that block's mismatch samples. The
-    blocks hold separate devices, so their draws are independent.
-    Returns (yield, drift of each draw in %).
+    blocks hold separate devices, so their draws are independent. The output
+    stage and its trim units are drawn last, so that the cores and the
+    summing mirror draw the same parts with or without them.
     """
     if len(samples) < 3:
         raise ModelError(f"yield: {len(samples)} mismatch samples, at least 3 are needed")
     generator = np.random.default_rng(seed)
     drawn = {name: np.full(draws, value) for name, value in nominal.items()}
-    for keys in (PTAT_KEYS, CTAT_KEYS, WEIGHT_KEYS):
+    for keys in (PTAT_KEYS, CTAT_KEYS, WEIGHT_KEYS, STAGE_KEYS):
         matrix = np.array([[sample[key] for key in keys] for sample in samples])
         covariance = np.atleast_2d(np.cov(matrix, rowvar=False))
         offsets = generator.multivariate_normal(np.zeros(len(keys)), covariance, size=draws,
                                                 method="eigh")
         for column, key in enumerate(keys):
             drawn[key] = nominal[key] + offsets[:, column]
+    return drawn
+
+
+def drift_yield(nominal, samples, draws=1000, seed=1, limit_pct=DRIFT_LIMIT_PCT):
+    """Share of drawn parts within the drift limit, at c = 0.
+
+    Returns (yield, drift of each draw in %).
+    """
+    drawn = draw_parts(nominal, samples, draws, seed)
     temperature = TEMPERATURES[:, None]
     drift = drift_pct(drawn, temperature)
     box = np.max(np.abs(drift), axis=0)
     return float(np.mean(box <= limit_pct)), box
+
+
+def trimmed_yield(nominal, samples, draws=1000, seed=1, target=TRIM_TARGET,
+                  limit_pct=TRIM_LIMIT_PCT):
+    """Share of drawn parts that the code nearest the target brings within the limit.
+
+    Each part's untrimmed current is G I_REF at 27 C (untrimmed_current), and
+    its code is searched on its own unit weights. Returns (yield, error of
+    each draw in %).
+    """
+    drawn = draw_parts(nominal, samples, draws, seed)
+    _, error = trim_search(drawn, target)
+    return float(np.mean(np.abs(error) <= limit_pct)), error
 
 
 def yield_lower_bound(fraction, draws, confidence=0.95):

@@ -18,8 +18,9 @@ BLOCK_DECKS = {
     "sum_mirror": ROOT / "benches/sum_mirror.sp",
 }
 SEGMENT_DECK = ROOT / "benches/model/rppd_segment.sp"
-STAGE_DECK = ROOT / "benches/model/output_stage.sp"
+TRIM_DECK = ROOT / "benches/model/output_trim.sp"
 DRIFT_DECK = ROOT / "benches/drift.sp"
+TRIM_ENDS = {"trim_low": -64, "trim_high": 63}
 
 ERRORS = re.compile(
     r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
@@ -71,6 +72,15 @@ def compose(deck, header, netlist):
     lines = expand(deck, subcircuits(netlist_text))
     title, body = lines[0], lines[1:]
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
+
+
+def drift_at_code(header, netlist, code):
+    """The whole IP's drift deck with its pins driven to one code."""
+    text, count = re.subn(r"(?im)^\.param\s+trim\s*=\s*0\s*$", f".param trim={code}",
+                          compose(DRIFT_DECK, header, netlist))
+    if count != 1:
+        raise BenchError(f"{DRIFT_DECK} sets the code in {count} lines, not one")
+    return text
 
 
 def mismatch_header(header_text, seed):
@@ -167,8 +177,28 @@ def block_noise(path, block="xdut"):
     return vectors["frequency"], np.sqrt(sum(vectors[name]**2 for name in inside))
 
 
+def trim_parameters(folder, header, netlist):
+    """The output stage's gain and the trim's parameters from one run of its deck.
+
+    Returns the parameters and the fit's gap at c = +63, which is not fitted.
+    """
+    run = simulate("output_trim", compose(TRIM_DECK, header, netlist), folder / "output_trim")
+    try:
+        data = read_table(folder / "output_trim/output_trim.dat",
+                          [None, "iout_cold", "iout", "iout_hot"])
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    currents = (data[None], data["iout_cold"], data["iout"], data["iout_hot"])
+    values = {"stage_gain": figure(run, "stage_gain", "output_trim")} | model.fit_trim(*currents)
+    return values, model.trim_fit_error_pct(values, *currents)
+
+
 def block_parameters(folder, header, netlist, resistor, noise=True):
-    """Fit the model's block parameters from one run of each block bench."""
+    """Fit the model's block parameters from one run of each block bench.
+
+    The output stage's noise comes from its trim deck at c = 0, where the
+    64 unit runs to IOUT with the fixed part, as in the untrimmed IP.
+    """
     runs = {name: simulate(name, compose(deck, header, netlist), folder / name)
             for name, deck in BLOCK_DECKS.items()}
     values = dict(resistor)
@@ -178,18 +208,29 @@ def block_parameters(folder, header, netlist, resistor, noise=True):
     values |= model.fit_ctat(ctat_t, ctat_i, resistor)
     for key in model.WEIGHT_KEYS:
         values[key] = figure(runs["sum_mirror"], key, "sum_mirror")
+    trim, trim_fit_error = trim_parameters(folder, header, netlist)
+    values |= trim
     fits = {
         "ptat_fit_error_pct": model.fit_error_pct(model.ptat_current(values, ptat_t), ptat_i),
         "ctat_fit_error_pct": model.fit_error_pct(model.ctat_current(values, ctat_t), ctat_i),
+        "trim_fit_error_pct": trim_fit_error,
     }
     densities = None
     if noise:
-        densities = [block_noise(folder / f"{name}/{name}_noise.raw") for name in BLOCK_DECKS]
+        densities = [block_noise(folder / f"{name}/{name}_noise.raw")
+                     for name in (*BLOCK_DECKS, "output_trim")]
     return values, fits, densities
 
 
 # MAIN
 def run(corner, typical, seeds, draws):
+    """The model's figures at one corner.
+
+    The absolute output current, which the trim is judged on, is the
+    model's I_REF at 27 C (the current that the summing mirror's bank sinks
+    from PGO, from the block fits) times the output stage's gain at c = 0
+    from the output stage's trim deck. The model otherwise holds ratios.
+    """
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -216,9 +257,24 @@ def run(corner, typical, seeds, draws):
     printed["drift_error_pct"] = max(errors.values())
     printed["model_drift_pct"] = model.box_drift_pct(values)
 
+    # WHOLE IP AT THE END CODES
+    # Both ranges, as at c = 0; the unit weights are fitted in low range.
+    for name, code in TRIM_ENDS.items():
+        simulate(f"drift_{name}", drift_at_code(header, netlist, code), folder / f"drift_{name}")
+        errors = [model.agreement_pct(values, *table(folder / f"drift_{name}/drift_{state}.dat",
+                                                     "iout"), code=code)
+                  for state in ("low", "high")]
+        printed[f"drift_error_{name}_pct"] = max(errors)
+        printed[f"model_drift_{name}_pct"] = model.box_drift_pct(values, code=code)
+
+    # TRIM
+    reach_low, reach_high = model.trim_reach(values)
+    printed["model_iout_ua"] = model.untrimmed_current(values) * 1e6
+    printed["trim_step_pct"] = values["trim_step_pct"]
+    printed["trim_reach_low_ua"] = reach_low * 1e6
+    printed["trim_reach_high_ua"] = reach_high * 1e6
+
     # NOISE
-    simulate("output_stage", compose(STAGE_DECK, header, netlist), folder / "output_stage")
-    densities.append(block_noise(folder / "output_stage/output_stage_noise.raw"))
     frequency = densities[0][0]
     for other, _ in densities[1:]:
         if not np.allclose(other, frequency):
@@ -244,6 +300,17 @@ def run(corner, typical, seeds, draws):
             printed[f"yield_{state}_pct"] = share * 100.0
             printed[f"yield_{state}_lower_pct"] = model.yield_lower_bound(share, draws) * 100.0
             printed[f"drift_3sigma_{state}_pct"] = float(np.mean(box) + 3.0 * np.std(box))
+        # The same parts as the low-range drift yield (stream 1), each
+        # trimmed to the code nearest 10.00 uA on its own unit weights.
+        share, error = model.trimmed_yield(values, samples, draws=draws, seed=1)
+        printed["trim_yield_pct"] = share * 100.0
+        printed["trim_yield_lower_pct"] = model.yield_lower_bound(share, draws) * 100.0
+        printed["trim_error_max_pct"] = float(np.max(np.abs(error)))
+        untrimmed = model.untrimmed_current(model.draw_parts(values, samples, draws, seed=1))
+        printed["model_iout_sigma_pct"] = float(np.std(untrimmed) / np.mean(untrimmed) * 100.0)
+    for name, value in printed.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not finite")
     return printed
 
 

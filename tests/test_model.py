@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from kedbiasref import model
-from kedbiasref.model_bench import BenchError, block_noise, expand, mismatch_header
+from kedbiasref.model_bench import BenchError, block_noise, drift_at_code, expand, mismatch_header
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -27,8 +27,23 @@ def balanced():
     vg0 = vbe0 + model.W_PTAT * ptat_at_27 * 25 * R_SEGMENT / model.W_CTAT
     values = dict.fromkeys(model.PARAMETERS, 0.0)
     values |= {"r_segment_ohm": R_SEGMENT, "ptat_gain": 1.0, "ctat_vg0_v": vg0,
-               "ctat_vbe0_v": vbe0, "ctat_eta": 1.0}
+               "ctat_vbe0_v": vbe0, "ctat_eta": 1.0, "stage_gain": 1.0}
+    values |= ideal_trim(0.236)
     return values, ptat_at_27
+
+
+def ideal_trim(step_pct):
+    """A trim step flat over temperature and no unit errors."""
+    values = {key: 0.0 for key in model.PARAMETERS if key.startswith("trim_unit")}
+    return values | {"trim_step_cold_pct": step_pct, "trim_step_pct": step_pct,
+                     "trim_step_hot_pct": step_pct}
+
+
+def at_target(values, code_position, target=10e-6):
+    """values with the stage gain set so that k = 1 + code_position Delta meets the target."""
+    reference = model.output_current(values, 27.0)
+    step = values["trim_step_pct"] / 100
+    return dict(values, stage_gain=target / (reference * (1 + code_position * step)))
 
 
 # EQUATIONS
@@ -125,6 +140,163 @@ def test_fit_error_factor_of_two():
     assert model.fit_error_pct([2.0, 2.0], [1.0, 1.0]) == pytest.approx(100.0)
 
 
+# TRIM
+
+def test_ideal_units_give_the_line():
+    values, _ = balanced()
+    codes = np.arange(-64, 64)
+    for temperature in (-40.0, 27.0, 125.0):
+        assert model.trim_factor(values, codes, temperature) == pytest.approx(
+            1 + codes * 0.00236, rel=1e-12)
+
+
+def test_unit_6_error_moves_the_carry_step():
+    """c = -1 holds units 0 to 5 (63 steps), c = 0 the 64 unit alone:
+    k(0) - k(-1) = Delta (64 (1 + e_6) - 63) = Delta (1 + 64 e_6)."""
+    values, _ = balanced()
+    for error_pct, steps in ((1.0, 1.64), (-1.0, 0.36)):
+        values["trim_unit6_error_pct"] = error_pct
+        values["trim_unit6_error_cold_pct"] = error_pct
+        values["trim_unit6_error_hot_pct"] = error_pct
+        assert model.trim_factor(values, 0) == 1.0
+        step = model.trim_factor(values, 0) - model.trim_factor(values, -1)
+        assert step == pytest.approx(steps * 0.00236, rel=1e-9)
+        # the codes on one side of the carry keep their ideal steps
+        step = model.trim_factor(values, -1) - model.trim_factor(values, -2)
+        assert step == pytest.approx(0.00236, rel=1e-9)
+        assert model.trim_factor(values, 63) == pytest.approx(1 + 63 * 0.00236, rel=1e-12)
+
+
+def test_unit_0_error_moves_odd_codes_only():
+    values, _ = balanced()
+    values["trim_unit0_error_pct"] = 10.0
+    assert model.trim_factor(values, -63) == pytest.approx(1 - 64 * 0.00236 + 1.1 * 0.00236)
+    assert model.trim_factor(values, -62) == pytest.approx(1 - 62 * 0.00236, rel=1e-12)
+
+
+def test_code_outside_the_range_fails():
+    values, _ = balanced()
+    for code in (64, -65, 1.5):
+        with pytest.raises(model.ModelError, match="-64 to \\+63"):
+            model.trim_factor(values, code)
+
+
+def test_trim_search_picks_the_nearer_neighbour():
+    values, _ = balanced()
+    step = 0.00236
+    for position, code in ((2.6, 3), (2.4, 2), (-5.3, -5), (-5.7, -6)):
+        found, error = model.trim_search(at_target(values, position))
+        assert found == code
+        assert error == pytest.approx(((1 + code * step) / (1 + position * step) - 1) * 100,
+                                      rel=1e-9)
+
+
+def test_trim_search_follows_the_unit_weights():
+    """With e_6 = +5 %, k(-1) = 1 - 4.2 Delta and k(-2) = 1 - 5.2 Delta.
+    A target at 1 - 2.2 Delta lies 2.0 Delta above k(-1) and 2.2 Delta below
+    k(0); the ideal line would put it nearer -2 than 0 as well, but its
+    nearest is -1 on the unit weights."""
+    values, _ = balanced()
+    values |= {"trim_unit6_error_cold_pct": 5.0, "trim_unit6_error_pct": 5.0,
+               "trim_unit6_error_hot_pct": 5.0}
+    found, error = model.trim_search(at_target(values, -2.2))
+    assert found == -1
+    assert error == pytest.approx(((1 - 4.2 * 0.00236) / (1 - 2.2 * 0.00236) - 1) * 100,
+                                  rel=1e-9)
+
+
+def test_trim_search_of_drawn_parts():
+    values, _ = balanced()
+    gains = [at_target(values, position)["stage_gain"] for position in (2.6, -5.7, 0.0)]
+    codes, errors = model.trim_search(dict(values, stage_gain=np.array(gains)))
+    assert codes.tolist() == [3, -6, 0]
+    assert errors[2] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_trim_reach_of_ideal_units():
+    values, _ = balanced()
+    low, high = model.trim_reach(values)
+    assert low == pytest.approx(10e-6 / (1 + 63 * 0.00236), rel=1e-12)
+    assert high == pytest.approx(10e-6 / (1 - 64 * 0.00236), rel=1e-12)
+
+
+def test_trimmed_current_is_gain_times_reference_times_k():
+    values, _ = balanced()
+    values["stage_gain"] = 0.98
+    expected = 0.98 * model.output_current(values, 27.0) * (1 + 10 * 0.00236)
+    assert model.trimmed_current(values, 10) == pytest.approx(expected, rel=1e-12)
+    assert model.untrimmed_current(values) == pytest.approx(expected / (1 + 10 * 0.00236))
+
+
+def test_drift_at_a_code_by_hand():
+    """Flat I_REF, Delta 0.2 % at 27 C and 0.22 % at -40 and 125 C: at c = +63
+    the drift is (1 + 63 x 0.0022) / (1 + 63 x 0.002) - 1; at c = -64 it
+    falls, by (1 - 64 x 0.0022) / (1 - 64 x 0.002) - 1; c = 0 stays flat."""
+    values, _ = balanced()
+    values |= {"trim_step_cold_pct": 0.22, "trim_step_pct": 0.2, "trim_step_hot_pct": 0.22}
+    high = ((1 + 63 * 0.0022) / (1 + 63 * 0.002) - 1) * 100
+    low = ((1 - 64 * 0.0022) / (1 - 64 * 0.002) - 1) * 100
+    assert model.box_drift_pct(values, code=63) == pytest.approx(high, rel=1e-9)
+    assert model.box_drift_pct(values, code=-64) == pytest.approx(-low, rel=1e-9)
+    assert model.drift_pct(values, [125.0], code=-64)[0] < 0
+    assert model.box_drift_pct(values, code=0) < 1e-12
+
+
+def trim_currents(values, temperature, reference=10e-6):
+    return [reference * model.trim_factor(values, code, temperature)
+            for code in model.TRIM_FIT_CODES]
+
+
+def test_fit_trim_recovers_the_units():
+    truth, _ = balanced()
+    truth |= {"trim_step_cold_pct": 0.25, "trim_step_pct": 0.236, "trim_step_hot_pct": 0.22}
+    # Delta is the mean step, so the errors must hold sum 2^k e_k = 0: e_6 takes up the rest.
+    errors = [0.8, -1.2, 0.5, 2.0, -0.7, 1.1]
+    errors.append(-sum(2**unit * error for unit, error in enumerate(errors)) / 64)
+    for unit, error in zip(model.TRIM_UNITS, errors):
+        truth[f"trim_unit{unit}_error_pct"] = error
+        truth[f"trim_unit{unit}_error_cold_pct"] = 2 * error
+        truth[f"trim_unit{unit}_error_hot_pct"] = -error
+    currents = [trim_currents(truth, temperature) for temperature in (-40.0, 27.0, 125.0)]
+    fit = model.fit_trim(model.TRIM_FIT_CODES, *currents)
+    assert len(fit) == 24
+    for key, value in fit.items():
+        assert value == pytest.approx(truth[key], abs=1e-9), key
+
+
+def test_fit_trim_by_hand():
+    """Units of 1, 2, ..., 64 nA on 900 nA at c = -64, with unit 6 at 66 nA:
+    I(0) = 966 nA, Delta = 129 / (127 x 966), e_6 = 66 / (64 Delta 966) - 1."""
+    units = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 66.0]
+    current = [900.0] + [900.0 + unit for unit in units]
+    step, errors = model.fit_trim_units(model.TRIM_FIT_CODES, current)
+    assert step == pytest.approx(129 / (127 * 966) * 100, rel=1e-12)
+    assert errors[6] == pytest.approx((66 / (64 * 129 / 127) - 1) * 100, rel=1e-12)
+    assert errors[0] == pytest.approx((127 / 129 - 1) * 100, rel=1e-12)
+
+
+def test_fit_trim_needs_its_codes():
+    current = [900.0, 901, 902, 904, 908, 916, 932, 964]
+    with pytest.raises(model.ModelError, match="codes must hold"):
+        model.fit_trim_units([-64, -63, -62, -60, -56, -48, -32, 1], current)
+    with pytest.raises(model.ModelError, match="adds no current"):
+        model.fit_trim_units(model.TRIM_FIT_CODES, [900.0] * 8)
+    with pytest.raises(model.ModelError, match="positive and finite"):
+        model.fit_trim_units(model.TRIM_FIT_CODES, current[:-1] + [float("nan")])
+
+
+def test_trim_fit_error_at_63():
+    """An I(+63) 0.1 % of I(0) above the sum of the units reads 0.1 %."""
+    values, _ = balanced()
+    codes = list(model.TRIM_FIT_CODES) + [63]
+    currents = []
+    for temperature in (-40.0, 27.0, 125.0):
+        currents.append(trim_currents(values, temperature) + [10e-6 * (1 + 63 * 0.00236)])
+    assert model.trim_fit_error_pct(values, codes, *currents) == pytest.approx(0.0, abs=1e-9)
+    currents[2][-1] += 10e-6 * 0.001
+    assert model.trim_fit_error_pct(values, codes, *currents) == pytest.approx(0.1, rel=1e-6)
+
+
 # YIELD
 
 def test_yield_without_spread_follows_nominal():
@@ -167,6 +339,44 @@ def test_yield_needs_samples():
     values, _ = balanced()
     with pytest.raises(model.ModelError, match="mismatch samples"):
         model.drift_yield(values, [values])
+
+
+def test_trimmed_yield_without_spread_follows_nominal():
+    """The nominal part sits 0.4 steps from code 3: an error near 0.094 %."""
+    values, _ = balanced()
+    values = at_target(values, 2.6)
+    assert model.trimmed_yield(values, [values] * 5)[0] == 1.0
+    assert model.trimmed_yield(values, [values] * 5, limit_pct=0.09)[0] == 0.0
+
+
+def test_trimmed_yield_of_a_known_share():
+    """A 2 % spread of the stage gain spans some 13 steps of 0.15 %, well
+    inside the reach of 64 steps, so the trimmed error is near uniform
+    within half a step: 0.03 % of limit passes 0.03 / 0.075 = 40 % of the
+    parts."""
+    values, _ = balanced()
+    values |= ideal_trim(0.15)
+    values = at_target(values, 0.0)
+    generator = np.random.default_rng(5)
+    samples = [dict(values, stage_gain=gain)
+               for gain in values["stage_gain"] * (1 + generator.normal(0.0, 0.02, 200))]
+    share, error = model.trimmed_yield(values, samples, draws=4000, seed=3, limit_pct=0.03)
+    assert share == pytest.approx(0.4, abs=0.03)
+    assert np.max(np.abs(error)) == pytest.approx(0.075, abs=0.005)
+    assert error.shape == (4000,)
+
+
+def test_drift_yield_draws_do_not_move_with_the_trim():
+    """The stage and trim parameters are drawn last, so a trim spread leaves
+    the drift draws as they were."""
+    values, _ = balanced()
+    generator = np.random.default_rng(7)
+    samples = [dict(values, ptat_gain=gain) for gain in 1.0 + generator.normal(0.0, 0.05, 20)]
+    _, before = model.drift_yield(values, samples, draws=200, seed=3)
+    samples = [dict(sample, stage_gain=1 + 0.01 * index, trim_step_pct=0.236 + 0.001 * index)
+               for index, sample in enumerate(samples)]
+    _, after = model.drift_yield(values, samples, draws=200, seed=3)
+    assert after == pytest.approx(before, rel=1e-12)
 
 
 def test_yield_lower_bound_all_pass():
@@ -229,6 +439,29 @@ def test_garbled_table_fails():
         model.read_table(CASES / "model_garbled.txt")
 
 
+def test_table_missing_a_trim_parameter_fails():
+    with pytest.raises(model.ModelError, match="missing trim_unit3_error_hot_pct$"):
+        model.read_table(CASES / "model_trim_missing.txt")
+
+
+def test_garbled_trim_parameter_fails():
+    with pytest.raises(model.ModelError, match="line 18: trim_step_pct is not a number"):
+        model.read_table(CASES / "model_trim_garbled.txt")
+
+
+def test_table_of_the_trim_round_trip():
+    values, _ = balanced()
+    values |= {"trim_unit2_error_cold_pct": -1.25, "stage_gain": 0.9987}
+    assert model.parse_table(model.format_table(values)) == values
+
+
+def test_trim_step_not_positive_fails():
+    values, _ = balanced()
+    values["trim_step_hot_pct"] = -0.236
+    with pytest.raises(model.ModelError, match="trim_step_hot_pct must be positive"):
+        model.parse_table(model.format_table(values))
+
+
 def test_unknown_parameter_fails():
     with pytest.raises(model.ModelError, match="unknown parameter"):
         model.parse_table("r_segment_ohn = 5e3\n")
@@ -253,6 +486,15 @@ def test_mismatch_header_swaps_five_sections_and_the_seed():
 def test_mismatch_header_without_sections_fails():
     with pytest.raises(BenchError, match="0 of the five"):
         mismatch_header(".option seed=1\n", 2)
+
+
+def test_drift_deck_at_a_code(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "netlist.spice").write_text("* netlist\n")
+    text = drift_at_code(tmp_path / "header.spice", tmp_path / "netlist.spice", -64)
+    assert text.count(".param trim=-64\n") == 1
+    assert ".param trim=0" not in text
+    assert "code={trim}" in text
 
 
 def test_expand_leaves_out_supplied_blocks(tmp_path):

@@ -130,7 +130,7 @@ Each is a patch that `signoff run` applies to a copy of the project, and must tu
 |---|---|
 | `ip/` | the six blocks and the top level |
 | `layout/` | the KLayout script of the drawn core, and its pictures |
-| `benches/` | one ngspice deck for each bench, the block benches, the output load, the trim code driver, and in `benches/model/` the model's own decks (an rppd segment, the output stage alone) |
+| `benches/` | one ngspice deck for each bench, the block benches, the output load, the trim code driver, and in `benches/model/` the model's own decks (an rppd segment, the output stage with the trim decoder) |
 | `kedbiasref/` | `measure.py` (box drift, line regulation, integrated noise), `model.py` (the error model), `model_bench.py` (the model's command bench), `plots.py`, `table.py` (the datasheet's table from a run), and `corners.py` (the configurations of `make crossings` and `make skews`) |
 | `signoff/` | the configuration of the IP, one of kind analog for each drawn block, the copy of the locked limits, and the open items |
 | `tests/` | pytest cases of the measurement code, the error model and the table, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
