@@ -2,34 +2,29 @@
 
 .subckt trim_decode VDD VSS ICB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0
 
-* The code c is two's complement, and the units are offset binary (c + 64),
-* so only the sign bit is decoded the other way round: its 64 unit goes to
-* IOUT while TRIM6 is low.
+* The units count offset binary (c + 64), so only the sign bit is decoded
+* the other way round: its 64 unit goes to IOUT while TRIM6 is low.
 *
-* Each pin has a weak pull-down, so an open bus reads c = 0 and the IP runs
-* at its untrimmed value before the chip's fuses are read. The pull-downs
-* are long channels with their gates on VDD, about 1 uA from a pin held high.
-*
-* Each steering gate is put on ICB by a transmission gate and on VDD by a
-* weak, long pull-up. The gate that goes to ICB therefore arrives first and
-* the one that goes to VDD follows tens of ns later, so the two cascodes of
-* a unit switch make-before-break and the unit's drain never floats.
+* A steering gate goes to ICB through a transmission gate and to VDD through
+* a weak, long pull-up. The gate that goes to ICB therefore arrives first and
+* the other follows tens of ns later, so the two cascodes of a unit switch
+* make-before-break and the unit's drain never floats.
 
 * BIT 6, SIGN
-XPD6 TRIM6 VDD VSS VSS sg13_hv_nmos w=0.5u l=40u
+XPD6 TRIM6 VDD VSS VSS sg13_hv_nmos w=0.5u l=160u     ; always on, about 1 uA from a pin held high, so an open pin reads low before the fuses are read
 XI6AN TB6 TRIM6 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XI6AP TB6 TRIM6 VDD VDD sg13_hv_pmos w=2u l=0.5u
 XI6BN TD6 TB6 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XI6BP TD6 TB6 VDD VDD sg13_hv_pmos w=2u l=0.5u
 XGO6N GO6 TB6 ICB VSS sg13_hv_nmos w=1u l=0.5u
 XGO6P GO6 TD6 ICB VDD sg13_hv_pmos w=1u l=0.5u
-XGO6U GO6 TB6 VDD VDD sg13_hv_pmos w=0.5u l=4u
+XGO6U GO6 TB6 VDD VDD sg13_hv_pmos w=0.5u l=4u        ; weak, for make-before-break
 XGS6N GS6 TD6 ICB VSS sg13_hv_nmos w=1u l=0.5u
 XGS6P GS6 TB6 ICB VDD sg13_hv_pmos w=1u l=0.5u
 XGS6U GS6 TD6 VDD VDD sg13_hv_pmos w=0.5u l=4u
 
 * BIT 5
-XPD5 TRIM5 VDD VSS VSS sg13_hv_nmos w=0.5u l=40u
+XPD5 TRIM5 VDD VSS VSS sg13_hv_nmos w=0.5u l=160u
 XI5AN TB5 TRIM5 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XI5AP TB5 TRIM5 VDD VDD sg13_hv_pmos w=2u l=0.5u
 XI5BN TD5 TB5 VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -42,7 +37,7 @@ XGS5P GS5 TD5 ICB VDD sg13_hv_pmos w=1u l=0.5u
 XGS5U GS5 TB5 VDD VDD sg13_hv_pmos w=0.5u l=4u
 
 * BIT 4
-XPD4 TRIM4 VDD VSS VSS sg13_hv_nmos w=0.5u l=40u
+XPD4 TRIM4 VDD VSS VSS sg13_hv_nmos w=0.5u l=160u
 XI4AN TB4 TRIM4 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XI4AP TB4 TRIM4 VDD VDD sg13_hv_pmos w=2u l=0.5u
 XI4BN TD4 TB4 VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -55,7 +50,7 @@ XGS4P GS4 TD4 ICB VDD sg13_hv_pmos w=1u l=0.5u
 XGS4U GS4 TB4 VDD VDD sg13_hv_pmos w=0.5u l=4u
 
 * BIT 3
-XPD3 TRIM3 VDD VSS VSS sg13_hv_nmos w=0.5u l=40u
+XPD3 TRIM3 VDD VSS VSS sg13_hv_nmos w=0.5u l=160u
 XI3AN TB3 TRIM3 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XI3AP TB3 TRIM3 VDD VDD sg13_hv_pmos w=2u l=0.5u
 XI3BN TD3 TB3 VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -68,7 +63,7 @@ XGS3P GS3 TD3 ICB VDD sg13_hv_pmos w=1u l=0.5u
 XGS3U GS3 TB3 VDD VDD sg13_hv_pmos w=0.5u l=4u
 
 * BIT 2
-XPD2 TRIM2 VDD VSS VSS sg13_hv_nmos w=0.5u l=40u
+XPD2 TRIM2 VDD VSS VSS sg13_hv_nmos w=0.5u l=160u
 XI2AN TB2 TRIM2 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XI2AP TB2 TRIM2 VDD VDD sg13_hv_pmos w=2u l=0.5u
 XI2BN TD2 TB2 VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -81,7 +76,7 @@ XGS2P GS2 TD2 ICB VDD sg13_hv_pmos w=1u l=0.5u
 XGS2U GS2 TB2 VDD VDD sg13_hv_pmos w=0.5u l=4u
 
 * BIT 1
-XPD1 TRIM1 VDD VSS VSS sg13_hv_nmos w=0.5u l=40u
+XPD1 TRIM1 VDD VSS VSS sg13_hv_nmos w=0.5u l=160u
 XI1AN TB1 TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XI1AP TB1 TRIM1 VDD VDD sg13_hv_pmos w=2u l=0.5u
 XI1BN TD1 TB1 VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -94,7 +89,7 @@ XGS1P GS1 TD1 ICB VDD sg13_hv_pmos w=1u l=0.5u
 XGS1U GS1 TB1 VDD VDD sg13_hv_pmos w=0.5u l=4u
 
 * BIT 0
-XPD0 TRIM0 VDD VSS VSS sg13_hv_nmos w=0.5u l=40u
+XPD0 TRIM0 VDD VSS VSS sg13_hv_nmos w=0.5u l=160u
 XI0AN TB0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XI0AP TB0 TRIM0 VDD VDD sg13_hv_pmos w=2u l=0.5u
 XI0BN TD0 TB0 VSS VSS sg13_hv_nmos w=1u l=0.5u
