@@ -10,17 +10,18 @@ Xdut VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT kedbiasref
 
 * CODE
 * The code counts up from -64 by one each slot, as a binary counter on the
-* pins with 10 ns edges. One transient keeps one mismatch sample for all
-* 128 codes, and a DC sweep was slower because each code change needed
-* gmin stepping.
+* pins. One transient keeps one mismatch sample for all 128 codes, and a DC
+* sweep was slower because each code change needed gmin stepping. With
+* 10 ns edges one skew combination (ff, HBT bcs) stopped with 'timestep too
+* small' in the CTAT core at a code change, so the edges are 20 ns.
 .param slot=1.25u lead=0.5u
-V6 B6 0 PULSE({vdd} 0 {lead+64*slot} 10n 10n 1 2)
-V5 B5 0 PULSE(0 {vdd} {lead+32*slot} 10n 10n {32*slot-10n} {64*slot})
-V4 B4 0 PULSE(0 {vdd} {lead+16*slot} 10n 10n {16*slot-10n} {32*slot})
-V3 B3 0 PULSE(0 {vdd} {lead+8*slot} 10n 10n {8*slot-10n} {16*slot})
-V2 B2 0 PULSE(0 {vdd} {lead+4*slot} 10n 10n {4*slot-10n} {8*slot})
-V1 B1 0 PULSE(0 {vdd} {lead+2*slot} 10n 10n {2*slot-10n} {4*slot})
-V0 B0 0 PULSE(0 {vdd} {lead+slot} 10n 10n {slot-10n} {2*slot})
+V6 B6 0 PULSE({vdd} 0 {lead+64*slot} 20n 20n 1 2)
+V5 B5 0 PULSE(0 {vdd} {lead+32*slot} 20n 20n {32*slot-20n} {64*slot})
+V4 B4 0 PULSE(0 {vdd} {lead+16*slot} 20n 20n {16*slot-20n} {32*slot})
+V3 B3 0 PULSE(0 {vdd} {lead+8*slot} 20n 20n {8*slot-20n} {16*slot})
+V2 B2 0 PULSE(0 {vdd} {lead+4*slot} 20n 20n {4*slot-20n} {8*slot})
+V1 B1 0 PULSE(0 {vdd} {lead+2*slot} 20n 20n {2*slot-20n} {4*slot})
+V0 B0 0 PULSE(0 {vdd} {lead+slot} 20n 20n {slot-20n} {2*slot})
 R6 B6 TRIM6 1k
 R5 B5 TRIM5 1k
 R4 B4 TRIM4 1k
