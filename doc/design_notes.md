@@ -135,7 +135,7 @@ The trim code scales the output mirror. MPO2 is a fixed part of 22 unit fingers 
 - The first trim search was one DC sweep of the code, split into bits by behavioural sources in the bench. Every code change needed dynamic gmin stepping, and the 128 codes took about 11 minutes at one corner. The search is now a transient in which the pins count up from -64 as a binary counter with 10 ns edges, one code each 1.25 us, which takes about 3 minutes and still keeps one mismatch sample for all codes.
 - In that transient the steps at the carries read wrong: 0.345 % from c = -1 to 0 and 0.153 % from 0 to 1, against 0.238 % for the units alone. The code-change bench showed the output rising 0.3 to 0.5 % after every change, whatever its direction, and decaying with the 1.4 us of the gate filter. Each steering gate that moves from VDD onto ICB shares its charge with ICB, which then rose far enough to cut the reference cascode MPO1C for a moment. PGO fell while it recovered, and R_F carried that into PGF. We shortened the steering cascodes to l = 0.5 um (same W/L) and put 2 pF of MIM from ICB to VDD. The tail after a change fell under 0.01 % after 1 us, and the carry steps read 0.205 % (c = -1 to 0) and 0.242 % (0 to 1).
 - The short steering cascodes then broke the model's agreement in high range. Their source, the unit's drain, no longer sat at MPO2's drain voltage over temperature, so k(+63) rose from 1.150 at 27 C to 1.152 at 125 C at the fast corner with 40 uA through the stage, where it had been flat. The model takes k(c) from a low-range fit, and its drift gap to the transistors in high range grew to 0.23 % at c = 0 and 0.38 % at c = +63 (model bench at fast, first run of the trim model). The cascodes are back at l = 1 um, at MPO2C's W/L for each unit's current, which holds k(+63) at 1.149 from -40 to 125 C in high range. The 2 pF on ICB alone keeps the tail after a code change under 0.01 % 1 us after it, at twice the gate charge (code-change bench at typical).
-- In `make trim-skews`, one of the 135 skew combinations (ff MOS, typical passives, bcs HBT) stopped at a code change (c = 24 to 25, 112 us into the search) with 'timestep too small' at an npn13G2 of the CTAT core, and gave no figure. The run repeated the stop by hand. With 20 ns pin edges in place of 10 ns, or with a 50 ns largest time step, it ran through, and the bench now uses 20 ns edges. The record keeps the failed case and its rerun.
+- In `make trim-skews`, one of the 135 skew combinations (ff MOS, typical passives, bcs HBT) and two of the 60 mismatch samples (seed 3 at typical, seed 15 at the bcs sheet) stopped at a code change with 'timestep too small' at an npn13G2 of the CTAT core, and gave no figure. The skew case stopped again at the same point when its deck was run by hand. With 20 ns pin edges in place of 10 ns, or with a 50 ns largest time step, it ran through, and the bench now uses 20 ns edges. The three cases were then rerun once each with 20 ns edges and all ran through. The record keeps the failures and their reruns.
 - The stacked units carry 1.5 to 2 % more than their share of a finger (0.240 % a step for the 16-stack against 0.236 % for the single fingers, read from c = -64), so the carries into the 16 unit are the smallest steps (0.183 % at c = 47 to 48) and the first steps above c = -64 the largest (0.283 %). Both hold against the 0 and 0.3 % limits at every corner. We left the stacks as they are.
 
 The trim units raised the supply ripple at 100 kHz from 3.83 to 4.11 %/V at typical (core extracted), and the code moves it by under 0.01 %/V. The path was not traced further. The row is a stretch goal that was already missed.
