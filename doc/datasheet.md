@@ -1,12 +1,12 @@
 # kedbiasref datasheet
 
-kedbiasref sources 10 uA or 40 uA from a 3.0 to 3.6 V supply on IHP SG13G2, within 1.5 % of its 27 C value from -40 to 125 C without trim. We make a PTAT current, ln(8) VT/R1, in a 1:8 npn13G2 loop and a CTAT current, VBE/R1a, in a second loop, and add them in a cascoded summing mirror with weights 7/9 and 9/8:
+kedbiasref sources 10 uA or 40 uA from a 3.0 to 3.6 V supply on IHP SG13G2, within 1.5 % of its 27 C value from -40 to 125 C without trim, and within 0.3 % of 10 uA at 27 C once a seven-bit trim code is applied. We make a PTAT current, ln(8) VT/R1, in a 1:8 npn13G2 loop and a CTAT current, VBE/R1a, in a second loop, and add them in a cascoded summing mirror with weights 7/9 and 9/8:
 
     I_OUT = 7/9 ln(8) VT/R1(T) + 9/8 VBE(T)/R1a(T)
 
 R1 and R1a are series counts of one rppd segment, so the weights balance the two slopes with the rppd coefficient included, and the sheet corner moves only the absolute value. A bank of four equal NMOS units gives the 1:4 range step by mirror ratio alone, and a cascoded PMOS mirror with an RC-filtered gate drives the output. There is no bandgap voltage, amplifier or logic block in the path.
 
-Every figure below is simulated in ngspice with the kit's models. The PTAT core, CTAT core and summing mirror are simulated from their C-only layout extraction and the start-up circuit and output stage from the schematic with estimated wire loads. Each figure names the run that made it and whether it comes from the transistors or the error model.
+Every figure below is simulated in ngspice with the kit's models. The PTAT core, CTAT core and summing mirror are simulated from their C-only layout extraction, and the start-up circuit, the output stage and the trim decoder from their schematics with estimated wire loads. Each figure names the run that made it and whether it comes from the transistors or the error model.
 
 ## Pins
 
@@ -16,42 +16,56 @@ Every figure below is simulated in ngspice with the kit's models. The PTAT core,
 | VSS | ground | also the substrate |
 | EN | 3.3 V CMOS input | high runs the IP, low is power-down |
 | RANGE | 3.3 V CMOS input | low selects 10 uA, high selects 40 uA |
+| TRIM6 to TRIM0 | 3.3 V CMOS inputs, weak pull-down | trim code c, two's complement from -64 to +63; all low (c = 0) is the untrimmed design |
 | IOUT | output | sources into a grounded load, compliance VSS to VDD - 1.0 V |
 
 ## Operation
 
 With EN high, the start-up circuit pulls the PMOS gates of both cores down until both NMOS gate nets are up, then lets go. It has no role afterwards, and its pull-up node is held at VSS whenever EN is low. With EN low, the core and output gates are pulled to their rails, and only junction and subthreshold leakage flows.
 
-RANGE switches the cascode gates of bank units 1 to 3 between the running cascode bias and VSS. The unit currents are copied through the output mirror, whose cascodes have a fixed bias from a separate 2.5 uA, so both ranges see the same cascode operating point. EN and RANGE are decoded by transistor inverters inside the start-up circuit and the summing mirror.
+RANGE switches the cascode gates of bank units 1 to 3 between the running cascode bias and VSS. The unit currents are copied through the output mirror, whose cascodes have a fixed bias from a separate 2.5 uA, so both ranges see the same cascode operating point. EN, RANGE and the trim code are decoded by transistor inverters inside the start-up circuit, the summing mirror and the trim decoder.
 
 The output gate filter is about 100 kOhm of rppd, laid over an n-well on VDD, and 13.4 pF of MIM. It filters the noise of everything before it above about 120 kHz and sets the settling after start-up.
 
 ## Electrical characteristics
 
-The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit 4990860. Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Core extracted" means that the PTAT core, CTAT core and summing mirror are simulated from their C-only extraction and the start-up circuit and output stage from their schematics. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
+The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit 7652233. Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Core extracted" means that the PTAT core, CTAT core and summing mirror are simulated from their C-only extraction and the start-up circuit, output stage and trim decoder from their schematics. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|
-| nominal | Low-range output current at typical, 3.3 V, 27 C | 9.92 | 9.92 | 9.92 | 9.8 to 10.2 | uA | core extracted |
-| function | High-range output current, whole circuit on transistors (window wider than the rppd sheet spread) | 35.83 | 39.68 to 39.69 | 44.47 | 32 to 48 | uA | core extracted |
-| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.612 | 0.671 | 0.902 | at most 1.5 | % | core extracted |
-| drift_stretch | Drift, stretch goal | 0.612 | 0.671 | 0.902 | at most 0.75 (stretch) | % | core extracted |
-| line_regulation | Change of the low-range current, supply 3.0 to 3.6 V, at both temperature ends | 0.0275 | 0.0288 to 0.0292 | 0.0304 | at most 1 | % | core extracted |
-| supply_ripple | Output change per volt of 100 kHz supply ripple, stretch goal | 3.828 | 3.828 | 3.828 | at most 1 (stretch) | %/V | core extracted |
-| range_ratio | Error of the high-to-low range ratio against 4, mean and 3 sigma of mismatch at typical | -0.837 | -0.837 to 0.767 | 0.767 | -1.5 to 1.5 | % | core extracted |
-| noise | Integrated output current noise, low range, 100 Hz to 1 MHz | 1.738 | 1.968 | 2.224 | at most 10 | nA rms | core extracted |
-| startup_supply | Output error 20 us after the end of a 10 us supply ramp, enable high | 0 | 0.000262 | 0.00402 | at most 1 | % | core extracted |
-| startup_enable | Output error 20 us after enable rises | 0.00018 | 0.0031 | 0.0261 | at most 1 | % | core extracted |
-| startup_zero_state | Output error 20 us after release from the zero-current state, supply and enable high | 0.00018 | 0.00297 | 0.0251 | at most 1 | % | core extracted |
+| nominal | Low-range output current at typical, 3.3 V, 27 C | 9.919 | 9.919 | 9.919 | 9.8 to 10.2 | uA | core extracted |
+| function | High-range output current, whole circuit on transistors (window wider than the rppd sheet spread) | 35.82 | 39.67 to 39.68 | 44.47 | 32 to 48 | uA | core extracted |
+| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.61 | 0.669 | 0.9 | at most 1.5 | % | core extracted |
+| drift_stretch | Drift, stretch goal | 0.61 | 0.669 | 0.9 | at most 0.75 (stretch) | % | core extracted |
+| line_regulation | Change of the low-range current, supply 3.0 to 3.6 V, at both temperature ends | 0.029 | 0.0303 to 0.031 | 0.032 | at most 1 | % | core extracted |
+| supply_ripple | Output change per volt of 100 kHz supply ripple, stretch goal | 4.113 | 4.113 | 4.113 | at most 1 (stretch) | %/V | core extracted |
+| range_ratio | Error of the high-to-low range ratio against 4, mean and 3 sigma of mismatch at typical | -0.854 | -0.854 to 0.765 | 0.765 | -1.5 to 1.5 | % | core extracted |
+| noise | Integrated output current noise, low range, 100 Hz to 1 MHz | 1.754 | 1.976 | 2.223 | at most 10 | nA rms | core extracted |
+| startup_supply | Output error 20 us after the end of a 10 us supply ramp, enable high | 0 | 0.000444 | 0.00576 | at most 1 | % | core extracted |
+| startup_enable | Output error 20 us after enable rises | 0.00036 | 0.00505 | 0.0367 | at most 1 | % | core extracted |
+| startup_zero_state | Output error 20 us after release from the zero-current state, supply and enable high | 0.00036 | 0.00486 | 0.0353 | at most 1 | % | core extracted |
 | loop_peaking | Largest peaking of the PTAT and CTAT core loops, small-signal response at their gate nets | 0 | 0 | 0 | at most 3 | dB | core extracted |
-| supply_current | Supply current less the delivered output, low range | 43.37 | 43.37 | 43.37 | at most 60 | uA | core extracted |
-| powerdown_current | Supply current with enable low, at both temperature ends | 1.41 | 1.553 to 3.108 | 5.179 | at most 200 | nA | core extracted |
-| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.0602 | 0.0652 | 0.0718 | at most 0.3 | % | model against the transistors (core extracted) |
-| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.63 | 0.683 | 0.917 | at most 1.5 | % | core extracted |
-| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.39 | 0.455 to 0.989 | 1.213 | at most 1.5 | % | core extracted |
-| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.365 | 0.483 to 0.953 | 1.306 | at most 1.5 | % | core extracted |
+| supply_current | Supply current less the delivered output, low range | 44.85 | 44.85 | 44.85 | at most 60 | uA | core extracted |
+| powerdown_current | Supply current with enable low, at both temperature ends | 2.872 | 3.164 to 5.703 | 9.755 | at most 200 | nA | core extracted |
+| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.0623 | 0.0711 | 0.0835 | at most 0.3 | % | model against the transistors (core extracted) |
+| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.632 | 0.684 | 0.92 | at most 1.5 | % | core extracted |
+| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.378 | 0.461 to 0.984 | 1.229 | at most 1.5 | % | core extracted |
+| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.41 | 0.458 to 0.963 | 1.166 | at most 1.5 | % | core extracted |
+| trim_error | Error from 10.00 uA of the code nearest it, low range, 27 C, 3.3 V | -0.101 | -0.093 | 0.123 | -0.3 to 0.3 | % | core extracted |
+| trim_step | Largest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.283 | 0.283 | 0.284 | at most 0.3 | % | core extracted |
+| trim_monotonic | Smallest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.18 | 0.182 | 0.185 | at least 0 | % | core extracted |
+| trim_range_low | Untrimmed current that c = +63 brings to 10.00 uA, 27 C, 3.3 V | 8.703 | 8.703 | 8.703 | at most 8.74 | uA | core extracted |
+| trim_range_high | Untrimmed current that c = -64 brings to 10.00 uA, 27 C, 3.3 V | 11.78 | 11.78 | 11.78 | at least 11.39 | uA | core extracted |
+| drift_trim | Drift of the low range at the end codes, -40 to 125 C, 3.3 V | 0.605 | 0.664 to 0.679 | 0.909 | at most 1.5 | % | core extracted |
+| drift_high_trim | Drift of the high range at the end codes, -40 to 125 C, 3.3 V | 0.637 | 0.69 to 0.69 | 0.929 | at most 1.5 | % | core extracted |
+| ratio_trim | Error of the high-to-low range ratio at the end codes, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.855 | -0.855 to 0.786 | 0.786 | -1.5 to 1.5 | % | core extracted |
+| trim_change | Output error 20 us after the code changes while running (-1 to 0, 0 to -1, -1 to -64, -64 to +63) | 0 | 0 | 0 | at most 1 | % | core extracted |
+| trim_glitch | Time the output spends more than 2 % outside the band of the two codes' values, after each change | 0.00492 | 0.00492 | 0.00671 | at most 1 | us | core extracted |
+| trim_undriven | Output error 20 us after a 10 us supply ramp with the trim pins open, against the value at c = 0 | 0 | 0.000434 | 0.00572 | at most 1 | % | core extracted |
+| supply_current_trim | Supply current less the delivered output, low range, at the end codes | 43.37 | 43.37 to 46.35 | 46.35 | at most 60 | uA | core extracted |
+| supply_ripple_trim | Output change per volt of 100 kHz supply ripple at the end codes, stretch goal | 4.109 | 4.109 to 4.116 | 4.116 | at most 1 (stretch) | %/V | core extracted |
 
-The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options.
+The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options. Trim rows at c = -64 and +63 give both codes in their range. Under mismatch, range_ratio and ratio_trim give mean minus and plus 3 sigma of 50 samples at typical.
 
 The block configurations hold each drawn block on its own bench, at the same five corners and from the extraction:
 
@@ -104,7 +118,8 @@ with w_P = 7/9, w_C = 9/8 and T0 = 300.15 K. At each corner the model bench (`ke
 | a_P, V_OS, d_eta | least squares on I_P R1(T) of the `ptat_core` block bench |
 | VG0, VBE0, eta | least squares on I_N R1a(T) of the `ctat_core` block bench |
 | a(T), b(T) | weight errors of the `sum_mirror` block bench at -40, 27 and 125 C, as a parabola |
-| noise density | `.noise` of each block bench, 0.1 to 100 Hz, summed over the devices inside the block, and of the output stage alone (`benches/model/output_stage.sp`) |
+| noise density | `.noise` of each block bench, 0.1 to 100 Hz, summed over the devices inside the block, and of the output stage with the trim decoder (`benches/model/output_trim.sp`) |
+| stage gain, Delta, unit errors | the output stage and trim decoder alone at c = -64, each unit alone, c = 0 and +63, at -40, 27 and 125 C (`benches/model/output_trim.sp`) |
 
 d_eta is the difference of the curvature exponents of the unit and the array, which run at current densities eight times apart. eta also holds the temperature exponent of I_N, which biases the CTAT HBTs, so it fits near 7.7 and is a fit constant of this core.
 
@@ -114,13 +129,13 @@ From the same run:
 
 | Corner | Gap, low range | Gap, high range | Model drift | Transistor drift, low range | Noise 0.1 to 10 Hz, model | Noise 0.1 to 10 Hz, transistors |
 |---|---|---|---|---|---|---|
-| typ | 0.032 % | 0.065 % | 0.68 % | 0.67 % | 0.71 nA | 0.75 nA |
-| slow | 0.035 % | 0.060 % | 0.78 % | 0.78 % | 0.64 nA | 0.68 nA |
-| fast | 0.032 % | 0.072 % | 0.63 % | 0.61 % | 0.80 nA | 0.85 nA |
-| res_slow_hbt_fast | 0.033 % | 0.061 % | 0.83 % | 0.79 % | 0.66 nA | 0.70 nA |
-| res_fast_hbt_slow | 0.031 % | 0.069 % | 0.91 % | 0.90 % | 0.77 nA | 0.83 nA |
+| typ | 0.031 % | 0.071 % | 0.68 % | 0.67 % | 0.76 nA | 0.76 nA |
+| slow | 0.034 % | 0.062 % | 0.78 % | 0.78 % | 0.68 nA | 0.68 nA |
+| fast | 0.032 % | 0.084 % | 0.63 % | 0.61 % | 0.84 nA | 0.85 nA |
+| res_slow_hbt_fast | 0.032 % | 0.064 % | 0.83 % | 0.79 % | 0.70 nA | 0.70 nA |
+| res_fast_hbt_slow | 0.030 % | 0.078 % | 0.91 % | 0.90 % | 0.82 nA | 0.83 nA |
 
-The transistor noise is the `noise` bench's inoise_lf_na, the whole IP from 0.1 to 10 Hz. The model leaves out the start-up circuit and the bench load, and reads about 6 % low. The high-range gap is larger because the model has no term for the output stage at 40 uA. At typical the fitted parameters were R0 = 5208 Ohm, tc1 = 155 ppm/K, tc2 = 0.39 ppm/K^2, 1 + a_P = 0.951, V_OS = 3.9 mV, d_eta = 0.26, VG0 = 0.935 V, VBE0 = 0.672 V and eta = 7.65, and the weight errors were under 0.06 %.
+The transistor noise is the `noise` bench's inoise_lf_na, the whole IP from 0.1 to 10 Hz. The model leaves out the start-up circuit and the bench load. The output stage's own noise now comes from its deck with the trim decoder at c = 0. The high-range gap is larger because the model has no term for the output stage at 40 uA. At typical the fitted parameters were R0 = 5208 Ohm, tc1 = 155 ppm/K, tc2 = 0.39 ppm/K^2, 1 + a_P = 0.951, V_OS = 3.9 mV, d_eta = 0.26, VG0 = 0.935 V, VBE0 = 0.672 V and eta = 7.65, and the weight errors were under 0.06 %.
 
 ![model against transistors](plots/model_typ.png)
 
@@ -128,8 +143,8 @@ At typical the bench also runs each block bench at mismatch seeds 1 to 20, with 
 
 | Range | Yield, 1000 draws | Lower bound, 95 % | Mean plus 3 sigma, model | Mean plus 3 sigma, transistors (50 samples) |
 |---|---|---|---|---|
-| 10 uA | 100 % | 99.7 % | 0.95 % | 0.99 % |
-| 40 uA | 100 % | 99.7 % | 0.96 % | 0.95 % |
+| 10 uA | 100 % | 99.7 % | 0.95 % | 0.98 % |
+| 40 uA | 100 % | 99.7 % | 0.96 % | 0.96 % |
 
 Every draw held 1.5 %. The transistor column is the drift_mismatch and drift_high_mismatch rows at typical from the same run. The kit's mismatch model draws one 10 % Is error for every npn13G2 instance, which the PTAT block's samples carry.
 
@@ -148,7 +163,64 @@ The absolute current is reported and not bound, and it follows the rppd sheet co
 
 Over the same cross the drift stays between 0.61 and 0.90 % in the low range and between 0.62 and 0.92 % in the high range.
 
-A later mode will trim the absolute value by a fuse-coded R1. It is not built, and no figure here depends on it.
+The trim mode below corrects this spread at 27 C.
+
+## Trim
+
+The trim code scales the output mirror, after the sum of the two terms:
+
+    I_OUT(c) = k(c) I_OUT(0),  k(c) = 1 + c Delta,  Delta = 0.236 %
+
+The output side of the mirror is a fixed part of 22 unit fingers and seven binary units of 1 to 64 steps on the same filtered gate. Each unit is steered by a pair of cascodes to IOUT or to VSS, so its drain stays still when the code changes and nothing switches on the filtered gate or in a core. The code is two's complement and the units count offset binary (c + 64), so at c = 0 the 64 unit is on and the other 63 steps are steered away. Both terms of the sum scale alike, so the drift does not move with the code, and the ratio between ranges does not either because the code acts after the range bank.
+
+The code is meant to come from the chip's fuses, through its trim register and level shifters, as EN and RANGE do. Each pin has a weak pull-down (about 1 uA from a pin held high), so an open bus reads c = 0. In a PMIC this IP biases the LDO that makes the digital supply, so it must start and run at its untrimmed value before any code can be driven.
+
+A trim of R1 was considered first and not built. R1 alone tilts the drift, because at the wcs sheet the PTAT term would have to rise about 28 %, which is 3.2 % of drift at 125 C. R1 and R1a switched together need switches inside the positive PTAT loop, whose on-resistance and charge at a code change move the output by more than a step at the slow corner. The design review lists these cases (TR0 to TR5).
+
+| c | TRIM6 to TRIM0 | Units to IOUT | k(c) at typical |
+|---|---|---|---|
+| -64 | 1000000 | none | 0.849 |
+| -1 | 1111111 | 1 to 32 | 0.998 |
+| 0 | 0000000 | 64 | 1 |
+| +1 | 0000001 | 64, 1 | 1.002 |
+| +63 | 0111111 | all | 1.149 |
+
+From the same CI run (rows trim_error to trim_range_high, bench `trim_search`, 27 C and 3.3 V at each corner's skews, core extracted):
+
+| Corner | Code chosen | Error from 10.00 uA | Largest step | Smallest step | Reach with c = +63 | Reach with c = -64 |
+|---|---|---|---|---|---|---|
+| typ | +3 | -0.093 % | 0.283 % | 0.182 % | 8.703 uA | 11.78 uA |
+| every corner | | -0.102 to +0.123 % | 0.283 to 0.284 % | 0.180 to 0.185 % | 8.703 uA | 11.78 uA |
+| limit | | within 0.3 % | at most 0.3 % | above 0 | at most 8.74 uA | at least 11.39 uA |
+
+The largest step is the first one above c = -64, where a step is the biggest share of the output. The smallest are the carries into the 16 unit, because the stacked small units carry about 1.5 % more than their share (see the design notes).
+
+![output against code](plots/trim_code.png)
+
+**Over the skews and mismatch.** `make trim-skews` (record `doc/records/trim_skews.txt`, commit 18930ce, same netlists) ran the search over all 135 MOS, rppd, MIM and npn13G2 skews at 27 C and 3.3 V, and over 20 fixed-seed mismatch samples at typical and at each rppd sheet corner. One skew case and two samples stopped on a time step with the 10 ns pin edges of that run and were rerun once each with the 20 ns edges the bench now has.
+
+| Cases | Untrimmed | Trimmed error | Largest step | Smallest step |
+|---|---|---|---|---|
+| 135 skews | 8.96 to 11.11 uA | -0.111 to +0.128 % | 0.284 % | 0.180 % |
+| 20 samples, typ | 9.79 to 10.05 uA (0.77 % a sigma) | -0.117 to +0.116 % | 0.482 % | -0.021 % |
+| 20 samples, rppd wcs | 8.89 to 9.13 uA | -0.107 to +0.102 % | 0.492 % | -0.032 % |
+| 20 samples, rppd bcs | 10.89 to 11.18 uA | -0.130 to +0.128 % | 0.471 % | -0.010 % |
+
+Every case trims to within 0.13 % of 10.00 uA. Under mismatch the carry from c = -1 to 0, where the 64 unit takes over from the other 63 steps, is no longer exact: 5 of the 60 samples have one step slightly negative there and steps reach 0.49 %. The trimmed error still holds, because the search picks the nearest code. The step rows are judged at the corners without mismatch, and larger units would be needed to hold them under mismatch.
+
+The error model (bench `model`) fits the unit weights of the trim at each corner from the output stage and trim decoder alone (`benches/model/output_trim.sp`) and gave Delta = 0.2364 % at every corner. At typical its 1000 draws, built from 20 mismatch seeds of each block, trimmed to within 0.3 % in 100 % of draws (95 % lower bound 99.7 %), with the worst draw at 0.148 % and an untrimmed spread of 0.75 % a sigma.
+
+**Drift and ratio at the end codes.** Rows drift_trim and drift_high_trim run the `drift` bench at c = -64 and +63 at every corner. The low range stays between 0.61 and 0.91 % and the high range between 0.64 and 0.93 %, against 0.61 to 0.90 % and 0.63 to 0.92 % at c = 0. ratio_trim gives -0.86 to +0.79 % at 3 sigma of 50 samples at typical. The model's drift agrees with the transistors to 0.12 % or better at both end codes at every corner.
+
+**Supply.** The steered-away current shows in the supply current: 46.35 uA at c = -64 and 43.37 uA at c = +63 at typical, against 44.85 uA at c = 0 (rows supply_current_trim and supply_current). Ripple at 100 kHz is 4.11 %/V at every code at typical.
+
+**Code change while running.** The `trim_change` bench steps the code from -1 to 0 and back across the carry, then from -1 to -64 and from -64 to +63, with 10 ns edges on the pins. At every corner the output is within 0.001 % of its new value 20 us later (row trim_change). It leaves the band of the two values widened by 2 % for 4.9 to 6.7 ns (row trim_glitch, at most 1 us), a spike of up to about 85 % into the 1 pF load while the steering gates swing. After the spike the output is within 0.06 % of its new value and settles further in about 1 us.
+
+![code change](plots/trim_change.png)
+
+**Power-up with the bus open.** The `trim_undriven` bench ramps the supply in 10 us with the trim pins left open, beside a second IP held at c = 0. 20 us after the ramp the open IP is within 0.006 % of the driven one at every corner (row trim_undriven).
+
+![start-up with open trim pins](plots/trim_undriven.png)
 
 ## Layout
 
@@ -162,7 +234,7 @@ The PTAT core, CTAT core and summing mirror are drawn by `layout/core.py` from t
 
 ## Bench conditions
 
-Every bench of the IP drives the whole circuit through its pins. The output is loaded by a diode-connected sg13_hv NMOS (10/2 um) with 1 pF of MIM. EN and RANGE are driven through 1 kOhm with 10 ns edges, or tied to a rail through 1 kOhm in the DC benches. The block benches load each block with a copy of its next stage (a cascoded copy leg into a stand-in of the sum diode, or the output stage's reference side).
+Every bench of the IP drives the whole circuit through its pins. The output is loaded by a diode-connected sg13_hv NMOS (10/2 um) with 1 pF of MIM. EN and RANGE are driven through 1 kOhm with 10 ns edges, or tied to a rail through 1 kOhm in the DC benches. The trim pins are held at c = 0 through 1 kOhm each (`benches/trim_code.sp`) except in the trim benches, which drive codes through 1 kOhm with 10 ns edges, and in `trim_undriven`, which leaves them open. The block benches load each block with a copy of its next stage (a cascoded copy leg into a stand-in of the sum diode, or the output stage's reference side).
 
 | Corner | MOS | rppd, MIM, npn13G2 | Supply | Temperature |
 |---|---|---|---|---|
