@@ -68,7 +68,7 @@ mkdir -p doc/records
 $(SIGNOFF) sim signoff/kedbiasref.toml drift --corner $(1) --samples $(2) -j $(JOBS) \
   --out build/drift_mismatch_$(1) | tee build/drift_mismatch_$(1).log
 { echo "# make drift-mismatch: core extracted (ptat_core, ctat_core, sum_mirror), the rest schematic, $(1) corner, 3.3 V, seeds 1 to $(2)"; \
-  echo "# each range is its own instance of the IP, so the two columns are separate draws"; \
+  echo "# one instance of the IP runs both ranges, so the two columns of a seed are one draw"; \
   grep -h -e "mismatch:" -e "^row drift.*mismatch" build/drift_mismatch_$(1).log; \
   for run in build/drift_mismatch_$(1)/spec/drift/$(1)_*sample_*; do \
     echo "$${run##*_} $$(grep -h "_pct = " $$run/post.log | tr '\n' ' ')"; \

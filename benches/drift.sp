@@ -6,26 +6,31 @@ kedbiasref drift, both ranges, -40 to 125 C
 
 * SUPPLY AND PINS
 Vdd VDD 0 {vdd}
-Renlow VDD ENLOW 1k
-Rrangelow RANGELOW 0 1k
-Renhigh VDD ENHIGH 1k
-Rrangehigh VDD RANGEHIGH 1k
+Ren VDD EN 1k
+Vrange RANGES 0 0
+Rrange RANGES RANGE 1k
+Xdut VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT kedbiasref
 Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code={trim} high={vdd}
 
-* ONE IP IN EACH RANGE
-Xlow VDD 0 ENLOW RANGELOW TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUTLOW kedbiasref
-Voutlow IOUTLOW LDLOW 0
-Xloadlow LDLOW 0 bench_load
-Xhigh VDD 0 ENHIGH RANGEHIGH TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUTHIGH kedbiasref
-Vouthigh IOUTHIGH LDHIGH 0
-Xloadhigh LDHIGH 0 bench_load
+* LOAD
+Vout IOUT LD 0
+Xload LD 0 bench_load
 
+* One IP runs both ranges, low first, so both curves come from one die.
+* Each sweep runs from hot to cold. Upwards from -40 C most points took
+* over 100 Newton iterations and fell back to a new operating point.
+* Without the reset, the second sweep's first operating point failed.
 .control
 set wr_vecnames
 set wr_singlescale
-dc temp -40 125 5
-let iout = i(voutlow)
+save i(vout) vdd
+dc temp 125 -40 -5
+let iout = i(vout)
 wrdata drift_low.dat iout
-let iout = i(vouthigh)
+let supply = v(vdd)[0]
+reset
+alter vrange dc = $&supply
+dc temp 125 -40 -5
+let iout = i(vout)
 wrdata drift_high.dat iout
 .endc

@@ -20,6 +20,7 @@ Xload LD LIFT bench_load
 Vlift LIFT 0 PWL(0 0 80u 0 81u {vdd-2.0})
 
 .control
+save i(vout) vdd iout
 tran 20n 120u
 meas tran low avg i(vout) from=34u to=39u
 meas tran high avg i(vout) from=74u to=79u

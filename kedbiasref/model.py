@@ -304,6 +304,8 @@ def agreement_pct(values, temperature_c, simulated_current, code=0):
     temperature_c, simulated_current = _checked(temperature_c, simulated_current, "drift", 2)
     if not temperature_c.min() <= T0_C <= temperature_c.max():
         raise ModelError("drift: the sweep does not hold 27 C")
+    order = np.argsort(temperature_c, kind="stable")
+    temperature_c, simulated_current = temperature_c[order], simulated_current[order]
     reference = np.interp(T0_C, temperature_c, simulated_current)
     simulated = (simulated_current / reference - 1.0) * 100.0
     return float(np.max(np.abs(drift_pct(values, temperature_c, code=code) - simulated)))

@@ -130,6 +130,14 @@ def test_agreement_is_worst_gap_in_either_order():
     assert model.agreement_pct(values, temperature, [0.999, 1.0, 1.002]) == pytest.approx(0.2, rel=1e-9)
 
 
+def test_agreement_reads_a_sweep_run_from_hot_to_cold():
+    values, _ = balanced()
+    temperature = np.array([125.0, 35.0, 20.0, -40.0])
+    current = np.array([1.003, 1.0, 1.0, 0.998])
+    assert model.agreement_pct(values, temperature, current) == pytest.approx(0.3, rel=1e-9)
+    assert model.agreement_pct(values, temperature[::-1], current[::-1]) == pytest.approx(0.3, rel=1e-9)
+
+
 def test_agreement_needs_27c_inside():
     values, _ = balanced()
     with pytest.raises(model.ModelError, match="27 C"):
