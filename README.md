@@ -54,7 +54,7 @@ There is no logic block. EN, RANGE and the trim code are decoded by transistor i
 
 ## Results
 
-The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make test` runs it, at the five corners of the locked limits: the run of `.ci/run` on a clean clone of commit 7652233. The PTAT core, CTAT core and summing mirror are simulated from their C-only extraction (with the schematic's selft=0 on each npn13G2, see the design notes) and the start-up circuit, output stage and trim decoder from the schematic, which signoff prints as "on the schematic". The worst corner is the one nearest its limit. The datasheet gives min, typ and max of each.
+The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make test` runs it, at the five corners of the locked limits: the run of `.ci/run` on a clean clone of commit 702254f. The PTAT core, CTAT core and summing mirror are simulated from their C-only extraction (with the schematic's selft=0 on each npn13G2, see the design notes) and the start-up circuit, output stage and trim decoder from the schematic, which signoff prints as "on the schematic". The worst corner is the one nearest its limit. The datasheet gives min, typ and max of each.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make t
 | drift, low range, -40 to 125 C | 1.5 % | 0.67 % | 0.90 % (res_fast_hbt_slow) | met |
 | drift_high, high range (own row) | 1.5 % | 0.68 % | 0.92 % (res_fast_hbt_slow) | met |
 | drift_mismatch, low range, mean and 3 sigma of 50 samples (own row) | 1.5 % | 0.98 % | 1.23 % (res_slow_hbt_fast) | met |
-| drift_high_mismatch, high range, the same (own row) | 1.5 % | 0.96 % | 1.17 % (res_slow_hbt_fast) | met |
+| drift_high_mismatch, high range, the same (own row) | 1.5 % | 0.98 % | 1.12 % (res_slow_hbt_fast) | met |
 | drift_stretch | 0.75 % | 0.67 % | 0.90 % (res_fast_hbt_slow) | missed, stretch |
 | line_regulation, 3.0 to 3.6 V | 1 % | 0.031 % | 0.032 % (fast, 125 C) | met |
 | supply_ripple at 100 kHz | 1 %/V | 4.11 %/V | (typical only) | missed, stretch |
@@ -75,7 +75,7 @@ The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make t
 | loop_peaking | 3 dB | 0 dB | 0 dB | met |
 | supply_current, less output | 60 uA | 44.9 uA | (typical only) | met |
 | powerdown_current, -40 and 125 C | 200 nA | 5.7 nA (125 C) | 9.8 nA (fast, 125 C) | met |
-| model_agreement, model against the transistors | 0.3 % | 0.071 % | 0.084 % (fast) | met |
+| model_agreement, model against the transistors | 0.3 % | 0.074 % | 0.086 % (fast) | met |
 | trim_error, error of the code nearest 10.00 uA, 27 C, 3.3 V (own row) | 0.3 % | -0.093 % | +0.123 % (res_fast_hbt_slow) | met |
 | trim_step, largest step between codes (own row) | 0.3 % | 0.283 % | 0.284 % | met |
 | trim_monotonic, smallest step (own row) | above 0 | 0.182 % | 0.180 % | met |
@@ -94,15 +94,44 @@ The main configuration ended SIGNOFF PASS, with all 28 of its checked rows met a
 
 The error model (bench `model`, see the datasheet) printed at typical a drift yield of 100 % of 1000 draws in each range and a trimmed-accuracy yield of 100 % within 0.3 % (95 % lower bound 99.7 % each), from 20 fixed-seed mismatch samples of each block bench, and 0.76 nA rms of output noise from 0.1 to 10 Hz, against 0.76 nA from the `noise` bench on the whole IP. Its drift agrees with the transistors to 0.12 % or better at c = -64 and +63 at every corner.
 
-Each drawn block has its own configuration with DRC, LVS, extraction and one row from its block bench. In the same run, `signoff/ptat_core.toml` and `signoff/sum_mirror.toml` ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (listed in `signoff/pending`, with the attempts in the design notes). The areas read by LVS are 30,536 um2 (ptat_core), 13,951 um2 (ctat_core) and 21,271 um2 (sum_mirror). All four planted faults were caught. The whole `.ci/run` took 42 min 20 s on 8 cores, over the 30 minutes that CI aims at. Most of it is the drift bench (115 runs, about 178 CPU minutes, with its 100 mismatch samples), whose runs grew with the trim decoder and units in both IPs of the deck.
+Each drawn block has its own configuration with DRC, LVS, extraction and one row from its block bench. In the same run, `signoff/ptat_core.toml` and `signoff/sum_mirror.toml` ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (listed in `signoff/pending`, with the attempts in the design notes). The areas read by LVS are 30,536 um2 (ptat_core), 13,951 um2 (ctat_core) and 21,271 um2 (sum_mirror). All four planted faults were caught.
 
 The absolute value is reported and not bound. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews`, core extracted, run before the trim units), the low range reads 8.96 to 11.11 uA and follows the rppd sheet corner, and the drift stays between 0.61 and 0.90 % (high range 0.62 to 0.92 %).
 
-`make drift-mismatch` (core extracted, with Magic's default self-heating on the HBTs and the node shunts, run before selft=0 was restored) gave mean plus 3 sigma of 0.99 % (low range) and 0.95 % (high range) over 50 samples at typical, and 1.26 % and 1.25 % over 100 samples at res_slow_hbt_fast. `make crossings` (same netlists) met every whole-IP row and the PTAT and summing-mirror block rows, and the CTAT slope row missed in the three HBT-slow cases. Neither was run again on the final netlists.
+`make drift-mismatch` (core extracted, with Magic's default self-heating on the HBTs and the node shunts, run before selft=0 was restored and while each range was its own IP in the deck) gave mean plus 3 sigma of 0.99 % (low range) and 0.95 % (high range) over 50 samples at typical, and 1.26 % and 1.25 % over 100 samples at res_slow_hbt_fast. `make crossings` (same netlists) met every whole-IP row and the PTAT and summing-mirror block rows, and the CTAT slope row missed in the three HBT-slow cases. Neither was run again on the final netlists.
 
 `make trim-skews` (commit 18930ce, record `doc/records/trim_skews.txt`) trimmed every one of the 135 skew combinations and of 60 mismatch samples (20 each at typical and at both rppd sheet corners) to within 0.13 % of 10.00 uA at 27 C and 3.3 V, from 8.96 to 11.11 uA untrimmed. Under mismatch 5 of the 60 samples have one slightly negative step at the carry from c = -1 to 0.
 
 Open items and unmet stretch rows are listed in `signoff/pending`.
+
+## CI time
+
+The same clean-clone run of `.ci/run` took 22 min 15 s on 8 cores. The table gives the CPU-minutes of each bench, read as the wall time of each of its single-threaded runs, summed, with eight runs sharing the machine.
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| drift | 115 | 47.5 |
+| ratio | 150 | 20.3 |
+| model | 5 | 16.5 |
+| trim_search | 5 | 10.3 |
+| trim_search under the fault trim_bits_crossed | 5 | 10.6 |
+| trim_undriven | 5 | 6.0 |
+| trim_change | 5 | 5.7 |
+| powerdown under the fault start_hold_missing | 10 | 5.6 |
+| powerdown | 10 | 4.6 |
+| function | 5 | 2.6 |
+| startup_enable | 5 | 2.2 |
+| startup_zero_state | 5 | 2.1 |
+| startup_supply | 5 | 2.0 |
+| line | 10 | 1.5 |
+| loops | 5 | 1.4 |
+| iq | 3 | 1.2 |
+| psrr | 3 | 0.6 |
+| noise | 5 | 0.4 |
+| ptat_core, ctat_core and sum_mirror configurations (DRC, LVS, extraction, block benches, faults) | | 2.6 |
+| total | | 143.7 |
+
+The layout, extraction and pytest add about a minute. The total is over the budget of 120 CPU-minutes for a whole run, which a later machine with 2 cores needs. The drift bench is now bound by the model setup that ngspice repeats at every temperature point, and the ratio bench by the two operating points of each sample (see the design notes, CI time).
 
 ## Use
 

@@ -29,14 +29,14 @@ The output gate filter is about 100 kOhm of rppd, laid over an n-well on VDD, an
 
 ## Electrical characteristics
 
-The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit 7652233. Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Core extracted" means that the PTAT core, CTAT core and summing mirror are simulated from their C-only extraction and the start-up circuit, output stage and trim decoder from their schematics. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
+The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit 702254f. Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Core extracted" means that the PTAT core, CTAT core and summing mirror are simulated from their C-only extraction and the start-up circuit, output stage and trim decoder from their schematics. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|
 | nominal | Low-range output current at typical, 3.3 V, 27 C | 9.919 | 9.919 | 9.919 | 9.8 to 10.2 | uA | core extracted |
 | function | High-range output current, whole circuit on transistors (window wider than the rppd sheet spread) | 35.82 | 39.67 to 39.68 | 44.47 | 32 to 48 | uA | core extracted |
-| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.61 | 0.669 | 0.9 | at most 1.5 | % | core extracted |
-| drift_stretch | Drift, stretch goal | 0.61 | 0.669 | 0.9 | at most 0.75 (stretch) | % | core extracted |
+| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.61 | 0.67 | 0.9 | at most 1.5 | % | core extracted |
+| drift_stretch | Drift, stretch goal | 0.61 | 0.67 | 0.9 | at most 0.75 (stretch) | % | core extracted |
 | line_regulation | Change of the low-range current, supply 3.0 to 3.6 V, at both temperature ends | 0.029 | 0.0303 to 0.031 | 0.032 | at most 1 | % | core extracted |
 | supply_ripple | Output change per volt of 100 kHz supply ripple, stretch goal | 4.113 | 4.113 | 4.113 | at most 1 (stretch) | %/V | core extracted |
 | range_ratio | Error of the high-to-low range ratio against 4, mean and 3 sigma of mismatch at typical | -0.854 | -0.854 to 0.765 | 0.765 | -1.5 to 1.5 | % | core extracted |
@@ -47,10 +47,10 @@ The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of 
 | loop_peaking | Largest peaking of the PTAT and CTAT core loops, small-signal response at their gate nets | 0 | 0 | 0 | at most 3 | dB | core extracted |
 | supply_current | Supply current less the delivered output, low range | 44.85 | 44.85 | 44.85 | at most 60 | uA | core extracted |
 | powerdown_current | Supply current with enable low, at both temperature ends | 2.872 | 3.164 to 5.703 | 9.755 | at most 200 | nA | core extracted |
-| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.0623 | 0.0711 | 0.0835 | at most 0.3 | % | model against the transistors (core extracted) |
-| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.632 | 0.684 | 0.92 | at most 1.5 | % | core extracted |
-| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.378 | 0.461 to 0.984 | 1.229 | at most 1.5 | % | core extracted |
-| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.41 | 0.458 to 0.963 | 1.166 | at most 1.5 | % | core extracted |
+| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.0648 | 0.0737 | 0.0862 | at most 0.3 | % | model against the transistors (core extracted) |
+| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.633 | 0.684 | 0.92 | at most 1.5 | % | core extracted |
+| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.377 | 0.46 to 0.984 | 1.226 | at most 1.5 | % | core extracted |
+| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.414 | 0.454 to 0.978 | 1.117 | at most 1.5 | % | core extracted |
 | trim_error | Error from 10.00 uA of the code nearest it, low range, 27 C, 3.3 V | -0.101 | -0.093 | 0.123 | -0.3 to 0.3 | % | core extracted |
 | trim_step | Largest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.283 | 0.283 | 0.284 | at most 0.3 | % | core extracted |
 | trim_monotonic | Smallest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.18 | 0.182 | 0.185 | at least 0 | % | core extracted |
@@ -129,11 +129,11 @@ From the same run:
 
 | Corner | Gap, low range | Gap, high range | Model drift | Transistor drift, low range | Noise 0.1 to 10 Hz, model | Noise 0.1 to 10 Hz, transistors |
 |---|---|---|---|---|---|---|
-| typ | 0.031 % | 0.071 % | 0.68 % | 0.67 % | 0.76 nA | 0.76 nA |
-| slow | 0.034 % | 0.062 % | 0.78 % | 0.78 % | 0.68 nA | 0.68 nA |
-| fast | 0.032 % | 0.084 % | 0.63 % | 0.61 % | 0.84 nA | 0.85 nA |
-| res_slow_hbt_fast | 0.032 % | 0.064 % | 0.83 % | 0.79 % | 0.70 nA | 0.70 nA |
-| res_fast_hbt_slow | 0.030 % | 0.078 % | 0.91 % | 0.90 % | 0.82 nA | 0.83 nA |
+| typ | 0.034 % | 0.074 % | 0.68 % | 0.67 % | 0.76 nA | 0.76 nA |
+| slow | 0.036 % | 0.065 % | 0.78 % | 0.77 % | 0.68 nA | 0.68 nA |
+| fast | 0.034 % | 0.086 % | 0.63 % | 0.61 % | 0.84 nA | 0.85 nA |
+| res_slow_hbt_fast | 0.035 % | 0.067 % | 0.83 % | 0.79 % | 0.70 nA | 0.70 nA |
+| res_fast_hbt_slow | 0.033 % | 0.081 % | 0.91 % | 0.90 % | 0.82 nA | 0.83 nA |
 
 The transistor noise is the `noise` bench's inoise_lf_na, the whole IP from 0.1 to 10 Hz. The model leaves out the start-up circuit and the bench load. The output stage's own noise now comes from its deck with the trim decoder at c = 0. The high-range gap is larger because the model has no term for the output stage at 40 uA. At typical the fitted parameters were R0 = 5208 Ohm, tc1 = 155 ppm/K, tc2 = 0.39 ppm/K^2, 1 + a_P = 0.951, V_OS = 3.9 mV, d_eta = 0.26, VG0 = 0.935 V, VBE0 = 0.672 V and eta = 7.65, and the weight errors were under 0.06 %.
 
@@ -144,9 +144,9 @@ At typical the bench also runs each block bench at mismatch seeds 1 to 20, with 
 | Range | Yield, 1000 draws | Lower bound, 95 % | Mean plus 3 sigma, model | Mean plus 3 sigma, transistors (50 samples) |
 |---|---|---|---|---|
 | 10 uA | 100 % | 99.7 % | 0.95 % | 0.98 % |
-| 40 uA | 100 % | 99.7 % | 0.96 % | 0.96 % |
+| 40 uA | 100 % | 99.7 % | 0.96 % | 0.98 % |
 
-Every draw held 1.5 %. The transistor column is the drift_mismatch and drift_high_mismatch rows at typical from the same run. The kit's mismatch model draws one 10 % Is error for every npn13G2 instance, which the PTAT block's samples carry.
+Every draw held 1.5 %. The transistor column is the drift_mismatch and drift_high_mismatch rows at typical from the same run, in which one instance of the IP runs both ranges for each seed. The kit's mismatch model draws one 10 % Is error for every npn13G2 instance, which the PTAT block's samples carry.
 
 The noise estimate adds the core densities through their weights, and the summing mirror's and output stage's own densities at unit gain, as uncorrelated sources, and integrates 0.1 to 10 Hz.
 

@@ -139,3 +139,16 @@ The trim code scales the output mirror. MPO2 is a fixed part of 22 unit fingers 
 - The stacked units carry 1.5 to 2 % more than their share of a finger (0.240 % a step for the 16-stack against 0.236 % for the single fingers, read from c = -64), so the carries into the 16 unit are the smallest steps (0.183 % at c = 47 to 48) and the first steps above c = -64 the largest (0.283 %). Both hold against the 0 and 0.3 % limits at every corner. We left the stacks as they are.
 
 The trim units raised the supply ripple at 100 kHz from 3.83 to 4.11 %/V at typical (core extracted), and the code moves it by under 0.01 %/V. The path was not traced further. The row is a stretch goal that was already missed.
+
+## CI time
+
+The whole `.ci/run` took 42 minutes on 8 cores, most of it in the drift bench: 115 runs of about 70 s (each corner at c = 0, -64 and +63, and 50 mismatch samples at typical and at res_slow_hbt_fast). We took the deck as signoff writes it and ran it by hand at typical on one thread in a scratch folder (not kept), with ngspice's `rusage all` and perf.
+
+- Swept upwards from -40 C, most temperature points did not converge within the 50 iterations of a sweep step and fell back to a full operating point, about 130 Newton iterations a point. Swept from 125 C down, they took about six iterations a point.
+- Each point then still cost about 1 s. A temperature step sets up every model instance again, and every sg13_hv device carries its own PSP model card, so perf showed most of the time in the PSP setup routines and their pow() calls. The cost grew faster than the circuit. One IP alone took 0.38 s a point, against 1.1 s for the two IPs of the old deck.
+- The bench now runs one IP. It sweeps the low range, is reset with RANGE high, and sweeps the high range, both from 125 down to -40 C at the same 34 temperatures. A run takes 24 s against 74 s, and the drift at typical came out at 0.66952 and 0.68399 % against 0.66949 and 0.68397 %. Both curves now come from one die, so a mismatch sample draws the two ranges together, as one IP on a chip does.
+- Source stepping found the first operating point in 400 iterations where gmin stepping took 2000, and we first set it for every bench. In the psrr bench at c = +63 it failed, and ngspice went on to its transient operating point, the last point of a 10 us transient, which is not a DC solution here. The bench printed 4.19 %/V against 4.11 %/V with no error in the log. We kept gmin stepping.
+- The error model compared its curve with the transistors' through np.interp, which needs rising temperatures. On the new sweep it read a wrong 27 C value, and model_agreement missed at fast with 0.72 % (`signoff sim` of the model bench at fast). The comparison now sorts the sweep, and a pytest case reads a sweep run from hot to cold.
+- For the other long benches we tried a DC sweep of RANGE in place of the ratio bench's second operating point, fixed gmin steps, a longer iteration limit, larger time-step ceilings and slower code edges in the trim search. None was faster at the same figures, and the larger time steps stopped with 'timestep too small' during start-up, so those decks are unchanged. The function bench now saves only the vectors that it reads (about 5 %).
+
+The whole `.ci/run` then took 22 min 15 s on 8 cores and about 145 CPU-minutes (clean clone of 702254f), against 42 minutes and over 200 CPU-minutes before. It is within the 30 minutes that CI aims at, but still over the budget of 120 CPU-minutes. The drift bench takes 47.5 of them, the ratio bench 20.3 (two operating points with gmin stepping in each of its 150 runs) and the model bench 16.5. The README lists every bench.
