@@ -19,7 +19,8 @@ Xload LD 0 bench_load
 * One IP runs both ranges, low first, so both curves come from one die.
 * Each sweep runs from hot to cold. Upwards from -40 C most points took
 * over 100 Newton iterations and fell back to a new operating point.
-* Without the reset, the second sweep's first operating point failed.
+* The reset starts the second sweep from a clean circuit. Without it, and
+* with source stepping, its first operating point failed.
 .control
 set wr_vecnames
 set wr_singlescale
