@@ -54,7 +54,7 @@ There is no logic block. EN, RANGE and the trim code are decoded by transistor i
 
 ## Results
 
-The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make test` runs it, at the five corners of the locked limits: the run of `.ci/run` on a clean clone of commit 702254f. The PTAT core, CTAT core and summing mirror are simulated from their C-only extraction (with the schematic's selft=0 on each npn13G2, see the design notes) and the start-up circuit, output stage and trim decoder from the schematic, which signoff prints as "on the schematic". The worst corner is the one nearest its limit. The datasheet gives min, typ and max of each.
+The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make test` runs it, at the five corners of the locked limits: the run of `.ci/run` on a clean clone of commit 135327b. The PTAT core, CTAT core and summing mirror are simulated from their C-only extraction (with the schematic's selft=0 on each npn13G2, see the design notes) and the start-up circuit, output stage and trim decoder from the schematic, which signoff prints as "on the schematic". The worst corner is the one nearest its limit. The datasheet gives min, typ and max of each.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
@@ -106,30 +106,30 @@ Open items and unmet stretch rows are listed in `signoff/pending`.
 
 ## CI time
 
-The same clean-clone run of `.ci/run` took 22 min 15 s on 8 cores. The table gives the CPU-minutes of each bench, read as the wall time of each of its single-threaded runs, summed, with eight runs sharing the machine.
+The same clean-clone run of `.ci/run` took 20 min 52 s on 8 cores. The table gives the CPU-minutes of each bench, read as the wall time of each of its single-threaded runs, summed, with eight runs sharing the machine.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| drift | 115 | 47.5 |
-| ratio | 150 | 20.3 |
-| model | 5 | 16.5 |
-| trim_search | 5 | 10.3 |
-| trim_search under the fault trim_bits_crossed | 5 | 10.6 |
-| trim_undriven | 5 | 6.0 |
-| trim_change | 5 | 5.7 |
-| powerdown under the fault start_hold_missing | 10 | 5.6 |
-| powerdown | 10 | 4.6 |
+| drift | 115 | 45.1 |
+| ratio | 150 | 19.6 |
+| model | 5 | 15.8 |
+| trim_search | 5 | 10.0 |
+| trim_search under the fault trim_bits_crossed | 5 | 11.0 |
+| trim_change | 5 | 5.0 |
+| trim_undriven | 5 | 4.9 |
+| powerdown under the fault start_hold_missing | 10 | 6.0 |
+| powerdown | 10 | 4.8 |
 | function | 5 | 2.6 |
-| startup_enable | 5 | 2.2 |
+| startup_enable | 5 | 2.1 |
 | startup_zero_state | 5 | 2.1 |
-| startup_supply | 5 | 2.0 |
-| line | 10 | 1.5 |
+| startup_supply | 5 | 1.9 |
 | loops | 5 | 1.4 |
-| iq | 3 | 1.2 |
-| psrr | 3 | 0.6 |
+| line | 10 | 1.4 |
+| iq | 3 | 1.0 |
+| psrr | 3 | 0.5 |
 | noise | 5 | 0.4 |
-| ptat_core, ctat_core and sum_mirror configurations (DRC, LVS, extraction, block benches, faults) | | 2.6 |
-| total | | 143.7 |
+| ptat_core, ctat_core and sum_mirror configurations (DRC, LVS, extraction, block benches, faults) | | 2.7 |
+| total | | 138 |
 
 The layout, extraction and pytest add about a minute. The total is over the budget of 120 CPU-minutes for a whole run, which a later machine with 2 cores needs. The drift bench is now bound by the model setup that ngspice repeats at every temperature point, and the ratio bench by the two operating points of each sample (see the design notes, CI time).
 

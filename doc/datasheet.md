@@ -29,7 +29,7 @@ The output gate filter is about 100 kOhm of rppd, laid over an n-well on VDD, an
 
 ## Electrical characteristics
 
-The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit 702254f. Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Core extracted" means that the PTAT core, CTAT core and summing mirror are simulated from their C-only extraction and the start-up circuit, output stage and trim decoder from their schematics. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
+The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit 135327b. Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Core extracted" means that the PTAT core, CTAT core and summing mirror are simulated from their C-only extraction and the start-up circuit, output stage and trim decoder from their schematics. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|

@@ -147,8 +147,8 @@ The whole `.ci/run` took 42 minutes on 8 cores, most of it in the drift bench: 1
 - Swept upwards from -40 C, most temperature points did not converge within the 50 iterations of a sweep step and fell back to a full operating point, about 130 Newton iterations a point. Swept from 125 C down, they took about six iterations a point.
 - Each point then still cost about 1 s. A temperature step sets up every model instance again, and every sg13_hv device carries its own PSP model card, so perf showed most of the time in the PSP setup routines and their pow() calls. The cost grew faster than the circuit. One IP alone took 0.38 s a point, against 1.1 s for the two IPs of the old deck.
 - The bench now runs one IP. It sweeps the low range, is reset with RANGE high, and sweeps the high range, both from 125 down to -40 C at the same 34 temperatures. A run takes 24 s against 74 s, and the drift at typical came out at 0.66952 and 0.68399 % against 0.66949 and 0.68397 %. Both curves now come from one die, so a mismatch sample draws the two ranges together, as one IP on a chip does.
-- Source stepping found the first operating point in 400 iterations where gmin stepping took 2000, and we first set it for every bench. In the psrr bench at c = +63 it failed, and ngspice went on to its transient operating point, the last point of a 10 us transient, which is not a DC solution here. The bench printed 4.19 %/V against 4.11 %/V with no error in the log. With that fallback turned off, source stepping also failed outright on the drift deck at res_slow_hbt_fast, mismatch seed 7. We kept gmin stepping. Every configuration now gives ngspice `optran 1 1 1 0 10u 0` in its start-up file, which keeps gmin and source stepping and turns the transient fallback off, so a failed operating point stops the run with an error. No run of the clean-clone CI on 702254f had reached that fallback.
+- Source stepping found the first operating point in 400 iterations where gmin stepping took 2000, and we first set it for every bench. In the psrr bench at c = +63 it failed, and ngspice went on to its transient operating point, the last point of a 10 us transient, which is not a DC solution here. The bench printed 4.19 %/V against 4.11 %/V with no error in the log. With that fallback turned off, source stepping also failed outright on the drift deck at res_slow_hbt_fast, mismatch seed 7. We kept gmin stepping. Every configuration now gives ngspice `optran 1 1 1 0 10u 0` in its start-up file, which keeps gmin and source stepping and turns the transient fallback off, so a failed operating point stops the run with an error. No run of the clean-clone CI on 702254f had reached that fallback, and on 135327b none failed.
 - The error model compared its curve with the transistors' through np.interp, which needs rising temperatures. On the new sweep it read a wrong 27 C value, and model_agreement missed at fast with 0.72 % (`signoff sim` of the model bench at fast). The comparison now sorts the sweep, and a pytest case reads a sweep run from hot to cold.
 - For the other long benches we tried a DC sweep of RANGE in place of the ratio bench's second operating point, fixed gmin steps, a longer iteration limit, larger time-step ceilings and slower code edges in the trim search. None was faster at the same figures, and the larger time steps stopped with 'timestep too small' during start-up, so those decks are unchanged. The function bench now saves only the vectors that it reads (about 5 %).
 
-The whole `.ci/run` then took 22 min 15 s on 8 cores and about 145 CPU-minutes (clean clone of 702254f), against 42 minutes and over 200 CPU-minutes before. It is within the 30 minutes that CI aims at, but still over the budget of 120 CPU-minutes. The drift bench takes 47.5 of them, the ratio bench 20.3 (two operating points with gmin stepping in each of its 150 runs) and the model bench 16.5. The README lists every bench.
+The whole `.ci/run` then took 20 min 52 s on 8 cores and about 139 CPU-minutes (clean clone of 135327b), against 42 minutes and over 200 CPU-minutes before. It is within the 30 minutes that CI aims at, but still over the budget of 120 CPU-minutes. The drift bench takes 45.1 of them, the ratio bench 19.6 (two operating points with gmin stepping in each of its 150 runs) and the model bench 15.8. The README lists every bench.
