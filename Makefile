@@ -9,18 +9,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: characterise plots
 
 # LAYOUT
-# The drawn core blocks, from the kit's PCells. The GDS stays in build/.
+# Each drawn block from its own script in layout/, from the kit's PCells, with
+# the shared module layout/common.py. The GDS stays in build/.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-CORE := ptat_core ctat_core sum_mirror
-GDS := $(patsubst %,build/layout/%.gds,$(CORE))
+DRAWN := ptat_core ctat_core sum_mirror
 
-# KLayout exits 0 after a script error, so the log and the files are checked.
+# KLayout exits 0 after a script error, so each log and file is checked.
 layout:
 	rm -rf build/layout && mkdir -p build/layout
-	$(KLAYOUT) -r layout/core.py 2>&1 | tee build/layout/core.log
-	! grep -q "ERROR" build/layout/core.log
-	for gds in $(GDS); do test -s $$gds || { echo "missing $$gds" >&2; exit 1; }; done
+	for cell in $(DRAWN); do \
+	  $(KLAYOUT) -r layout/$$cell.py 2>&1 | tee build/layout/$$cell.log; \
+	  ! grep -q "ERROR" build/layout/$$cell.log; \
+	  test -s build/layout/$$cell.gds || { echo "missing build/layout/$$cell.gds" >&2; exit 1; }; \
+	done
 
 # Magic's extraction leaves every npn13G2 at the kit's selft=1. With HBT
 # self-heating on, transients from a dead supply and some mismatch operating
@@ -31,7 +33,7 @@ layout:
 # without the extracted key, which names this target's output.
 extracted: layout
 	rm -rf build/extracted build/extracted_sim && mkdir -p build/extracted_sim
-	for cell in $(CORE); do \
+	for cell in $(DRAWN); do \
 	  grep -v '^extracted = ' signoff/$$cell.toml > build/layout/$$cell.extract.toml; \
 	  $(SIGNOFF) extract build/layout/$$cell.extract.toml $$cell; \
 	  sed 's/ npn13g2 nx=1$$/& selft=0/' build/extracted/$$cell.spice > build/extracted_sim/$$cell.spice; \
@@ -46,7 +48,7 @@ characterise: extracted
 
 plots: layout
 	$(PYTHON) -m kedbiasref.plots build/signoff/kedbiasref doc/plots
-	$(KLAYOUT) -r layout/png.py 2>&1 | tee build/layout/png.log
+	$(KLAYOUT) -rd cells="$(DRAWN)" -r layout/png.py 2>&1 | tee build/layout/png.log
 	! grep -q "ERROR" build/layout/png.log
 
 # TESTS AND SIGN-OFF
@@ -91,7 +93,7 @@ SKEWS = $(shell $(PYTHON) -m kedbiasref.corners names skews)
 crossings: extracted
 	$(PYTHON) -m kedbiasref.corners configs crossings $(CORNERS_DIR)
 	rm -rf $(CROSSINGS_OUT) && mkdir -p $(CROSSINGS_OUT) doc/records
-	for base in kedbiasref $(CORE); do \
+	for base in kedbiasref $(DRAWN); do \
 	  benches=$$base; [ $$base = kedbiasref ] && benches="startup_enable function"; \
 	  { $(SIGNOFF) sim $(CORNERS_DIR)/$${base}_crossings.toml $$benches \
 	      --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)/$$base || [ $$? -eq 1 ]; } \
@@ -101,7 +103,7 @@ crossings: extracted
 	  echo "# slow: ss, wcs passives and HBT, -40 C; fast_hot_3v0: ff, bcs, 125 C"; \
 	  echo "# ss_bcs_cold, ss_bcs_hot, ff_wcs_cold, ff_wcs_hot: MOS against passives and HBT, -40 and 125 C"; \
 	  echo "# block benches sweep -40 to 125 C in the deck, so their cold and hot cases are the same run"; \
-	  for base in kedbiasref $(CORE); do \
+	  for base in kedbiasref $(DRAWN); do \
 	    echo; echo "## $$base"; \
 	    grep -h -e "^row " -e "^Not a sign-off" $(CROSSINGS_OUT)/$$base.log; \
 	    grep -h -v -e "^row " -e "^Not a sign-off" $(CROSSINGS_OUT)/$$base.log; \

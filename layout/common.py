@@ -1,3 +1,8 @@
+"""What every block script of kedbiasref repeats: the kit's layers, placing a
+PCell, device rows with their Metal2 tracks and Metal3 spines, tap rings and
+straps, port labels, and the matched groups that more than one block uses.
+Each block's own script in this folder places its devices with these."""
+
 import os
 import re
 
@@ -243,12 +248,9 @@ def pmos_well(block, pmos, spines):
     block.box(NWELL, x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
 
 
-# HBT ARRAY
-# Positions of per_position npn13G2 each, cols x rows devices a position, 3 x 3
-# positions with the unit in the centre. Collector and base join on Metal1 and
-# run on Metal2 along each device row. Emitters drop on Metal3 to the VSS bus
-# below, outer positions reach the array net on Metal3, and the centre position
-# leaves on Metal4 over the top positions.
+# HBT
+# A diode-connected npn13G2; the PTAT core's array and the CTAT core's row
+# are drawn in their own scripts.
 
 NPN_PITCH_X = 6.7
 NPN_PITCH_Y = 7.11
@@ -260,84 +262,6 @@ def diode(block, cx, cy):
     block.box(METAL1, cx + 0.6, cy - 1.26, cx + 0.9, cy + 1.95)
     block.box(VIA1, cx + 0.655, cy + 1.705, cx + 0.845, cy + 1.895)
     block.box(VIA2, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-
-
-def hbt_array(block, x, y, cols, rows, unit, array, spines):
-    for row_index in range(3 * rows):
-        for col_index in range(3 * cols):
-            cx = x + 3.35 + col_index * NPN_PITCH_X
-            cy = y + 3.33 + row_index * NPN_PITCH_Y
-            diode(block, cx, cy)
-
-    top = y + 3 * rows * NPN_PITCH_Y
-    right = x + 3 * cols * NPN_PITCH_X
-    bus_array_top = top + 1.0
-    bus_unit = top + 2.0
-    bus_array_bottom = y - 1.0
-    bus_vss = y - 2.0
-
-    # collector rows, one piece per position
-    for row_index in range(3 * rows):
-        cy = y + 3.33 + row_index * NPN_PITCH_Y
-        for position in range(3):
-            x1 = x + 3.35 + position * cols * NPN_PITCH_X
-            x2 = x1 + (cols - 1) * NPN_PITCH_X
-            block.box(METAL2, x1 + 0.4, cy + 1.6, x2 + 2.0, cy + 2.0)
-
-    for col_index in range(3 * cols):
-        cx = x + 3.35 + col_index * NPN_PITCH_X
-        line = cx + 1.7
-        first = y + 3.33 + 1.8
-        last = first + (3 * rows - 1) * NPN_PITCH_Y
-        for row_index in range(3 * rows):
-            block.box(VIA2, line - 0.095, first + row_index * NPN_PITCH_Y - 0.095,
-                      line + 0.095, first + row_index * NPN_PITCH_Y + 0.095)
-
-        # emitters
-        block.box(METAL3, cx - 0.3, bus_vss - 0.3, cx + 0.3, last - 1.8 + 0.5)
-        block.box(VIA2, cx - 0.095, bus_vss - 0.095, cx + 0.095, bus_vss + 0.095)
-
-        # collectors
-        if col_index // cols == 1:
-            lower_end = first + (rows - 1) * NPN_PITCH_Y
-            upper_start = first + 2 * rows * NPN_PITCH_Y
-            unit_first = first + rows * NPN_PITCH_Y
-            unit_last = unit_first + (rows - 1) * NPN_PITCH_Y
-            block.box(METAL3, line - 0.2, bus_array_bottom - 0.2, line + 0.2, lower_end + 0.2)
-            block.box(METAL3, line - 0.2, upper_start - 0.2, line + 0.2, bus_array_top + 0.2)
-            block.box(METAL3, line - 0.2, unit_first - 0.2, line + 0.2, unit_last + 0.2)
-            block.box(VIA3, line - 0.095, unit_last - 0.095, line + 0.095, unit_last + 0.095)
-            block.box(METAL4, line - 0.2, unit_last - 0.2, line + 0.2, bus_unit + 0.2)
-            block.via(line, bus_unit, 2, 4)
-        else:
-            block.box(METAL3, line - 0.2, bus_array_bottom - 0.2, line + 0.2, bus_array_top + 0.2)
-        block.box(VIA2, line - 0.095, bus_array_bottom - 0.095, line + 0.095, bus_array_bottom + 0.095)
-        block.box(VIA2, line - 0.095, bus_array_top - 0.095, line + 0.095, bus_array_top + 0.095)
-
-    for net, track, width in ((array, bus_array_top, 0.4), (unit, bus_unit, 0.4),
-                              (array, bus_array_bottom, 0.4), ("VSS", bus_vss, 0.6)):
-        left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
-        block.box(METAL2, left, track - width / 2, right + 1.0, track + width / 2)
-        block.taps.setdefault(net, []).append((left + 0.4, track))
-
-    return {"x_end": right, "low": bus_vss - 0.5, "high": bus_unit + 0.4}
-
-
-def hbt_row(block, x, y, n, node, spines):
-    """n diode-connected npn13G2 side by side, emitters to a VSS bus below."""
-    bus_vss = y - 1.0
-    cy = y + 3.33
-    for i in range(n):
-        cx = x + 3.35 + i * NPN_PITCH_X
-        diode(block, cx, cy)
-        block.box(METAL3, cx - 0.3, bus_vss - 0.3, cx + 0.3, cy + 0.5)
-        block.box(VIA2, cx - 0.095, bus_vss - 0.095, cx + 0.095, bus_vss + 0.095)
-    right = x + n * NPN_PITCH_X
-    for net, track, width in ((node, cy + 1.8, 0.4), ("VSS", bus_vss, 0.6)):
-        left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
-        block.box(METAL2, left, track - width / 2, right + 1.0, track + width / 2)
-        block.taps.setdefault(net, []).append((left + 0.4, track))
-    return {"x_end": right, "low": bus_vss - 0.5, "high": y + NPN_PITCH_Y + 0.5}
 
 
 def ring(block, x1, y1, x2, y2, spines, kind="ptap1", net="VSS"):
@@ -456,117 +380,3 @@ def core_mirror(block, rows, units, gate, cascode, spines):
         mos("pmosHV", "20u", "1u", 2, cascode, "A2", "NC"),
     ]
     pmos_rows(block, rows, mirror, spines)
-
-
-def ptat_core():
-    netlist = read("ptat_core")
-    per_position = count(netlist, r"^Xq\d+\s")
-    units = count(netlist, r"^XMP1_\d+\s")
-    block = Block("ptat_core")
-    spines = ["VDD", "VSS", "PG", "PC", "NG", "NC", "A1", "A2", "B3", "B4", "S3", "E1", "E2"]
-    cols = 8 if per_position % 8 == 0 else 4
-    rows = [hbt_array(block, 0.0, 0.0, cols, per_position // cols, "E2", "E1", spines)]
-
-    # resistors, pair and cascodes in one row
-    resistors = [
-        resistor(folded(netlist, "XRB"), "PG", "PC"),
-        resistor(folded(netlist, "XRBN"), "NC", "NG"),
-        resistor(SEGMENT, "VSS", "VSS"),
-        resistor(SEGMENT, "S3", "R1M"),
-        resistor(SEGMENT, "E1", "R1M"),
-        resistor(SEGMENT, "VSS", "VSS"),
-    ]
-    cascodes = [
-        mos("nmosHV", "20u", "1u", 2, "NC", "B3", "PC"),
-        mos("nmosHV", "20u", "1u", 2, "NC", "B4", "NG"),
-    ]
-    nmos_rows(block, rows, [resistors + pair_row("NG", ("S3", "B3"), ("E2", "B4")) + cascodes],
-              spines, rows[0]["low"])
-
-    core_mirror(block, rows, units, "PG", "PC", spines)
-    draw_spines(block, spines, ["VDD", "VSS", "PG", "PC", "NG"])
-    block.write()
-
-
-def ctat_core():
-    netlist = read("ctat_core")
-    units = count(netlist, r"^XMP1_\d+\s")
-    segments = count(netlist, r"^XR1A_\d+\s")
-    diodes = count(netlist, r"^XQ2A_\d+\s")
-    block = Block("ctat_core")
-    spines = ["VDD", "VSS", "PGA", "PCA", "NGA", "NC", "A1", "A2", "B3", "B4", "S3", "E2"]
-    rows = [hbt_row(block, 0.0, 0.0, diodes, "E2", spines)]
-
-    # R1a as one serpentine of unit segments
-    chain = ["S3"] + ["R1A_%d" % i for i in range(1, segments)] + ["VSS"]
-    resistors = [
-        resistor(folded(netlist, "XRB"), "PGA", "PCA"),
-        resistor(folded(netlist, "XRBN"), "NC", "NGA"),
-        resistor(SEGMENT, "VSS", "VSS"),
-    ]
-    for i in range(segments):
-        lower, upper = (chain[i], chain[i + 1]) if i % 2 == 0 else (chain[i + 1], chain[i])
-        resistors.append(resistor(SEGMENT, lower, upper))
-    resistors.append(resistor(SEGMENT, "VSS", "VSS"))
-    stack(block, rows, resistors, spines=spines, straps=chain[1:-1])
-
-    cascodes = [
-        mos("nmosHV", "20u", "1u", 2, "NC", "B3", "PCA"),
-        mos("nmosHV", "20u", "1u", 2, "NC", "B4", "NGA"),
-    ]
-    nmos_rows(block, rows, [pair_row("NGA", ("S3", "B3"), ("E2", "B4")) + cascodes], spines, rows[0]["low"])
-
-    core_mirror(block, rows, units, "PGA", "PCA", spines)
-    draw_spines(block, spines, ["VDD", "VSS", "PGA", "PCA", "NGA"])
-    block.write()
-
-
-def sum_mirror():
-    netlist = read("sum_mirror")
-    counts = {"A20": count(netlist, r"^XM20_\d+\s"), "A22": count(netlist, r"^XM22_\d+\s")}
-    block = Block("sum_mirror")
-    ports = ["VDD", "VSS", "PG", "PC", "PGA", "PCA", "RANGE", "ISINK", "ICB", "NS"]
-    spines = ports + ["NSC", "NCS", "A20", "A22", "BS", "U0", "U1", "U2", "U3", "UQ", "RB", "RBB"]
-
-    # bank in common centroid around the sum diode
-    order = ["U2", "U0", "BS", "U1", "U3", "UQ"]
-    unit = "nmosHV", "5u", "20u"
-    bank = [dummy(*unit, "VSS")]
-    for drain in order:
-        bank.append(mos("nmosHV", "1.25u" if drain == "UQ" else "5u", "20u", 1, "NS", "VSS", drain))
-    bank.append(dummy(*unit, "VSS"))
-
-    # cascodes in the same order, then the range decode and cascode gate switch
-    outputs = {"U2": "ISINK", "U0": "ISINK", "BS": "NS", "U1": "ISINK", "U3": "ISINK", "UQ": "ICB"}
-    gates = {"U0": "NSC", "BS": "NSC", "UQ": "NSC"}
-    cascodes = [mos("nmosHV", "5u" if source == "UQ" else "20u", "2u", 1 if source == "UQ" else 2,
-                    gates.get(source, "NCS"), source, outputs[source]) for source in order]
-    decode = [
-        mos("nmosHV", "1u", "0.5u", 1, "RANGE", "VSS", "RB"),
-        mos("nmosHV", "1u", "0.5u", 1, "RB", "VSS", "RBB"),
-        mos("nmosHV", "1u", "0.5u", 1, "RBB", "NCS", "NSC"),
-        mos("nmosHV", "1u", "0.5u", 1, "RB", "VSS", "NCS"),
-    ]
-    rows = [{"high": 3.0}]    # room for the ring below the bank
-    nmos_rows(block, rows, [bank, cascodes + decode + [resistor(folded(netlist, "XRBS"), "NSC", "NS")]],
-              spines, rows[0]["high"] - 1.0)
-
-    # copies, then cascodes and the range inverters
-    mirror = mirror_rows(counts, {"A20": "PG", "A22": "PGA"})
-    mirror[0] += [
-        mos("pmosHV", "20u", "1u", 2, "PC", "A20", "NSC"),
-        mos("pmosHV", "20u", "1u", 2, "PCA", "A22", "NSC"),
-        mos("pmosHV", "2u", "0.5u", 1, "RANGE", "VDD", "RB"),
-        mos("pmosHV", "2u", "0.5u", 1, "RB", "VDD", "RBB"),
-        mos("pmosHV", "1u", "0.5u", 1, "RB", "NCS", "NSC"),
-    ]
-    pmos_rows(block, rows, mirror, spines)
-
-    draw_spines(block, spines, ports)
-    block.write()
-
-
-if __name__ == "__main__":
-    ptat_core()
-    ctat_core()
-    sum_mirror()

@@ -1,0 +1,65 @@
+"""CTAT core: the diode row, R1a as one serpentine of segments, RB, the
+cascoded pair and the mirror, from the kit's PCells. Writes build/layout/ctat_core.gds."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from common import (  # noqa: E402  the shared module beside this script
+    Block, METAL2, METAL3, NPN_PITCH_X, NPN_PITCH_Y, SEGMENT, SPINE_PITCH, VIA2,
+    core_mirror, count, diode, draw_spines, folded, mos, nmos_rows, pair_row,
+    read, resistor, stack)
+
+def hbt_row(block, x, y, n, node, spines):
+    """n diode-connected npn13G2 side by side, emitters to a VSS bus below."""
+    bus_vss = y - 1.0
+    cy = y + 3.33
+    for i in range(n):
+        cx = x + 3.35 + i * NPN_PITCH_X
+        diode(block, cx, cy)
+        block.box(METAL3, cx - 0.3, bus_vss - 0.3, cx + 0.3, cy + 0.5)
+        block.box(VIA2, cx - 0.095, bus_vss - 0.095, cx + 0.095, bus_vss + 0.095)
+    right = x + n * NPN_PITCH_X
+    for net, track, width in ((node, cy + 1.8, 0.4), ("VSS", bus_vss, 0.6)):
+        left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
+        block.box(METAL2, left, track - width / 2, right + 1.0, track + width / 2)
+        block.taps.setdefault(net, []).append((left + 0.4, track))
+    return {"x_end": right, "low": bus_vss - 0.5, "high": y + NPN_PITCH_Y + 0.5}
+
+
+def ctat_core():
+    netlist = read("ctat_core")
+    units = count(netlist, r"^XMP1_\d+\s")
+    segments = count(netlist, r"^XR1A_\d+\s")
+    diodes = count(netlist, r"^XQ2A_\d+\s")
+    block = Block("ctat_core")
+    spines = ["VDD", "VSS", "PGA", "PCA", "NGA", "NC", "A1", "A2", "B3", "B4", "S3", "E2"]
+    rows = [hbt_row(block, 0.0, 0.0, diodes, "E2", spines)]
+
+    # R1a as one serpentine of unit segments
+    chain = ["S3"] + ["R1A_%d" % i for i in range(1, segments)] + ["VSS"]
+    resistors = [
+        resistor(folded(netlist, "XRB"), "PGA", "PCA"),
+        resistor(folded(netlist, "XRBN"), "NC", "NGA"),
+        resistor(SEGMENT, "VSS", "VSS"),
+    ]
+    for i in range(segments):
+        lower, upper = (chain[i], chain[i + 1]) if i % 2 == 0 else (chain[i + 1], chain[i])
+        resistors.append(resistor(SEGMENT, lower, upper))
+    resistors.append(resistor(SEGMENT, "VSS", "VSS"))
+    stack(block, rows, resistors, spines=spines, straps=chain[1:-1])
+
+    cascodes = [
+        mos("nmosHV", "20u", "1u", 2, "NC", "B3", "PCA"),
+        mos("nmosHV", "20u", "1u", 2, "NC", "B4", "NGA"),
+    ]
+    nmos_rows(block, rows, [pair_row("NGA", ("S3", "B3"), ("E2", "B4")) + cascodes], spines, rows[0]["low"])
+
+    core_mirror(block, rows, units, "PGA", "PCA", spines)
+    draw_spines(block, spines, ["VDD", "VSS", "PGA", "PCA", "NGA"])
+    block.write()
+
+
+if __name__ == "__main__":
+    ctat_core()

@@ -42,7 +42,7 @@ The weights (7/9 and 9/8) balance the two slopes with the rppd temperature coeff
 
 Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/kedbiasref.sp` wires the six of them with estimated wire loads between blocks. The devices are sg13_hv MOS, npn13G2, rppd and cap_cmim from the kit. The datasheet is `doc/datasheet.md`.
 
-The PTAT core, CTAT core and summing mirror are drawn by `layout/core.py` from the kit's PCells (`make layout`, GDS in `build/layout/`). Every row of the IP simulates their C-only extraction (`make extracted`), and the start-up circuit and output stage as schematics.
+The PTAT core, CTAT core and summing mirror are drawn from the kit's PCells, each by its own script in `layout/` (`make layout`, GDS in `build/layout/`). Every row of the IP simulates their C-only extraction (`make extracted`), and the start-up circuit and output stage as schematics.
 
 | Block | Drawn | Area |
 |---|---|---|
@@ -164,7 +164,7 @@ Each is a patch that `signoff run` applies to a copy of the project, and must tu
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/start_hold_missing.patch` | the device that holds the start-up node S at VSS in power-down is left out of `ip/startup.sp` | row powerdown_current in `signoff/kedbiasref.toml` |
-| `tests/faults/array_strap_short.patch` | the unit position's collector strap in `layout/core.py` runs on into the array position above it | LVS in `signoff/ptat_core.toml` |
+| `tests/faults/array_strap_short.patch` | the unit position's collector strap in `layout/ptat_core.py` runs on into the array position above it | LVS in `signoff/ptat_core.toml` |
 | `tests/faults/trim_bits_crossed.patch` | code bits 4 and 5 are wired to each other's steering pairs in `ip/kedbiasref.sp` | row trim_monotonic in `signoff/kedbiasref.toml` |
 | `tests/faults/ctat_copy_unit_missing.patch` | the CTAT summing copy in `ip/sum_mirror.sp` has eight units in place of nine, which moves the model's CTAT weight from 9/8 to 1; the layout script counts the units from the schematic, so the drawn block matches it | row weight_balance in `signoff/sum_mirror.toml` |
 
@@ -173,7 +173,7 @@ Each is a patch that `signoff run` applies to a copy of the project, and must tu
 | Folder | Content |
 |---|---|
 | `ip/` | the six blocks and the top level |
-| `layout/` | the KLayout script of the drawn core, and its pictures |
+| `layout/` | one KLayout script a drawn block, `common.py` with what they share, and `png.py` for their pictures |
 | `benches/` | one ngspice deck for each bench, the block benches, the output load, the trim code driver, and in `benches/model/` the model's own decks (an rppd segment, the output stage with the trim decoder) |
 | `kedbiasref/` | `measure.py` (box drift, line regulation, integrated noise), `model.py` (the error model), `model_bench.py` (the model's command bench), `plots.py`, `table.py` (the datasheet's table from a run), and `corners.py` (the configurations of `make crossings` and `make skews`) |
 | `signoff/` | the configuration of the IP, one of kind analog for each drawn block, the copy of the locked limits, and the open items |

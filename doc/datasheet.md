@@ -224,7 +224,7 @@ The error model (bench `model`) fits the unit weights of the trim at each corner
 
 ## Layout
 
-The PTAT core, CTAT core and summing mirror are drawn by `layout/core.py` from the kit's PCells. The 1:8 array is a 3 x 3 common centroid of 32-device positions around the unit, the core mirrors share one centroid per row with dummies at the ends, and R1 and R1a are rows of one segment with dummy segments. The start-up circuit and output stage are not drawn. The areas are those that LVS reads in the same run.
+The PTAT core, CTAT core and summing mirror are drawn from the kit's PCells, each by its own script in `layout/` with the shared `layout/common.py`. The 1:8 array is a 3 x 3 common centroid of 32-device positions around the unit, the core mirrors share one centroid per row with dummies at the ends, and R1 and R1a are rows of one segment with dummy segments. The start-up circuit and output stage are not drawn. The areas are those that LVS reads in the same run.
 
 | Block | Layout | Area |
 |---|---|---|

@@ -74,7 +74,7 @@ We made one attempt at the output stage, which is not drawn yet. R_F now lies ov
 
 ## Drawn core
 
-`layout/core.py` draws ptat_core, ctat_core and sum_mirror from the kit's PCells, and `make layout` writes their GDS to build/layout/. Each passes the kit's KLayout DRC deck with no error and matches its schematic in LVS (`signoff run signoff/ptat_core.toml` and the other two).
+`layout/ptat_core.py`, `layout/ctat_core.py` and `layout/sum_mirror.py` draw their blocks from the kit's PCells with the shared `layout/common.py`, and `make layout` writes their GDS to build/layout/. Each passes the kit's KLayout DRC deck with no error and matches its schematic in LVS (`signoff run signoff/ptat_core.toml` and the other two).
 
 | Block | Area | Wiring capacitance (C-only extraction) |
 |---|---|---|
