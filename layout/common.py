@@ -1,8 +1,3 @@
-"""What every block script of kedbiasref repeats: the kit's layers, placing a
-PCell, device rows with their Metal2 tracks and Metal3 spines, tap rings and
-straps, port labels, and the matched groups that more than one block uses.
-Each block's own script in this folder places its devices with these."""
-
 import os
 import re
 

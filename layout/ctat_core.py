@@ -1,6 +1,3 @@
-"""CTAT core: the diode row, R1a as one serpentine of segments, RB, the
-cascoded pair and the mirror, from the kit's PCells. Writes build/layout/ctat_core.gds."""
-
 import os
 import sys
 

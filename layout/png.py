@@ -1,6 +1,3 @@
-"""One PNG a drawn block in doc/plots, from its GDS in build/layout. The
-Makefile passes the blocks as cells="...", KLayout's -rd."""
-
 import os
 
 import pya
@@ -8,7 +5,7 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-for name in cells.split():  # noqa: F821  set by klayout -rd
+for name in cells.split():  # noqa: F821  given by klayout -rd cells=...
     gds = os.path.join(ROOT, "build", "layout", name + ".gds")
     if not os.path.exists(gds):
         raise RuntimeError("missing %s, run make layout first" % gds)

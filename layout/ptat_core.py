@@ -1,6 +1,3 @@
-"""PTAT core: the 1:8 HBT array in common centroid, R1 and RB, the cascoded
-pair and the mirror, from the kit's PCells. Writes build/layout/ptat_core.gds."""
-
 import os
 import sys
 

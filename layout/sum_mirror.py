@@ -1,7 +1,3 @@
-"""Summing mirror: the PTAT and CTAT copies, the sink bank in common centroid
-around its diode, the cascodes and the range decode, from the kit's PCells.
-Writes build/layout/sum_mirror.gds."""
-
 import os
 import sys
 
