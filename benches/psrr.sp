@@ -25,4 +25,9 @@ wrdata ripple.dat ripple
 meas ac ripple_100k find ripple at=100k
 let ripple_pct_per_v = ripple_100k
 print ripple_pct_per_v
+
+* WORST FROM 10 HZ TO 10 MHZ
+meas ac ripple_peak max ripple
+let ripple_peak_pct_per_v = ripple_peak
+print ripple_peak_pct_per_v
 .endc

@@ -10,8 +10,8 @@
 Xptat VDD VSS PG PC NG ptat_core
 Xctat VDD VSS PGA PCA NGA ctat_core
 Xsum VDD VSS PG PC PGA PCA RANGE PGO ICB NS sum_mirror
-Xstart VDD VSS EN PG PGA NG NGA NS PGO startup
-Xout VDD VSS PGO ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 output_stage
+Xstart VDD VSS EN PG PGA NG NGA NS PGO FB startup
+Xout VDD VSS PGO FB ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 output_stage
 Xtrim VDD VSS ICB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 trim_decode
 
 * WIRE LOADS BETWEEN BLOCKS
@@ -23,6 +23,7 @@ XCW_PCA PCA VSS cparasitic c=40f
 XCW_NGA NGA VSS cparasitic c=30f
 XCW_NS NS VSS cparasitic c=30f
 XCW_PGO PGO VSS cparasitic c=40f
+XCW_FB FB VSS cparasitic c=20f
 XCW_ICB ICB VSS cparasitic c=30f
 XCW_GO6 GO6 VSS cparasitic c=10f
 XCW_GO5 GO5 VSS cparasitic c=10f

@@ -1,6 +1,6 @@
 * Filtered output mirror with the trim units
 
-.subckt output_stage VDD VSS PGO ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0
+.subckt output_stage VDD VSS PGO FB ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0
 
 * REFERENCE SIDE
 * PGO is the diode node, sunk by the summing mirror's bank. MPO1 is 26
@@ -9,12 +9,20 @@ XMPO1 AO1 PGO VDD VDD sg13_hv_pmos w=40.3u l=4u ng=26   ; 161 um2, keeps the rat
 XMPO1C PGO ICB AO1 VDD sg13_hv_pmos w=40u l=1u ng=4    ; W/L 40, near 1 uA a square at 40 uA
 
 * GATE FILTER
-* No switch on PGF, because its leakage would be multiplied by gm times R_F.
-* R_F lies over an n-well on VDD. Its body capacitance to the substrate
-* otherwise carries supply ripple into PGF, 1.2 %/V of output at 100 kHz.
-XRF PGO PGF VDD rppd w=1u l=380u b=0                    ; about 100 kOhm
-XCF_0 PGF VDD cap_cmim w=67u l=67u                      ; two 6.7 pF plates, each under the PCell's 8 pF
-XCF_1 PGF VDD cap_cmim w=67u l=67u                      ; R_F C_F near 1.4 us
+* R_F C_F sets a corner near 8 kHz, so the cores' supply ripple on PGO is
+* filtered well below 100 kHz. R_F lies over an n-well on VDD, because its
+* body capacitance to the substrate would carry supply ripple into PGF.
+* Every fF from PGF to the substrate costs about 0.03 %/V of ripple at 100 kHz.
+XRF PGO PGF VDD rppd w=1u l=3800u b=0                   ; about 1 MOhm
+XCF_0 PGF VDD cap_cmim w=67u l=67u                      ; three 6.7 pF plates, each under the PCell's 8 pF
+XCF_1 PGF VDD cap_cmim w=67u l=67u
+XCF_2 PGF VDD cap_cmim w=67u l=67u
+
+* FILTER BYPASS
+* R_F C_F is 20 us, too slow for start-up, so the switch shorts R_F until the
+* start-up circuit raises FB. Its well sits on PGO, so its junctions to PGF
+* are at zero bias once settled and leak nothing into the filter.
+XMBY PGF FB PGO PGO sg13_hv_pmos w=2u l=1u               ; under 10 kOhm at start-up, 0.2 us with C_F
 
 * FIXED PART OF THE OUTPUT SIDE
 * 22 unit fingers, a hair wider than MPO1's, so that with the 64 unit on

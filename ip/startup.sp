@@ -1,6 +1,6 @@
 * Enable buffer, power-down switches and start-up
 
-.subckt startup VDD VSS EN PG PGA NG NGA NS PGO
+.subckt startup VDD VSS EN PG PGA NG NGA NS PGO FB
 
 * ENABLE BUFFER
 XMI1N ENB EN VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -28,6 +28,15 @@ XMSN1 S NG SM VSS sg13_hv_nmos w=2u l=1u                ; sinks many times the p
 XMSN2 SM NGA VSS VSS sg13_hv_nmos w=2u l=1u
 XMK1 PG S VSS VSS sg13_hv_nmos w=1u l=10u                ; long, to leak little into PG at 125 C
 XMK2 PGA S VSS VSS sg13_hv_nmos w=1u l=10u
+
+* FILTER BYPASS GATE
+* FB holds the bypass of R_F closed in power-down and while the kick devices
+* are on. Once S falls, a copy of a PTAT core unit charges XCFB, so the switch
+* opens several us after the cores run, when PGF has settled on PGO.
+XMFN1 FB S VSS VSS sg13_hv_nmos w=1u l=1u
+XMFN2 FB ENB VSS VSS sg13_hv_nmos w=1u l=1u
+XMFP FB PG VDD VDD sg13_hv_pmos w=2u l=8u             ; about 0.3 uA, half a core unit
+XCFB FB VSS cap_cmim w=36u l=36u                       ; 2 pF, FB rises 0.1 to 0.3 V/us
 
 * WIRE LOADS
 XCW_S S VSS cparasitic c=10f

@@ -104,25 +104,27 @@ def noise_plot(run, out):
 
 # SUPPLY RIPPLE
 def ripple_plot(run, out):
-    folder = point_folder(run, "psrr", "typ")
-    table = read_table(folder / "ripple.dat", [None, "ripple"])
-    frequency, ripple = table[None], table["ripple"]
-    at_100k = np.interp(np.log10(1e5), np.log10(frequency), ripple)
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    axes.loglog(frequency, ripple)
-    axes.plot(1e5, at_100k, "o", markersize=4, color="C0")
-    axes.annotate(f"{at_100k:.2f} %/V at 100 kHz", (1e5, at_100k),
-                  xytext=(-6, 3), textcoords="offset points", ha="right",
-                  fontsize=7)
+    for corner in CORNERS:
+        folder = point_folder(run, "psrr", corner)
+        table = read_table(folder / "ripple.dat", [None, "ripple"])
+        frequency, ripple = table[None], table["ripple"]
+        axes.loglog(frequency, ripple, linewidth=1, label=corner)
+        if corner == "typ":
+            at_100k = np.interp(np.log10(1e5), np.log10(frequency), ripple)
+            axes.plot(1e5, at_100k, "o", markersize=4, color="C0")
+            axes.annotate(f"{at_100k:.2f} %/V at 100 kHz, typ", (1e5, at_100k),
+                          xytext=(-6, 3), textcoords="offset points",
+                          ha="right", fontsize=7)
     axes.axhline(RIPPLE_GOAL, color="grey", linestyle="--", linewidth=0.8,
                  label="stretch goal at 100 kHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output ripple (% of DC per V)")
-    axes.set_title(f"Supply ripple at the output, 10 uA\n{source()}",
-                   fontsize=7)
+    axes.set_title("Supply ripple at the output, 10 uA\n"
+                   f"{source('every corner')}", fontsize=7)
     axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7, loc="lower right")
-    finish(figure, out, "ripple_typ.png")
+    axes.legend(fontsize=6, loc="upper left")
+    finish(figure, out, "ripple.png")
 
 
 # START-UP

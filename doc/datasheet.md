@@ -91,7 +91,7 @@ Output current noise density of the low range into the bench load, from the `noi
 
 Output ripple against the frequency of a supply ripple, low range, from the `psrr` bench at the typical corner:
 
-![supply ripple](plots/ripple_typ.png)
+![supply ripple](plots/ripple.png)
 
 The ripple stays above the 1 %/V stretch goal from about 20 kHz upwards (see the design notes).
 

@@ -72,6 +72,15 @@ PGF moved more than PGO, so the filter was adding ripple of its own. The body of
 
 We made one attempt at the output stage, which is not drawn yet. R_F now lies over an n-well on VDD (the kit's LVS deck takes an rppd body from the well under it), and C_F is two 67 x 67 um plates (13.4 pF). The ripple is 2.71 %/V at typical. Three plates (20 pF) gave 2.15 %/V but left start-up from enable at 0.72 % error at the slow corner, too close to the 1 % limit, so we kept two. The rest comes from the cores' gate nets and would need their wiring and RB shielded by VDD, which the drawn core does not do. With the core extracted the figure is 3.83 %/V (the whole run of `make test`), because the drawn gate nets carry more capacitance to the substrate than the estimated wire loads. The row stays listed.
 
+Attempt 2 moved the filter corner from 119 kHz to 8 kHz. A sweep from 10 Hz to 10 MHz showed the ripple rising 20 dB a decade up to the filter corner and flat above it, so the part that passes the filter is set by R_F C_F. Two scratch runs at typical (core extracted, not kept) split it:
+
+- With C_F raised 30 times the ripple at 100 kHz was 0.22 %/V. This is the floor of the output side itself.
+- With R_F ten times longer, at 1 MOhm, it was 1.48 %/V, and 0.55 %/V with the estimated 20 fF from PGF to the substrate taken out. A capacitance from PGF to VSS forms a divider with C_F, so above the corner it puts (C/C_F) of the ripple on the gate of MPO2, about 0.03 %/V a fF.
+
+R_F is now 3.8 mm of rppd (1 MOhm) and C_F three plates (20 pF). Left alone, the 20 us time constant would take about 90 us to settle at start-up. A PMOS switch across R_F (XMBY, its well on PGO) is closed in power-down and while the kick devices are on. Once S falls, a copy of a PTAT core unit charges 2 pF on its gate, FB, so the switch opens 5 to 15 us after the cores run, by which time PGF has settled on PGO. The gate is two NMOS to VSS from S and ENB and one PMOS from PG, inside the start-up block.
+
+With the output stage still a schematic with its estimated wire loads, the psrr bench gave 1.04 %/V at typical and 0.92 to 1.16 %/V over the five corners (`signoff sim` of the psrr bench, core extracted). Start-up from enable came to 0.072 to 0.078 % at 20 us over the five corners, against 0.0367 % before, and the noise at typical to 1.57 nA rms from 1.75. A range change now settles with the 20 us time constant, because the bypass is closed only at start-up. The datasheet gives that settling time.
+
 ## Drawn core
 
 `layout/ptat_core.py`, `layout/ctat_core.py` and `layout/sum_mirror.py` draw their blocks from the kit's PCells with the shared `layout/common.py`, and `make layout` writes their GDS to build/layout/. Each passes the kit's KLayout DRC deck with no error and matches its schematic in LVS (`signoff run signoff/ptat_core.toml` and the other two).
