@@ -79,7 +79,7 @@ Attempt 2 moved the filter corner from 119 kHz to 8 kHz. A sweep from 10 Hz to 1
 
 R_F is now 3.8 mm of rppd (1 MOhm) and C_F three plates (20 pF). Left alone, the 20 us time constant would take about 90 us to settle at start-up. A PMOS switch across R_F (XMBY, its well on PGO) is closed in power-down and while the kick devices are on. Once S falls, a copy of a PTAT core unit charges 2 pF on its gate, FB, so the switch opens 5 to 15 us after the cores run, by which time PGF has settled on PGO. The gate is two NMOS to VSS from S and ENB and one PMOS from PG, inside the start-up block.
 
-With the output stage still a schematic with its estimated wire loads, the psrr bench gave 1.04 %/V at typical and 0.92 to 1.16 %/V over the five corners (`signoff sim` of the psrr bench, core extracted). Start-up from enable came to 0.072 to 0.078 % at 20 us over the five corners, against 0.0367 % before, and the noise at typical to 1.57 nA rms from 1.75. A range change now settles with the 20 us time constant, because the bypass is closed only at start-up. The datasheet gives that settling time.
+With the output stage still a schematic with its estimated wire loads, the psrr bench gave 1.04 %/V at typical and 0.92 to 1.16 %/V over the five corners (`signoff sim` of the psrr bench, core extracted). Start-up from enable came to 0.072 to 0.078 % at 20 us over the five corners, against 0.0367 % before, and the noise at typical to 1.57 nA rms from 1.98. A range change now settles with the 20 us time constant, because the bypass is closed only at start-up. The datasheet gives that settling time.
 
 ## Drawn core
 
