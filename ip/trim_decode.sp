@@ -7,8 +7,8 @@
 *
 * A steering gate goes to ICB through a transmission gate and to VDD through
 * a weak, long pull-up. The gate that goes to ICB therefore arrives first and
-* the other follows tens of ns later, so the two cascodes of a unit switch
-* make-before-break and the unit's drain never floats.
+* the other crosses the midpoint a few ns later, so the two cascodes of a unit
+* switch make-before-break and the unit's drain never floats.
 
 * BIT 6, SIGN
 XPD6 TRIM6 VDD VSS VSS sg13_hv_nmos w=0.5u l=160u     ; always on, about 1 uA from a pin held high, so an open pin reads low before the fuses are read
@@ -100,7 +100,4 @@ XGO0U GO0 TD0 VDD VDD sg13_hv_pmos w=0.5u l=4u
 XGS0N GS0 TB0 ICB VSS sg13_hv_nmos w=1u l=0.5u
 XGS0P GS0 TD0 ICB VDD sg13_hv_pmos w=1u l=0.5u
 XGS0U GS0 TB0 VDD VDD sg13_hv_pmos w=0.5u l=4u
-
-* WIRE LOADS
-XCW_ICB ICB VSS cparasitic c=40f
 .ends trim_decode

@@ -1,0 +1,102 @@
+kedbiasref trim decoder alone, steering levels on the output stage's cascodes
+.include ../ip/trim_decode.sp
+.include ../ip/output_stage.sp
+.include load.sp
+
+* SUPPLY AND PINS
+* Every pin flips at 2 us (c = 0 to -1) and back at 4 us, so each bit sees
+* both codes and all fourteen steering gates move together, as at the carry.
+Vdd VDD 0 {vdd}
+Vcode CODE 0 PWL(0 0 2u 0 2.02u {vdd} 4u {vdd} 4.02u 0)
+R6 CODE TRIM6 1k
+R5 CODE TRIM5 1k
+R4 CODE TRIM4 1k
+R3 CODE TRIM3 1k
+R2 CODE TRIM2 1k
+R1 CODE TRIM1 1k
+R0 CODE TRIM0 1k
+Xdut VDD 0 ICB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 trim_decode
+
+* OUTPUT STAGE
+Xout VDD 0 PGO ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 output_stage
+Xload IOUT 0 bench_load
+
+* SUMMING MIRROR STAND-IN
+* A bank unit and the quarter unit sink PGO and ICB, about 10 and 2.5 uA at
+* typical. The reference is an rppd from VDD, so both currents run about
+* 30 % low at the slow corner, which lifts ICB towards VDD and leaves the
+* selectors' NMOS less drive than in the IP.
+XRREF VDD NB 0 rppd w=1u l=900u b=0
+XMNB NB NB 0 0 sg13_hv_nmos w=20u l=4u
+XMNO PGO NB 0 0 sg13_hv_nmos w=20u l=4u
+XMNQ ICB NB 0 0 sg13_hv_nmos w=5u l=4u
+
+* WIRE LOADS BETWEEN BLOCKS
+XCW_ICB ICB 0 cparasitic c=30f
+XCW_GO6 GO6 0 cparasitic c=10f
+XCW_GO5 GO5 0 cparasitic c=10f
+XCW_GO4 GO4 0 cparasitic c=10f
+XCW_GO3 GO3 0 cparasitic c=10f
+XCW_GO2 GO2 0 cparasitic c=10f
+XCW_GO1 GO1 0 cparasitic c=10f
+XCW_GO0 GO0 0 cparasitic c=10f
+XCW_GS6 GS6 0 cparasitic c=10f
+XCW_GS5 GS5 0 cparasitic c=10f
+XCW_GS4 GS4 0 cparasitic c=10f
+XCW_GS3 GS3 0 cparasitic c=10f
+XCW_GS2 GS2 0 cparasitic c=10f
+XCW_GS1 GS1 0 cparasitic c=10f
+XCW_GS0 GS0 0 cparasitic c=10f
+
+* Levels are read 1.98 us after each edge. Make-before-break is the time
+* from the arriving gate crossing the midpoint of ICB and VDD to the leaving
+* gate crossing it, so it is positive when the new cascode conducts first.
+.control
+save v(vdd) v(icb) v(go6) v(go5) v(go4) v(go3) v(go2) v(go1) v(go0) v(gs6) v(gs5) v(gs4) v(gs3) v(gs2) v(gs1) v(gs0)
+let level_error_mv = 0
+let overlap_ns = 1000
+foreach temperature -40 125
+  option temp=$temperature
+  tran 2n 6u
+
+  * CODE -1
+  meas tran bias find v(icb) at=3.98u
+  meas tran rail find v(vdd) at=3.98u
+  foreach gate go5 go4 go3 go2 go1 go0 gs6
+    meas tran level find v($gate) at=3.98u
+    let level_error_mv = max(level_error_mv, abs(level - bias) * 1000)
+  end
+  foreach gate gs5 gs4 gs3 gs2 gs1 gs0 go6
+    meas tran level find v($gate) at=3.98u
+    let level_error_mv = max(level_error_mv, abs(rail - level) * 1000)
+  end
+
+  * CODE 0
+  meas tran bias find v(icb) at=5.98u
+  meas tran rail find v(vdd) at=5.98u
+  foreach gate gs5 gs4 gs3 gs2 gs1 gs0 go6
+    meas tran level find v($gate) at=5.98u
+    let level_error_mv = max(level_error_mv, abs(level - bias) * 1000)
+  end
+  foreach gate go5 go4 go3 go2 go1 go0 gs6
+    meas tran level find v($gate) at=5.98u
+    let level_error_mv = max(level_error_mv, abs(rail - level) * 1000)
+  end
+
+  * MAKE BEFORE BREAK
+  let mid = (bias + rail) / 2
+  foreach bit 6 5 4 3 2 1 0
+    meas tran to_iout when v(go$bit)=$&mid cross=1 from=2u to=4u
+    meas tran to_vss when v(gs$bit)=$&mid cross=1 from=2u to=4u
+    meas tran settled find v(go$bit) at=3.98u
+    let arriving = settled lt mid
+    let overlap_ns = min(overlap_ns, (to_vss - to_iout) * (2 * arriving - 1) * 1e9)
+    meas tran to_iout when v(go$bit)=$&mid cross=1 from=4u to=6u
+    meas tran to_vss when v(gs$bit)=$&mid cross=1 from=4u to=6u
+    meas tran settled find v(go$bit) at=5.98u
+    let arriving = settled lt mid
+    let overlap_ns = min(overlap_ns, (to_vss - to_iout) * (2 * arriving - 1) * 1e9)
+  end
+end
+print level_error_mv overlap_ns
+.endc
