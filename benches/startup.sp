@@ -1,0 +1,76 @@
+kedbiasref start-up circuit alone, release after enable and kick leakage into the cores
+.include ../ip/ptat_core.sp
+.include ../ip/ctat_core.sp
+.include ../ip/sum_mirror.sp
+.include ../ip/startup.sp
+
+* SUPPLY AND PINS
+Vdd VDD 0 {vdd}
+Ven ENS 0 PWL(0 0 1u 0 1.01u {vdd})
+Ren ENS EN 1k
+Rrange RANGE 0 1k
+
+* START-UP AND CORES
+* PG and PGA reach the start-up circuit through 0 V sources, which read its
+* current into the cores' gate nets.
+Xdut VDD 0 EN PGK PGAK NG NGA NS PGO FB startup
+Vpg PG PGK 0
+Vpga PGA PGAK 0
+Xptat VDD 0 PG PC NG ptat_core
+Xctat VDD 0 PGA PCA NGA ctat_core
+Xsum VDD 0 PG PC PGA PCA RANGE PGO ICB NS sum_mirror
+
+* OUTPUT STAGE STAND-IN
+* The reference side, the gate filter with its bypass on FB, and the cascode
+* bias, as in the output stage.
+XMPO1 AO1 PGO VDD VDD sg13_hv_pmos w=40.3u l=4u ng=26
+XMPO1C PGO ICB AO1 VDD sg13_hv_pmos w=40u l=1u ng=4
+XRF PGO PGF VDD rppd w=1u l=3800u b=0
+XCF_0 PGF VDD cap_cmim w=67u l=67u
+XCF_1 PGF VDD cap_cmim w=67u l=67u
+XCF_2 PGF VDD cap_cmim w=67u l=67u
+XMBY PGF FB PGO PGO sg13_hv_pmos w=2u l=1u
+XMPO2 AO2 PGF VDD VDD sg13_hv_pmos w=34.21u l=4u ng=22
+XMPO2C IOUT ICB AO2 VDD sg13_hv_pmos w=34u l=1u ng=4
+XMLOAD IOUT IOUT 0 0 sg13_hv_nmos w=10u l=2u
+XRCB VDD BM 0 rppd w=1u l=690u b=0
+XMB1 ICB ICB BM VDD sg13_hv_pmos w=2.5u l=1u
+XCB ICB VDD cap_cmim w=36u l=36u
+
+* WIRE LOADS BETWEEN BLOCKS
+XCW_PG PG 0 cparasitic c=40f
+XCW_PC PC 0 cparasitic c=40f
+XCW_NG NG 0 cparasitic c=30f
+XCW_PGA PGA 0 cparasitic c=40f
+XCW_PCA PCA 0 cparasitic c=40f
+XCW_NGA NGA 0 cparasitic c=30f
+XCW_NS NS 0 cparasitic c=30f
+XCW_PGO PGO 0 cparasitic c=40f
+XCW_FB FB 0 cparasitic c=20f
+XCW_ICB ICB 0 cparasitic c=30f
+
+.control
+save v(vdd) v(en) v(xdut.s) v(fb) v(pgo) v(pgf) i(vpg) i(vpga)
+tran 10n 40u
+
+* RELEASE
+* From EN at mid-supply to S under 0.2 V, where the kick devices are off,
+* and to FB above PGO, where the bypass of R_F is off at zero VGS.
+meas tran rail find v(vdd) at=0.5u
+let middle = rail / 2
+meas tran enable when v(en)=$&middle rise=1
+meas tran kick when v(xdut.s)=0.2 fall=1
+meas tran bypass when v(fb)=v(pgo) rise=1
+let kick_us = (kick - enable) * 1e6
+let release_us = (max(kick, bypass) - enable) * 1e6
+print kick_us release_us
+
+* LEAKAGE ONCE RELEASED
+* The larger of the two gate nets, read after FB has settled at VDD. The pin
+* current is the sum of the kick devices' leakage and the opposite leakage
+* of the power-down pull-ups, with the few pA of the rshunt on the split node.
+meas tran leak_pg avg i(vpg) from=36u to=40u
+meas tran leak_pga avg i(vpga) from=36u to=40u
+let leak_pa = max(abs(leak_pg), abs(leak_pga)) * 1e12
+print leak_pa
+.endc
