@@ -3,6 +3,7 @@ kedbiasref start-up circuit alone, release after enable and kick leakage into th
 .include ../ip/ctat_core.sp
 .include ../ip/sum_mirror.sp
 .include ../ip/startup.sp
+.include load.sp
 
 * SUPPLY AND PINS
 Vdd VDD 0 {vdd}
@@ -32,7 +33,7 @@ XCF_2 PGF VDD cap_cmim w=67u l=67u
 XMBY PGF FB PGO PGO sg13_hv_pmos w=2u l=1u
 XMPO2 AO2 PGF VDD VDD sg13_hv_pmos w=34.21u l=4u ng=22
 XMPO2C IOUT ICB AO2 VDD sg13_hv_pmos w=34u l=1u ng=4
-XMLOAD IOUT IOUT 0 0 sg13_hv_nmos w=10u l=2u
+Xload IOUT 0 bench_load
 XRCB VDD BM 0 rppd w=1u l=690u b=0
 XMB1 ICB ICB BM VDD sg13_hv_pmos w=2.5u l=1u
 XCB ICB VDD cap_cmim w=36u l=36u
