@@ -13,7 +13,7 @@ XMPO1C PGO ICB AO1 VDD sg13_hv_pmos w=40u l=1u ng=4    ; W/L 40, near 1 uA a squ
 * filtered well below 100 kHz. R_F lies over an n-well on VDD, because its
 * body capacitance to the substrate would carry supply ripple into PGF.
 * Every fF from PGF to the substrate costs about 0.03 %/V of ripple at 100 kHz.
-XRF PGO PGF VDD rppd w=1u l=3800u b=0                   ; about 1 MOhm
+XRF PGO PGF VDD rppd w=1u l=121.35u b=30                ; 3800 um in 31 legs, about 1 MOhm
 XCF_0 PGF VDD cap_cmim w=67u l=67u                      ; three 6.7 pF plates, each under the PCell's 8 pF
 XCF_1 PGF VDD cap_cmim w=67u l=67u
 XCF_2 PGF VDD cap_cmim w=67u l=67u
@@ -95,14 +95,8 @@ XMS0S VSS GS0 D0 VDD sg13_hv_pmos w=0.75u l=1u
 * keeps I*RCB of VSD (about 0.45 V) at 40 uA. Only one threshold sits in the
 * stack, so it tracks the cascode over temperature, and I*RCB holds over the
 * sheet-resistance spread because the current scales as 1/R.
-XRCB VDD BM VSS rppd w=1u l=690u b=0                   ; about 180 kOhm
+XRCB VDD BM VSS rppd w=1u l=15.59u b=40                ; 690 um in 41 legs, about 180 kOhm
 XMB1 ICB ICB BM VDD sg13_hv_pmos w=2.5u l=1u
 XCB ICB VDD cap_cmim w=36u l=36u                       ; 2 pF holds ICB when the steering gates share their charge with it
 
-* WIRE LOADS
-XCW_ICB ICB VSS cparasitic c=40f
-XCW_AO1 AO1 VSS cparasitic c=10f
-XCW_AO2 AO2 VSS cparasitic c=10f
-XCW_PGF PGF VSS cparasitic c=20f
-XCW_IOUT IOUT VSS cparasitic c=20f
 .ends output_stage
