@@ -15,6 +15,7 @@ TOPMETAL1 = (126, 0)
 
 ROWS = 5                   # unit rows of the output mirror, point-symmetric about the middle one
 PLATE_GAP = 1.0            # Metal5 gap between MIM plates, filled since the bottom plates share VDD
+HALO = 9.0                 # VDD well beyond PGF's wiring and plates, past the extractor's fringe halo
 
 
 def transistors(netlist):
@@ -210,9 +211,11 @@ def output_stage():
     well_top = block.cell.dbbox().top
 
     # PGF's spine is the innermost and lies over the VDD well, since every fF
-    # from PGF to the substrate lets supply ripple through the filter
+    # from PGF to the substrate lets supply ripple through the filter. The well
+    # reaches past the extractor's 8 um fringe halo, so the spine's fringe
+    # field also ends on VDD.
     spine = spine_x(block, spines, "PGF")
-    block.box(NWELL, spine - 1.5, well_bottom, block.x_left, well_top)
+    block.box(NWELL, spine - HALO, well_bottom, block.x_left, well_top)
 
     # bypass in its own well on PGO, above the VDD well
     bypass = devices["MBY"]
@@ -234,8 +237,8 @@ def output_stage():
     # C_F and XCB over the rows
     filter_plates = sorted((n for n in re.findall(r"^(XCF_\d+)\s", netlist, re.M)),
                            key=lambda n: int(n.split("_")[1]))
-    extent = plates(block, spines, netlist, filter_plates, 1.0, well_bottom + 2.0, shield=3.0)
-    block.box(NWELL, 0.0, well_bottom, extent["x_end"] + 1.0, extent["high"])
+    extent = plates(block, spines, netlist, filter_plates, 1.0, well_bottom + HALO, shield=3.0)
+    block.box(NWELL, 0.0, well_bottom, extent["x_end"] + HALO, extent["high"] + HALO)
     plates(block, spines, netlist, ["XCB"], 1.0, extent["high"] + 4.0)
     block.write()
 
