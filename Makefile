@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout extracted characterise plots test drift-mismatch crossings skews trim-skews
+.PHONY: all layout extracted characterise plots test drift-mismatch crossings skews trim-skews range-change
 
 all: characterise plots
 
@@ -13,7 +13,7 @@ all: characterise plots
 # the shared module layout/common.py. The GDS stays in build/.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-DRAWN := ptat_core ctat_core sum_mirror
+DRAWN := ptat_core ctat_core sum_mirror startup output_stage trim_decode
 
 # KLayout exits 0 after a script error, so each log and file is checked.
 layout:
@@ -69,7 +69,7 @@ define drift_record
 mkdir -p doc/records
 $(SIGNOFF) sim signoff/kedbiasref.toml drift --corner $(1) --samples $(2) -j $(JOBS) \
   --out build/drift_mismatch_$(1) | tee build/drift_mismatch_$(1).log
-{ echo "# make drift-mismatch: core extracted (ptat_core, ctat_core, sum_mirror), the rest schematic, $(1) corner, 3.3 V, seeds 1 to $(2)"; \
+{ echo "# make drift-mismatch on $$(git rev-parse --short HEAD): extracted $(DRAWN), wiring between blocks estimated, $(1) corner, 3.3 V, seeds 1 to $(2)"; \
   echo "# one instance of the IP runs both ranges, so the two columns of a seed are one draw"; \
   grep -h -e "mismatch:" -e "^row drift.*mismatch" build/drift_mismatch_$(1).log; \
   for run in build/drift_mismatch_$(1)/spec/drift/$(1)_*sample_*; do \
@@ -99,7 +99,7 @@ crossings: extracted
 	      --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)/$$base || [ $$? -eq 1 ]; } \
 	    | tee $(CROSSINGS_OUT)/$$base.log; \
 	done
-	{ echo "# make crossings: each block's shortest bench once a case, 3.0 V"; \
+	{ echo "# make crossings on $$(git rev-parse --short HEAD): each block's shortest bench once a case, 3.0 V, extracted $(DRAWN)"; \
 	  echo "# slow: ss, wcs passives and HBT, -40 C; fast_hot_3v0: ff, bcs, 125 C"; \
 	  echo "# ss_bcs_cold, ss_bcs_hot, ff_wcs_cold, ff_wcs_hot: MOS against passives and HBT, -40 and 125 C"; \
 	  echo "# block benches sweep -40 to 125 C in the deck, so their cold and hot cases are the same run"; \
@@ -115,7 +115,7 @@ skews: extracted
 	{ $(SIGNOFF) sim $(CORNERS_DIR)/kedbiasref_skews.toml drift function \
 	    --corner $(SKEWS) --samples 0 -j $(JOBS) --out $(SKEWS_OUT)/kedbiasref || [ $$? -eq 1 ]; } \
 	  | tee $(SKEWS_OUT)/kedbiasref.log
-	{ echo "# make skews: 3.3 V, 27 C, every MOS, rppd, MIM and npn13G2 skew, drift and function benches, core extracted"; \
+	{ echo "# make skews on $$(git rev-parse --short HEAD): 3.3 V, 27 C, every MOS, rppd, MIM and npn13G2 skew, drift and function benches, extracted $(DRAWN)"; \
 	  echo "# combination: MOS_rRPPD_cMIM_hHBT"; \
 	  grep -h -e "^row " -e "^Not a sign-off" $(SKEWS_OUT)/kedbiasref.log; \
 	  grep -h -v -e "^row " -e "^Not a sign-off" $(SKEWS_OUT)/kedbiasref.log; } > doc/records/skews.txt
@@ -135,7 +135,7 @@ trim-skews: extracted
 	{ $(SIGNOFF) sim $(CORNERS_DIR)/kedbiasref_skews.toml trim_search \
 	    --corner $(TRIM_SAMPLED) --samples 20 -j $(JOBS) --out $(TRIM_SKEWS_OUT)/samples || [ $$? -eq 1 ]; } \
 	  | tee $(TRIM_SKEWS_OUT)/samples.log
-	{ echo "# make trim-skews on $$(git rev-parse --short HEAD): trim search at 27 C, 3.3 V, low range, core extracted"; \
+	{ echo "# make trim-skews on $$(git rev-parse --short HEAD): trim search at 27 C, 3.3 V, low range, extracted $(DRAWN)"; \
 	  echo "# skew combination: MOS_rRPPD_cMIM_hHBT; samples: seeds 1 to 20 at $(TRIM_SAMPLED)"; \
 	  echo "# trim_code is the code nearest 10.00 uA and trim_error_pct its error"; \
 	  echo; echo "## skews"; \
@@ -146,3 +146,13 @@ trim-skews: extracted
 	  for run in $(TRIM_SKEWS_OUT)/samples/spec/trim_search/*sample_*; do \
 	    echo "$${run##*/} $$(grep -h "^trim_" $$run/post.log | tr '\n' ' ')"; \
 	  done | sort -V; } > doc/records/trim_skews.txt
+
+# RANGE CHANGE WHILE RUNNING
+# The settling of IOUT to 1 % after RANGE rises and falls, at the five
+# corners, for the datasheet. It has no row of its own.
+range-change: extracted
+	mkdir -p doc/records
+	$(SIGNOFF) sim signoff/kedbiasref.toml range_change --corner typ,slow,fast,res_slow_hbt_fast,res_fast_hbt_slow \
+	  --samples 0 -j $(JOBS) --out build/range_change | tee build/range_change.log
+	{ echo "# make range-change on $$(git rev-parse --short HEAD): RANGE up at 40 us and down at 300 us, settling to 1 % of each settled value, extracted $(DRAWN)"; \
+	  grep -h "^range_change " build/range_change.log; } > doc/records/range_change.txt

@@ -14,25 +14,29 @@ Xdut VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT kedbiasref
 Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code={trim} high={vdd}
 
 * LOAD
-* The load's source is lifted after 80 us, so that IOUT sits near VDD - 1.0 V.
+* The high range is read 150 us after RANGE rises, because the gate filter
+* settles with R_F C_F near 20 us. The load's source is then lifted, so that
+* IOUT sits near VDD - 1.0 V.
 Vout IOUT LD 0
 Xload LD LIFT bench_load
-Vlift LIFT 0 PWL(0 0 80u 0 81u {vdd-2.0})
+Vlift LIFT 0 PWL(0 0 200u 0 201u {vdd-2.0})
 
 .control
 save i(vout) vdd iout
-tran 20n 120u
+tran 20n 240u
 meas tran low avg i(vout) from=34u to=39u
-meas tran high avg i(vout) from=74u to=79u
-meas tran lifted avg i(vout) from=114u to=119u
+meas tran high avg i(vout) from=190u to=199u
+meas tran lifted avg i(vout) from=234u to=239u
 let vhead = v(vdd) - v(iout)
-meas tran headroom avg vhead from=114u to=119u
+meas tran headroom avg vhead from=234u to=239u
 let iout_low_ua = low*1e6
 let iout_high_ua = high*1e6
 let headroom_v = headroom
+let compliance_pct = (lifted / high - 1) * 100
 print iout_low_ua
 print iout_high_ua
 let iout_high_ua = lifted*1e6
 print iout_high_ua
 print headroom_v
+print compliance_pct
 .endc

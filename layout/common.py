@@ -311,10 +311,11 @@ def folded(netlist, name, bends=10):
     if int(values.get("b", 0)) > 0:
         return {"w": values["w"], "l": values["l"], "b": int(values["b"])}
 
-    # LVS reads a folded rppd as (b + 1) l + b (w + ps) long, so pick the
-    # stripe that gives the schematic's straight length
+    # the kit's model reads a folded rppd as (b + 1) l + (2 (w + 6 nm)/1.85 + ps) b
+    # long, so pick the stripe that gives the schematic's straight length
     length = float(values["l"].rstrip("u"))
-    return {"w": values["w"], "l": "%gu" % round((length - bends * 2.18) / (bends + 1), 2), "b": bends}
+    bend = 2 * (float(values["w"].rstrip("u")) + 0.006) / 1.85 + 0.18
+    return {"w": values["w"], "l": "%gu" % round((length - bends * bend) / (bends + 1), 2), "b": bends}
 
 
 def read(name):
