@@ -14,21 +14,21 @@ Xdut VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT kedbiasref
 Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code={trim} high={vdd}
 
 * LOAD
-* The high range is read 150 us after RANGE rises, because the gate filter
-* settles with R_F C_F near 20 us. The load's source is then lifted, so that
+* The high range is read 240 us after RANGE rises, because the gate filter
+* settles with R_F C_F of 20 to 25 us and is within 0.02 % only then. The load's source is then lifted, so that
 * IOUT sits near VDD - 1.0 V.
 Vout IOUT LD 0
 Xload LD LIFT bench_load
-Vlift LIFT 0 PWL(0 0 200u 0 201u {vdd-2.0})
+Vlift LIFT 0 PWL(0 0 290u 0 291u {vdd-2.0})
 
 .control
 save i(vout) vdd iout
-tran 20n 240u
+tran 20n 330u
 meas tran low avg i(vout) from=34u to=39u
-meas tran high avg i(vout) from=190u to=199u
-meas tran lifted avg i(vout) from=234u to=239u
+meas tran high avg i(vout) from=280u to=289u
+meas tran lifted avg i(vout) from=324u to=329u
 let vhead = v(vdd) - v(iout)
-meas tran headroom avg vhead from=234u to=239u
+meas tran headroom avg vhead from=324u to=329u
 let iout_low_ua = low*1e6
 let iout_high_ua = high*1e6
 let headroom_v = headroom

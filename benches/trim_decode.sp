@@ -18,7 +18,8 @@ R0 CODE TRIM0 1k
 Xdut VDD 0 ICB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 trim_decode
 
 * OUTPUT STAGE
-Xout VDD 0 PGO ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 output_stage
+Xout VDD 0 PGO FB ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 output_stage
+RFB VDD FB 100k                                         ; the start-up circuit holds FB high, so the bypass is open
 Xload IOUT 0 bench_load
 
 * SUMMING MIRROR STAND-IN
