@@ -11,7 +11,8 @@ over corners and mismatch added cases R3-1 to R3-3. The trim plan had a review o
 by a reviewer with no part in it who read the built netlists and worked
 cases by hand from the kit's model files. The first trim plan switched
 segments of R1 and R1a, and cases TR0 to TR5 moved the code to the output
-mirror.
+mirror. Cases RP1 and OS1 come from the design notes, from runs made while
+the output stage was drawn, and had no separate reviewer.
 
 The last column names the bench or run that covers each case. Rows are judged
 by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
@@ -211,6 +212,30 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
        drain never floats.
      - ``trim_change`` bench at the carry in both directions, own row
        trim_glitch (2 % for at most 1 us), every corner
+   * - RP1
+     - Supply ripple reaches the output through capacitance to the
+       substrate from the core gate nets, the RB bodies and the body of R_F,
+       and the core loops multiply it: 4.2 %/V at 100 kHz in the first
+       circuit, 3.8 %/V with the core extracted.
+     - moderate (stretch row)
+     - The gate filter corner is moved to 8 kHz (1 MOhm, 20 pF) with a
+       bypass of R_F closed only at start-up. R_F lies over the VDD n-well,
+       C_F has its bottom plate on VDD, and the drawn PGF wiring lies over
+       the VDD well past the extractor's fringe halo (see the design notes,
+       attempts 2 and 3).
+     - rows supply_ripple and supply_ripple_trim at typical, the ``psrr``
+       bench at every corner, row supply_ripple_peak (10 Hz to 10 MHz)
+   * - OS1
+     - The output stage, which sets the delivered current, the ratio
+       between ranges, the trim steps and most of the ripple, was simulated
+       from its schematic with 20 fF estimated on PGF, while the drawn
+       filter nets carry more.
+     - moderate
+     - The output stage, the start-up circuit and the trim decoder are
+       drawn and extracted, and every row simulates all six blocks from
+       their extraction. Only the wiring between blocks is estimated.
+     - row mirror_error of ``signoff/output_stage.toml`` at every corner,
+       and every row of ``signoff/kedbiasref.toml``
 
 Cases that held in the review: current directions along the whole path, the
 loop arrangement (NMOS diode over the unit HBT, PMOS diode over the resistor

@@ -42,15 +42,18 @@ The weights (7/9 and 9/8) balance the two slopes with the rppd temperature coeff
 
 Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/kedbiasref.sp` wires the six of them with estimated wire loads between blocks. The devices are sg13_hv MOS, npn13G2, rppd and cap_cmim from the kit. The datasheet is `doc/datasheet.md`.
 
-The PTAT core, CTAT core and summing mirror are drawn from the kit's PCells, each by its own script in `layout/` (`make layout`, GDS in `build/layout/`). Every row of the IP simulates their C-only extraction (`make extracted`), and the start-up circuit and output stage as schematics.
+Every block is drawn from the kit's PCells by its own script in `layout/` (`make layout`, GDS in `build/layout/`), and every row of the IP simulates the C-only extraction of all six (`make extracted`). Only the wiring between blocks in `ip/kedbiasref.sp` is still an estimate.
 
 | Block | Drawn | Area |
 |---|---|---|
 | ptat_core | ![ptat_core](doc/plots/layout_ptat_core.png) | 30,536 um2 |
 | ctat_core | ![ctat_core](doc/plots/layout_ctat_core.png) | 13,951 um2 |
 | sum_mirror | ![sum_mirror](doc/plots/layout_sum_mirror.png) | 21,271 um2 |
+| startup | ![startup](doc/plots/layout_startup.png) | 8,943 um2 |
+| output_stage | ![output_stage](doc/plots/layout_output_stage.png) | 48,929 um2 |
+| trim_decode | ![trim_decode](doc/plots/layout_trim_decode.png) | 12,066 um2 |
 
-There is no logic block. EN, RANGE and the trim code are decoded by transistor inverters inside the start-up circuit, the summing mirror and trim_decode. The start-up circuit, the output stage with its trim units and trim_decode are simulated as schematics and are not drawn yet.
+There is no logic block. EN, RANGE and the trim code are decoded by transistor inverters inside the start-up circuit, the summing mirror and trim_decode.
 
 ## Results
 
@@ -150,6 +153,7 @@ Longer runs are make targets whose records are committed in `doc/records/`, fail
 | `make crossings` | `crossings.txt` | each block's shortest bench at slow and cold, fast and hot at 3.0 V, and slow MOS against fast passives and the reverse |
 | `make skews` | `skews.txt` | drift and function over the full cross of MOS, rppd, MIM and npn13G2 skews (135 combinations) at 3.3 V and 27 C |
 | `make trim-skews` | `trim_skews.txt` | the trim search over the same 135 combinations, and over 20 fixed-seed mismatch samples at typical and at both rppd sheet corners |
+| `make range-change` | `range_change.txt` | the settling of IOUT to 1 % after RANGE rises and falls while running, at the five corners |
 
 The project needs `signoff`, the sign-off tool installed on the machine. It judges the benches against the locked limits in `signoff/kedbiasref.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which CI prints.
 
@@ -167,6 +171,8 @@ Each is a patch that `signoff run` applies to a copy of the project, and must tu
 | `tests/faults/array_strap_short.patch` | the unit position's collector strap in `layout/ptat_core.py` runs on into the array position above it | LVS in `signoff/ptat_core.toml` |
 | `tests/faults/trim_bits_crossed.patch` | code bits 4 and 5 are wired to each other's steering pairs in `ip/kedbiasref.sp` | row trim_monotonic in `signoff/kedbiasref.toml` |
 | `tests/faults/ctat_copy_unit_missing.patch` | the CTAT summing copy in `ip/sum_mirror.sp` has eight units in place of nine, which moves the model's CTAT weight from 9/8 to 1; the layout script counts the units from the schematic, so the drawn block matches it | row weight_balance in `signoff/sum_mirror.toml` |
+| `tests/faults/kick_gate_on_eno.patch` | the CTAT core's kick device in `ip/startup.sp` takes its gate from ENO in place of S, so it stays on while the IP runs | row kick_leakage in `signoff/startup.toml` |
+| `tests/faults/trim_sign_not_reversed.patch` | the sign bit in `ip/trim_decode.sp` is decoded as the other bits are, so its unit goes to IOUT while TRIM6 is high | row steering_level in `signoff/trim_decode.toml` |
 
 ## Layout of the repository
 

@@ -6,7 +6,7 @@ kedbiasref sources 10 uA or 40 uA from a 3.0 to 3.6 V supply on IHP SG13G2, with
 
 R1 and R1a are series counts of one rppd segment, so the weights balance the two slopes with the rppd coefficient included, and the sheet corner moves only the absolute value. A bank of four equal NMOS units gives the 1:4 range step by mirror ratio alone, and a cascoded PMOS mirror with an RC-filtered gate drives the output. There is no bandgap voltage, amplifier or logic block in the path.
 
-Every figure below is simulated in ngspice with the kit's models. The PTAT core, CTAT core and summing mirror are simulated from their C-only layout extraction, and the start-up circuit, the output stage and the trim decoder from their schematics with estimated wire loads. Each figure names the run that made it and whether it comes from the transistors or the error model.
+Every figure below is simulated in ngspice with the kit's models. All six blocks are simulated from their C-only layout extraction, and only the wiring between blocks is an estimate. Each figure names the run that made it and whether it comes from the transistors or the error model.
 
 ## Pins
 
@@ -25,7 +25,7 @@ With EN high, the start-up circuit pulls the PMOS gates of both cores down until
 
 RANGE switches the cascode gates of bank units 1 to 3 between the running cascode bias and VSS. The unit currents are copied through the output mirror, whose cascodes have a fixed bias from a separate 2.5 uA, so both ranges see the same cascode operating point. EN, RANGE and the trim code are decoded by transistor inverters inside the start-up circuit, the summing mirror and the trim decoder.
 
-The output gate filter is about 100 kOhm of rppd, laid over an n-well on VDD, and 13.4 pF of MIM. It filters the noise of everything before it above about 120 kHz and sets the settling after start-up.
+The output gate filter is about 1 MOhm of rppd, laid over an n-well on VDD, and 20 pF of MIM with its bottom plate on VDD. It filters the noise and supply ripple of everything before it above about 8 kHz. A PMOS switch across the resistor is closed in power-down and through start-up, and the start-up circuit opens it 13 to 22 us after EN (the release row of its own configuration), so start-up is not slowed by the filter. A change of RANGE while running settles with the filter's 20 to 25 us time constant (see Range change below).
 
 ## Electrical characteristics
 
@@ -100,6 +100,20 @@ Start-up from a 10 us supply ramp with EN tied high, and from EN with the supply
 ![start-up from the supply](plots/startup_supply.png)
 
 ![start-up from enable](plots/startup_enable.png)
+
+## Range change while running
+
+The bypass of the gate filter is closed only through start-up, so a change of RANGE while the IP runs settles with the filter's time constant. The range-change bench raises RANGE 39 us after EN and lowers it 260 us later, and reads the time until IOUT stays within 1 % of the value it settles at (`make range-change` on d6be373, every block extracted, record `doc/records/range_change.txt`):
+
+| Corner | 10 to 40 uA | 40 to 10 uA |
+|---|---|---|
+| typ | 99 us | 115 us |
+| slow | 118 us | 136 us |
+| fast | 82 us | 96 us |
+| res_slow_hbt_fast | 119 us | 137 us |
+| res_fast_hbt_slow | 81 us | 94 us |
+
+The start-up rows run in the low range. No bench starts the IP with RANGE already high.
 
 ## Error model
 
@@ -224,13 +238,16 @@ The error model (bench `model`) fits the unit weights of the trim at each corner
 
 ## Layout
 
-The PTAT core, CTAT core and summing mirror are drawn from the kit's PCells, each by its own script in `layout/` with the shared `layout/common.py`. The 1:8 array is a 3 x 3 common centroid of 32-device positions around the unit, the core mirrors share one centroid per row with dummies at the ends, and R1 and R1a are rows of one segment with dummy segments. The start-up circuit and output stage are not drawn. The areas are those that LVS reads in the same run.
+Every block is drawn from the kit's PCells by its own script in `layout/` with the shared `layout/common.py`. The 1:8 array is a 3 x 3 common centroid of 32-device positions around the unit, the core mirrors share one centroid per row with dummies at the ends, and R1 and R1a are rows of one segment with dummy segments. In the output stage, MPO1, MPO2 and the trim units form a five-row common-centroid array of one finger with dummies, and R_F, the filter's wiring and the top plates of C_F lie over the VDD n-well. The areas are those that LVS reads. The blocks are not yet placed in one top cell.
 
 | Block | Layout | Area |
 |---|---|---|
 | ptat_core | ![ptat_core](plots/layout_ptat_core.png) | 30,536 um2 |
 | ctat_core | ![ctat_core](plots/layout_ctat_core.png) | 13,951 um2 |
 | sum_mirror | ![sum_mirror](plots/layout_sum_mirror.png) | 21,271 um2 |
+| startup | ![startup](plots/layout_startup.png) | 8,943 um2 |
+| output_stage | ![output_stage](plots/layout_output_stage.png) | 48,929 um2 |
+| trim_decode | ![trim_decode](plots/layout_trim_decode.png) | 12,066 um2 |
 
 ## Bench conditions
 

@@ -81,24 +81,46 @@ R_F is now 3.8 mm of rppd (1 MOhm) and C_F three plates (20 pF). Left alone, the
 
 With the output stage still a schematic with its estimated wire loads, the psrr bench gave 1.04 %/V at typical and 0.92 to 1.16 %/V over the five corners (`signoff sim` of the psrr bench, core extracted). Start-up from enable came to 0.072 to 0.078 % at 20 us over the five corners, against 0.0367 % before, and the noise at typical to 1.57 nA rms from 1.98. A range change now settles with the 20 us time constant, because the bypass is closed only at start-up. The datasheet gives that settling time.
 
-## Drawn core
+Attempt 3 is the drawn output stage. Its PGF wiring, the top plates of C_F and the top end of R_F lie over the VDD n-well, which reaches 9 um past them, beyond the extractor's 8 um fringe halo, and the VDD bottom plates (Metal5) are widened 3 um on their open sides. The extracted capacitance from PGF to VSS came out at 21.1 fF with the well under the spine alone, 19.0 fF with the well past the halo around the spine, and 16.3 fF with the well past the halo around the plates as well. The widened Metal5 took off 0.1 fF. In scratch re-extractions (not kept), about 10.7 fF of the 16.3 fF stayed with the TopMetal1 that the kit's cmim cell draws over each plate, even with the plates over a bare n-well, and covering the whole block in n-well took only 0.6 fF off the rest. That TopMetal1 lies over the VDD bottom plate, so the figure may be pessimistic, and we left it as extracted. PGF also couples 60 fF to PGO, from the gate tracks that run side by side in the array rows.
 
-`layout/ptat_core.py`, `layout/ctat_core.py` and `layout/sum_mirror.py` draw their blocks from the kit's PCells with the shared `layout/common.py`, and `make layout` writes their GDS to build/layout/. Each passes the kit's KLayout DRC deck with no error and matches its schematic in LVS (`signoff run signoff/ptat_core.toml` and the other two).
+With every block extracted (`signoff sim` of the psrr bench at the five corners on d6be373), the ripple at 100 kHz is 0.90 %/V at typical and 0.86 to 0.95 %/V over the five corners, and at c = -64 and +63 it is 0.93 and 0.87 %/V at typical, so supply_ripple and supply_ripple_trim are met. Start-up from enable came to 0.118 % at typical, against 0.072 % with the output stage as a schematic. Above 1 MHz the ripple rises 20 dB a decade, to 9.8 %/V at 10 MHz at typical and 19.7 %/V there at c = -64. The project's row on the worst ripple from 10 Hz to 10 MHz (supply_ripple_peak, a stretch row) is missed and listed, and that path is not traced yet.
+
+## Range change after the filter change
+
+With the 1 MOhm, 20 pF gate filter, a change of RANGE while running settles with R_F C_F, because the bypass of R_F is closed only at start-up. The function bench read the high range 34 us after RANGE rose, and on the range-change bench (`make range-change` on d6be373, every block extracted) the output at that moment was 18 % low at typical and 23 % low at slow and res_slow_hbt_fast, under the 32 uA floor of the function row at slow. The bench now reads the high range 240 us after RANGE rises, where every corner is within 0.02 % of its settled value, and then lifts the load for the compliance reading. It runs 330 us in place of 120 us.
+
+Settling to 1 % takes 81 to 119 us after RANGE rises and 94 to 137 us after it falls over the five corners (record `doc/records/range_change.txt`). The datasheet gives these times for a change while running.
+
+## Drawn blocks
+
+Each block is drawn from the kit's PCells by its own script in `layout/`, with the shared `layout/common.py`, and `make layout` writes their GDS to build/layout/. Each passes the kit's KLayout DRC deck with no error and matches its schematic in LVS (`signoff run signoff/ptat_core.toml` and the five others).
 
 | Block | Area | Wiring capacitance (C-only extraction) |
 |---|---|---|
 | ptat_core | 30,536 um2 | 1153 fF, of which E1 561, PG 167, E2 126 |
 | ctat_core | 13,951 um2 | 566 fF, of which PGA 153, NGA 74 |
 | sum_mirror | 21,271 um2 | 790 fF, of which NS 117, NSC 85 |
+| startup | 8,943 um2 | 259 fF, of which ENB 85, FB 45, S 41 |
+| output_stage | 48,929 um2 | 1762 fF, of which PGF 317 (16.3 to VSS), PGO 180, AO1 152, AO2 146 |
+| trim_decode | 12,066 um2 | 647 fF, of which ICB 61, TRIM6 28 |
 
-The areas are those that LVS reads in `make test`, and the capacitances are from the extraction runs made while drawing. The matching is as follows.
+The areas are those that LVS reads, and the capacitances are from `make extracted` on d6be373. The matching is as follows.
 
 - The 1:8 array is a 3 x 3 common centroid of 32-device positions with the unit position in the centre.
 - Each core mirror is two rows of 4/8 units sharing one centroid, with dummies at the row ends, and MN3/MN4 are drawn ABBA between dummies.
 - R1 and R1a are rows of the same 1/20 um segment, upright and with dummy segments at both ends.
 - The summing copies are spread evenly over two rows, and the bank row is symmetric about the sum diode for units 0 to 3.
+- In the output stage, MPO1, MPO2 and the trim units are a five-row common-centroid array of the 1.55/4 um finger with dummies. The cascodes, steering pairs, MB1 and R_F share one row in the VDD n-well, and the bypass XMBY has its own well on PGO.
+- The start-up circuit is one NMOS row and two PMOS rows. XMSP is drawn as five 0.5/24 um segments in series, because the PCell draws one straight gate, and the schematic carries the same stack.
+- The trim decoder is seven bit slices over its row of pull-downs.
 
-The wiring capacitance is several times the estimated wire loads (59 fF on A1 against 15 fF), so the leaf blocks lost their estimates once drawn. The loads between blocks in the top level stay.
+The wiring capacitance is several times the estimated wire loads (59 fF on A1 against 15 fF, 41 fF on S against 10 fF), so each block lost its estimates once drawn. The loads between blocks in the top level stay.
+
+We met these faults while drawing the last three blocks:
+
+- The steering-gate pin labels of the output stage sat on bare Metal2 ends and gave 42 DRC errors. They now have Metal1 pads.
+- The straight-length branch of `folded()` in `layout/common.py` took 2.18 um of length a bend, where the kit's model takes 1.27 um at w = 1 um. No block used that branch, because every schematic carries its resistors in the drawn form (R_F is l = 121.35 um with b = 30, which the model reads as 3800 um), and the branch now uses the model's formula.
+- The first drawn output stage left 21.1 fF from PGF to VSS, against 20 fF estimated. See the supply ripple section for what brought it to 16.3 fF.
 
 ## Long resistors folded
 
