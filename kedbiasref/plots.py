@@ -27,7 +27,7 @@ DPI = 100
 
 
 def source(corners="typ corner"):
-    return f"core extracted, {corners}, signoff run"
+    return f"every block extracted, {corners}, signoff run"
 
 
 def point_folder(run, bench, point):

@@ -99,9 +99,9 @@ The error model (bench `model`, see the datasheet) printed at typical a drift yi
 
 Each drawn block has its own configuration with DRC, LVS, extraction and one row from its block bench. In the same run, `signoff/ptat_core.toml` and `signoff/sum_mirror.toml` ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (listed in `signoff/pending`, with the attempts in the design notes). The areas read by LVS are 30,536 um2 (ptat_core), 13,951 um2 (ctat_core) and 21,271 um2 (sum_mirror). All four planted faults were caught.
 
-The absolute value is reported and not bound. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews`, core extracted, run before the trim units), the low range reads 8.96 to 11.11 uA and follows the rppd sheet corner, and the drift stays between 0.61 and 0.90 % (high range 0.62 to 0.92 %).
+The absolute value is reported and not bound. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews` on d1a4cdf, every block extracted), the low range reads 8.96 to 11.12 uA and follows the rppd sheet corner, and the drift stays between 0.60 and 0.89 % (high range 0.61 to 0.91 %, and 0.60 to 0.92 % at c = -64 and +63).
 
-`make drift-mismatch` (core extracted, with Magic's default self-heating on the HBTs and the node shunts, run before selft=0 was restored and while each range was its own IP in the deck) gave mean plus 3 sigma of 0.99 % (low range) and 0.95 % (high range) over 50 samples at typical, and 1.26 % and 1.25 % over 100 samples at res_slow_hbt_fast. `make crossings` (same netlists) met every whole-IP row and the PTAT and summing-mirror block rows, and the CTAT slope row missed in the three HBT-slow cases. Neither was run again on the final netlists.
+`make drift-mismatch` (d6be373, every block extracted, one IP running both ranges a seed) gave mean plus 3 sigma of 0.97 % (low range) and 0.96 % (high range) over 50 samples at typical, and 1.30 % and 1.20 % over 100 samples at res_slow_hbt_fast. `make crossings` (d1a4cdf, the same netlists) met every whole-IP row and every block row but one: the CTAT slope row missed in the three cases with wcs HBTs, as at the locked corners.
 
 `make trim-skews` (commit 18930ce, record `doc/records/trim_skews.txt`) trimmed every one of the 135 skew combinations and of 60 mismatch samples (20 each at typical and at both rppd sheet corners) to within 0.13 % of 10.00 uA at 27 C and 3.3 V, from 8.96 to 11.11 uA untrimmed. Under mismatch 5 of the 60 samples have one slightly negative step at the carry from c = -1 to 0.
 

@@ -29,41 +29,42 @@ The output gate filter is about 1 MOhm of rppd, laid over an n-well on VDD, and 
 
 ## Electrical characteristics
 
-The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit 135327b. Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Core extracted" means that the PTAT core, CTAT core and summing mirror are simulated from their C-only extraction and the start-up circuit, output stage and trim decoder from their schematics. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
+The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit cffb36e. Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Extracted" means that all six blocks are simulated from their C-only extraction, with the wiring between blocks estimated. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|
-| nominal | Low-range output current at typical, 3.3 V, 27 C | 9.919 | 9.919 | 9.919 | 9.8 to 10.2 | uA | core extracted |
-| function | High-range output current, whole circuit on transistors (window wider than the rppd sheet spread) | 35.82 | 39.67 to 39.68 | 44.47 | 32 to 48 | uA | core extracted |
-| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.61 | 0.67 | 0.9 | at most 1.5 | % | core extracted |
-| drift_stretch | Drift, stretch goal | 0.61 | 0.67 | 0.9 | at most 0.75 (stretch) | % | core extracted |
-| line_regulation | Change of the low-range current, supply 3.0 to 3.6 V, at both temperature ends | 0.029 | 0.0303 to 0.031 | 0.032 | at most 1 | % | core extracted |
-| supply_ripple | Output change per volt of 100 kHz supply ripple, stretch goal | 4.113 | 4.113 | 4.113 | at most 1 (stretch) | %/V | core extracted |
-| range_ratio | Error of the high-to-low range ratio against 4, mean and 3 sigma of mismatch at typical | -0.854 | -0.854 to 0.765 | 0.765 | -1.5 to 1.5 | % | core extracted |
-| noise | Integrated output current noise, low range, 100 Hz to 1 MHz | 1.754 | 1.976 | 2.223 | at most 10 | nA rms | core extracted |
-| startup_supply | Output error 20 us after the end of a 10 us supply ramp, enable high | 0 | 0.000444 | 0.00576 | at most 1 | % | core extracted |
-| startup_enable | Output error 20 us after enable rises | 0.00036 | 0.00505 | 0.0367 | at most 1 | % | core extracted |
-| startup_zero_state | Output error 20 us after release from the zero-current state, supply and enable high | 0.00036 | 0.00486 | 0.0353 | at most 1 | % | core extracted |
-| loop_peaking | Largest peaking of the PTAT and CTAT core loops, small-signal response at their gate nets | 0 | 0 | 0 | at most 3 | dB | core extracted |
-| supply_current | Supply current less the delivered output, low range | 44.85 | 44.85 | 44.85 | at most 60 | uA | core extracted |
-| powerdown_current | Supply current with enable low, at both temperature ends | 2.872 | 3.164 to 5.703 | 9.755 | at most 200 | nA | core extracted |
-| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.0648 | 0.0737 | 0.0862 | at most 0.3 | % | model against the transistors (core extracted) |
-| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.633 | 0.684 | 0.92 | at most 1.5 | % | core extracted |
-| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.377 | 0.46 to 0.984 | 1.226 | at most 1.5 | % | core extracted |
-| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.414 | 0.454 to 0.978 | 1.117 | at most 1.5 | % | core extracted |
-| trim_error | Error from 10.00 uA of the code nearest it, low range, 27 C, 3.3 V | -0.101 | -0.093 | 0.123 | -0.3 to 0.3 | % | core extracted |
-| trim_step | Largest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.283 | 0.283 | 0.284 | at most 0.3 | % | core extracted |
-| trim_monotonic | Smallest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.18 | 0.182 | 0.185 | at least 0 | % | core extracted |
-| trim_range_low | Untrimmed current that c = +63 brings to 10.00 uA, 27 C, 3.3 V | 8.703 | 8.703 | 8.703 | at most 8.74 | uA | core extracted |
-| trim_range_high | Untrimmed current that c = -64 brings to 10.00 uA, 27 C, 3.3 V | 11.78 | 11.78 | 11.78 | at least 11.39 | uA | core extracted |
-| drift_trim | Drift of the low range at the end codes, -40 to 125 C, 3.3 V | 0.605 | 0.664 to 0.679 | 0.909 | at most 1.5 | % | core extracted |
-| drift_high_trim | Drift of the high range at the end codes, -40 to 125 C, 3.3 V | 0.637 | 0.69 to 0.69 | 0.929 | at most 1.5 | % | core extracted |
-| ratio_trim | Error of the high-to-low range ratio at the end codes, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.855 | -0.855 to 0.786 | 0.786 | -1.5 to 1.5 | % | core extracted |
-| trim_change | Output error 20 us after the code changes while running (-1 to 0, 0 to -1, -1 to -64, -64 to +63) | 0 | 0 | 0 | at most 1 | % | core extracted |
-| trim_glitch | Time the output spends more than 2 % outside the band of the two codes' values, after each change | 0.00492 | 0.00492 | 0.00671 | at most 1 | us | core extracted |
-| trim_undriven | Output error 20 us after a 10 us supply ramp with the trim pins open, against the value at c = 0 | 0 | 0.000434 | 0.00572 | at most 1 | % | core extracted |
-| supply_current_trim | Supply current less the delivered output, low range, at the end codes | 43.37 | 43.37 to 46.35 | 46.35 | at most 60 | uA | core extracted |
-| supply_ripple_trim | Output change per volt of 100 kHz supply ripple at the end codes, stretch goal | 4.109 | 4.109 to 4.116 | 4.116 | at most 1 (stretch) | %/V | core extracted |
+| nominal | Low-range output current at typical, 3.3 V, 27 C | 9.922 | 9.922 | 9.922 | 9.8 to 10.2 | uA | extracted |
+| function | High-range output current, whole circuit on transistors (window wider than the rppd sheet spread) | 35.84 | 39.69 to 39.7 | 44.49 | 32 to 48 | uA | extracted |
+| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.607 | 0.656 | 0.888 | at most 1.5 | % | extracted |
+| drift_stretch | Drift, stretch goal | 0.607 | 0.656 | 0.888 | at most 0.75 (stretch) | % | extracted |
+| line_regulation | Change of the low-range current, supply 3.0 to 3.6 V, at both temperature ends | 0.0486 | 0.0513 to 0.0601 | 0.0641 | at most 1 | % | extracted |
+| supply_ripple | Output change per volt of 100 kHz supply ripple, stretch goal | 0.902 | 0.902 | 0.902 | at most 1 (stretch) | %/V | extracted |
+| range_ratio | Error of the high-to-low range ratio against 4, mean and 3 sigma of mismatch at typical | -0.965 | -0.965 to 0.784 | 0.784 | -1.5 to 1.5 | % | extracted |
+| noise | Integrated output current noise, low range, 100 Hz to 1 MHz | 1.407 | 1.553 | 1.698 | at most 10 | nA rms | extracted |
+| startup_supply | Output error 20 us after the end of a 10 us supply ramp, enable high | 0.0881 | 0.103 | 0.103 | at most 1 | % | extracted |
+| startup_enable | Output error 20 us after enable rises | 0.114 | 0.118 | 0.121 | at most 1 | % | extracted |
+| startup_zero_state | Output error 20 us after release from the zero-current state, supply and enable high | 0.113 | 0.118 | 0.122 | at most 1 | % | extracted |
+| loop_peaking | Largest peaking of the PTAT and CTAT core loops, small-signal response at their gate nets | 0 | 0 | 0 | at most 3 | dB | extracted |
+| supply_current | Supply current less the delivered output, low range | 44.86 | 44.86 | 44.86 | at most 60 | uA | extracted |
+| powerdown_current | Supply current with enable low, at both temperature ends | 4.001 | 4.402 to 6.8 | 10.2 | at most 200 | nA | extracted |
+| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.055 | 0.0642 | 0.0771 | at most 0.3 | % | model against the transistors (extracted) |
+| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.625 | 0.676 | 0.913 | at most 1.5 | % | extracted |
+| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.405 | 0.454 to 0.974 | 1.223 | at most 1.5 | % | extracted |
+| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.429 | 0.451 to 0.965 | 1.106 | at most 1.5 | % | extracted |
+| trim_error | Error from 10.00 uA of the code nearest it, low range, 27 C, 3.3 V | -0.0438 | 0.0291 | 0.103 | -0.3 to 0.3 | % | extracted |
+| trim_step | Largest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.282 | 0.283 | 0.284 | at most 0.3 | % | extracted |
+| trim_monotonic | Smallest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.19 | 0.192 | 0.193 | at least 0 | % | extracted |
+| trim_range_low | Untrimmed current that c = +63 brings to 10.00 uA, 27 C, 3.3 V | 8.703 | 8.703 | 8.704 | at most 8.74 | uA | extracted |
+| trim_range_high | Untrimmed current that c = -64 brings to 10.00 uA, 27 C, 3.3 V | 11.78 | 11.78 | 11.78 | at least 11.39 | uA | extracted |
+| drift_trim | Drift of the low range at the end codes, -40 to 125 C, 3.3 V | 0.607 | 0.65 to 0.665 | 0.897 | at most 1.5 | % | extracted |
+| drift_high_trim | Drift of the high range at the end codes, -40 to 125 C, 3.3 V | 0.63 | 0.682 to 0.682 | 0.922 | at most 1.5 | % | extracted |
+| ratio_trim | Error of the high-to-low range ratio at the end codes, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.975 | -0.975 to 0.797 | 0.797 | -1.5 to 1.5 | % | extracted |
+| trim_change | Output error 20 us after the code changes while running (-1 to 0, 0 to -1, -1 to -64, -64 to +63) | 0.000518 | 0.000558 | 0.000575 | at most 1 | % | extracted |
+| trim_glitch | Time the output spends more than 2 % outside the band of the two codes' values, after each change | 0.0177 | 0.0177 | 0.0222 | at most 1 | us | extracted |
+| trim_undriven | Output error 20 us after a 10 us supply ramp with the trim pins open, against the value at c = 0 | 0.0881 | 0.103 | 0.103 | at most 1 | % | extracted |
+| supply_current_trim | Supply current less the delivered output, low range, at the end codes | 43.38 | 43.38 to 46.36 | 46.36 | at most 60 | uA | extracted |
+| supply_ripple_trim | Output change per volt of 100 kHz supply ripple at the end codes, stretch goal | 0.873 | 0.873 to 0.933 | 0.933 | at most 1 (stretch) | %/V | extracted |
+| supply_ripple_peak | Worst output change per volt of supply ripple from 10 Hz to 10 MHz, at every corner, against the 100 kHz goal | 8.717 | 9.835 | 11.17 | at most 1 (stretch) | %/V | extracted |
 
 The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options. Trim rows at c = -64 and +63 give both codes in their range. Under mismatch, range_ratio and ratio_trim give mean minus and plus 3 sigma of 50 samples at typical.
 
@@ -79,7 +80,7 @@ ctat_slope misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is record
 
 ## Curves
 
-The curves are drawn by `make plots` from the run folders of the same run, core extracted.
+The curves are drawn by `make plots` from the run folders of the same run, every block extracted.
 
 Drift of both ranges at 3.3 V at the five corners, from the `drift` bench:
 
@@ -89,11 +90,11 @@ Output current noise density of the low range into the bench load, from the `noi
 
 ![noise](plots/noise_typ.png)
 
-Output ripple against the frequency of a supply ripple, low range, from the `psrr` bench at the typical corner:
+Output ripple against the frequency of a supply ripple, low range, from the `psrr` bench at the five corners:
 
 ![supply ripple](plots/ripple.png)
 
-The ripple stays above the 1 %/V stretch goal from about 20 kHz upwards (see the design notes).
+Above the filter corner near 8 kHz the ripple is flat at about 0.9 %/V, under the 1 %/V stretch goal at 100 kHz at every corner. Above 1 MHz it rises 20 dB a decade and reaches 9 to 11 %/V at 10 MHz, where the project's row on the worst ripple is missed (see the design notes).
 
 Start-up from a 10 us supply ramp with EN tied high, and from EN with the supply up, low range, from the `startup_supply` and `startup_enable` benches at the typical corner:
 
@@ -166,16 +167,16 @@ The noise estimate adds the core densities through their weights, and the summin
 
 ## Absolute value
 
-The absolute current is reported and not bound, and it follows the rppd sheet corner because both terms are a voltage over rppd. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews`, core extracted, recorded in `doc/records/skews.txt`):
+The absolute current is reported and not bound, and it follows the rppd sheet corner because both terms are a voltage over rppd. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews` on d1a4cdf, every block extracted, recorded in `doc/records/skews.txt`):
 
 | Skew | Low range | High range |
 |---|---|---|
-| all typical | 9.92 uA | 39.69 uA |
-| rppd wcs, the rest typical | 9.01 uA | 36.04 uA |
-| rppd bcs, the rest typical | 11.03 uA | 44.15 uA |
-| whole cross | 8.96 to 11.11 uA | 35.83 to 44.47 uA |
+| all typical | 9.92 uA | 39.70 uA |
+| rppd wcs, the rest typical | 9.01 uA | 36.05 uA |
+| rppd bcs, the rest typical | 11.04 uA | 44.16 uA |
+| whole cross | 8.96 to 11.12 uA | 35.84 to 44.48 uA |
 
-Over the same cross the drift stays between 0.61 and 0.90 % in the low range and between 0.62 and 0.92 % in the high range.
+Over the same cross the drift stays between 0.60 and 0.89 % in the low range and between 0.61 and 0.91 % in the high range, and between 0.60 and 0.92 % at c = -64 and +63.
 
 The trim mode below corrects this spread at 27 C.
 
