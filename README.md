@@ -57,84 +57,85 @@ There is no logic block. EN, RANGE and the trim code are decoded by transistor i
 
 ## Results
 
-The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make test` runs it, at the five corners of the locked limits: the run of `.ci/run` on a clean clone of commit 135327b. The PTAT core, CTAT core and summing mirror are simulated from their C-only extraction (with the schematic's selft=0 on each npn13G2, see the design notes) and the start-up circuit, output stage and trim decoder from the schematic, which signoff prints as "on the schematic". The worst corner is the one nearest its limit. The datasheet gives min, typ and max of each.
+The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make test` runs it, at the five corners of the locked limits: the run of `.ci/run` on a clean clone of commit cffb36e. All six blocks are simulated from their C-only extraction (with the schematic's selft=0 on each npn13G2, see the design notes), and only the wiring between blocks is estimated. The worst corner is the one nearest its limit. The datasheet gives min, typ and max of each.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
 | nominal, low-range output | 9.8 to 10.2 uA | 9.92 uA | (typical only) | met |
-| function, high-range output | 32 to 48 uA | 39.68 uA | 44.47 uA (res_fast_hbt_slow) | met |
-| drift, low range, -40 to 125 C | 1.5 % | 0.67 % | 0.90 % (res_fast_hbt_slow) | met |
-| drift_high, high range (own row) | 1.5 % | 0.68 % | 0.92 % (res_fast_hbt_slow) | met |
-| drift_mismatch, low range, mean and 3 sigma of 50 samples (own row) | 1.5 % | 0.98 % | 1.23 % (res_slow_hbt_fast) | met |
-| drift_high_mismatch, high range, the same (own row) | 1.5 % | 0.98 % | 1.12 % (res_slow_hbt_fast) | met |
-| drift_stretch | 0.75 % | 0.67 % | 0.90 % (res_fast_hbt_slow) | missed, stretch |
-| line_regulation, 3.0 to 3.6 V | 1 % | 0.031 % | 0.032 % (fast, 125 C) | met |
-| supply_ripple at 100 kHz | 1 %/V | 4.11 %/V | (typical only) | missed, stretch |
-| range_ratio, 3 sigma of 50 samples | 1.5 % | -0.85 to 0.77 % | (typical only) | met |
-| noise, 100 Hz to 1 MHz | 10 nA rms | 1.97 nA | 2.22 nA (fast) | met |
-| startup_supply, error 20 us after ramp | 1 % | 0.000 % | 0.006 % (res_slow_hbt_fast) | met |
-| startup_enable, error 20 us after EN | 1 % | 0.005 % | 0.037 % (res_slow_hbt_fast) | met |
-| startup_zero_state, error 20 us after release | 1 % | 0.005 % | 0.035 % (res_slow_hbt_fast) | met |
+| function, high-range output | 32 to 48 uA | 39.70 uA | 44.49 uA (res_fast_hbt_slow) | met |
+| drift, low range, -40 to 125 C | 1.5 % | 0.66 % | 0.89 % (res_fast_hbt_slow) | met |
+| drift_high, high range (own row) | 1.5 % | 0.68 % | 0.91 % (res_fast_hbt_slow) | met |
+| drift_mismatch, low range, mean and 3 sigma of 50 samples (own row) | 1.5 % | 0.97 % | 1.22 % (res_slow_hbt_fast) | met |
+| drift_high_mismatch, high range, the same (own row) | 1.5 % | 0.96 % | 1.11 % (res_slow_hbt_fast) | met |
+| drift_stretch | 0.75 % | 0.66 % | 0.89 % (res_fast_hbt_slow) | missed, stretch |
+| line_regulation, 3.0 to 3.6 V | 1 % | 0.060 % | 0.064 % (res_slow_hbt_fast, -40 C) | met |
+| supply_ripple at 100 kHz | 1 %/V | 0.90 %/V | (typical only) | met, stretch |
+| range_ratio, 3 sigma of 50 samples | 1.5 % | -0.97 to 0.78 % | (typical only) | met |
+| noise, 100 Hz to 1 MHz | 10 nA rms | 1.55 nA | 1.70 nA (fast) | met |
+| startup_supply, error 20 us after ramp | 1 % | 0.103 % | 0.103 % (typical) | met |
+| startup_enable, error 20 us after EN | 1 % | 0.118 % | 0.121 % (res_slow_hbt_fast) | met |
+| startup_zero_state, error 20 us after release | 1 % | 0.118 % | 0.122 % (res_slow_hbt_fast) | met |
 | loop_peaking | 3 dB | 0 dB | 0 dB | met |
 | supply_current, less output | 60 uA | 44.9 uA | (typical only) | met |
-| powerdown_current, -40 and 125 C | 200 nA | 5.7 nA (125 C) | 9.8 nA (fast, 125 C) | met |
-| model_agreement, model against the transistors | 0.3 % | 0.074 % | 0.086 % (fast) | met |
-| trim_error, error of the code nearest 10.00 uA, 27 C, 3.3 V (own row) | 0.3 % | -0.093 % | +0.123 % (res_fast_hbt_slow) | met |
+| powerdown_current, -40 and 125 C | 200 nA | 6.8 nA (125 C) | 10.2 nA (fast, 125 C) | met |
+| model_agreement, model against the transistors | 0.3 % | 0.064 % | 0.077 % (fast) | met |
+| trim_error, error of the code nearest 10.00 uA, 27 C, 3.3 V (own row) | 0.3 % | +0.029 % | +0.103 % (slow) | met |
 | trim_step, largest step between codes (own row) | 0.3 % | 0.283 % | 0.284 % | met |
-| trim_monotonic, smallest step (own row) | above 0 | 0.182 % | 0.180 % | met |
-| trim_range_low, untrimmed current that c = +63 brings to 10 uA (own row) | at most 8.74 uA | 8.703 uA | 8.703 uA | met |
+| trim_monotonic, smallest step (own row) | above 0 | 0.192 % | 0.190 % (res_slow_hbt_fast) | met |
+| trim_range_low, untrimmed current that c = +63 brings to 10 uA (own row) | at most 8.74 uA | 8.703 uA | 8.704 uA | met |
 | trim_range_high, untrimmed current that c = -64 brings to 10 uA (own row) | at least 11.39 uA | 11.78 uA | 11.78 uA | met |
-| drift_trim, low range at c = -64 and +63 (own row) | 1.5 % | 0.68 % | 0.91 % (res_fast_hbt_slow) | met |
-| drift_high_trim, high range at c = -64 and +63 (own row) | 1.5 % | 0.69 % | 0.93 % (res_fast_hbt_slow) | met |
-| ratio_trim, 3 sigma of 50 samples at c = -64 and +63 (own row) | 1.5 % | -0.86 to 0.79 % | (typical only) | met |
+| drift_trim, low range at c = -64 and +63 (own row) | 1.5 % | 0.66 % | 0.90 % (res_fast_hbt_slow) | met |
+| drift_high_trim, high range at c = -64 and +63 (own row) | 1.5 % | 0.68 % | 0.92 % (res_fast_hbt_slow) | met |
+| ratio_trim, 3 sigma of 50 samples at c = -64 and +63 (own row) | 1.5 % | -0.98 to 0.80 % | (typical only) | met |
 | trim_change, error 20 us after a code change (own row) | 1 % | under 0.001 % | under 0.001 % | met |
-| trim_glitch, time more than 2 % outside the two codes' band (own row) | 1 us | 0.005 us | 0.007 us (res_slow_hbt_fast) | met |
-| trim_undriven, error 20 us after the ramp with the trim pins open (own row) | 1 % | 0.000 % | 0.006 % (res_slow_hbt_fast) | met |
+| trim_glitch, time more than 2 % outside the two codes' band (own row) | 1 us | 0.018 us | 0.022 us (slow) | met |
+| trim_undriven, error 20 us after the ramp with the trim pins open (own row) | 1 % | 0.103 % | 0.103 % (typical) | met |
 | supply_current_trim, at c = -64 and +63 (own row) | 60 uA | 46.4 uA (c = -64) | (typical only) | met |
-| supply_ripple_trim, at c = -64 and +63 | 1 %/V | 4.12 %/V | (typical only) | missed, stretch |
+| supply_ripple_trim, at c = -64 and +63 | 1 %/V | 0.93 %/V (c = -64) | (typical only) | met, stretch |
+| supply_ripple_peak, worst from 10 Hz to 10 MHz, every corner (own row) | 1 %/V | 9.8 %/V | 11.2 %/V (slow) | missed, stretch |
 
-The main configuration ended SIGNOFF PASS, with all 28 of its checked rows met and the stretch rows printed. The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options. The noise and drift of the output stage and start-up circuit come from their schematics with estimated wire loads.
+In that run all 28 checked rows of the main configuration were met and the stretch rows printed, but its two planted faults could not be applied to the drawn start-up circuit and the output stage's new FB pin, so it ended SIGNOFF FAIL. With the faults mended, the clean-clone run of 3c09c37 printed the same figures for every row, caught both faults and ended SIGNOFF PASS. The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options.
 
-The error model (bench `model`, see the datasheet) printed at typical a drift yield of 100 % of 1000 draws in each range and a trimmed-accuracy yield of 100 % within 0.3 % (95 % lower bound 99.7 % each), from 20 fixed-seed mismatch samples of each block bench, and 0.76 nA rms of output noise from 0.1 to 10 Hz, against 0.76 nA from the `noise` bench on the whole IP. Its drift agrees with the transistors to 0.12 % or better at c = -64 and +63 at every corner.
+The error model (bench `model`, see the datasheet) printed at typical a drift yield of 100 % of 1000 draws in each range and a trimmed-accuracy yield of 100 % within 0.3 % (95 % lower bound 99.7 % each), from 20 fixed-seed mismatch samples of each block bench, and 0.76 nA rms of output noise from 0.1 to 10 Hz, against 0.76 nA from the `noise` bench on the whole IP. Its drift agrees with the transistors to 0.11 % or better at c = -64 and +63 at every corner.
 
-Each drawn block has its own configuration with DRC, LVS, extraction and one row from its block bench. In the same run, `signoff/ptat_core.toml` and `signoff/sum_mirror.toml` ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (listed in `signoff/pending`, with the attempts in the design notes). The areas read by LVS are 30,536 um2 (ptat_core), 13,951 um2 (ctat_core) and 21,271 um2 (sum_mirror). All four planted faults were caught.
+Each drawn block has its own configuration with DRC, LVS, extraction and one or two rows from its block bench. In the run of 3c09c37, the configurations of ptat_core, sum_mirror, startup, output_stage and trim_decode ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (listed in `signoff/pending`, with the attempts in the design notes). The block rows are release (12.8 to 22.1 us against 50 us) and kick_leakage (at most 3.2 pA against 1000 pA) of the start-up circuit, mirror_error of the output stage (0.090 to 0.109 % against 0.24 %) and steering_level of the trim decoder (at most 0.016 mV against 20 mV). All six planted faults were caught.
 
 The absolute value is reported and not bound. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews` on d1a4cdf, every block extracted), the low range reads 8.96 to 11.12 uA and follows the rppd sheet corner, and the drift stays between 0.60 and 0.89 % (high range 0.61 to 0.91 %, and 0.60 to 0.92 % at c = -64 and +63).
 
 `make drift-mismatch` (d6be373, every block extracted, one IP running both ranges a seed) gave mean plus 3 sigma of 0.97 % (low range) and 0.96 % (high range) over 50 samples at typical, and 1.30 % and 1.20 % over 100 samples at res_slow_hbt_fast. `make crossings` (d1a4cdf, the same netlists) met every whole-IP row and every block row but one: the CTAT slope row missed in the three cases with wcs HBTs, as at the locked corners.
 
-`make trim-skews` (commit 18930ce, record `doc/records/trim_skews.txt`) trimmed every one of the 135 skew combinations and of 60 mismatch samples (20 each at typical and at both rppd sheet corners) to within 0.13 % of 10.00 uA at 27 C and 3.3 V, from 8.96 to 11.11 uA untrimmed. Under mismatch 5 of the 60 samples have one slightly negative step at the carry from c = -1 to 0.
+`make trim-skews` (commit 18930ce, record `doc/records/trim_skews.txt`, run while the start-up circuit, output stage and trim decoder were schematics) trimmed every one of the 135 skew combinations and of 60 mismatch samples (20 each at typical and at both rppd sheet corners) to within 0.13 % of 10.00 uA at 27 C and 3.3 V, from 8.96 to 11.11 uA untrimmed. Under mismatch 5 of the 60 samples have one slightly negative step at the carry from c = -1 to 0. It is not run again on the six extracted blocks yet, which `signoff/pending` lists.
 
 Open items and unmet stretch rows are listed in `signoff/pending`.
 
 ## CI time
 
-The same clean-clone run of `.ci/run` took 20 min 52 s on 8 cores. The table gives the CPU-minutes of each bench, read as the wall time of each of its single-threaded runs, summed, with eight runs sharing the machine.
+The clean-clone run of `.ci/run` on 3c09c37 took 32 min 14 s on 8 cores and 212 CPU-minutes, over both the 30 minutes and the 120 CPU-minutes that CI aims at (listed in `signoff/pending`). The table gives the CPU-minutes of each bench, read as the wall time of each of its single-threaded runs, summed, with eight runs sharing the machine.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| drift | 115 | 45.1 |
-| ratio | 150 | 19.6 |
-| model | 5 | 15.8 |
-| trim_search | 5 | 10.0 |
-| trim_search under the fault trim_bits_crossed | 5 | 11.0 |
-| trim_change | 5 | 5.0 |
-| trim_undriven | 5 | 4.9 |
-| powerdown under the fault start_hold_missing | 10 | 6.0 |
-| powerdown | 10 | 4.8 |
-| function | 5 | 2.6 |
-| startup_enable | 5 | 2.1 |
-| startup_zero_state | 5 | 2.1 |
-| startup_supply | 5 | 1.9 |
+| drift | 115 | 71.5 |
+| model | 5 | about 24 |
+| ratio | 150 | 18.3 |
+| trim_search | 5 | 16.0 |
+| function | 5 | 13.3 |
+| trim_search under the fault trim_bits_crossed | 5 | 12.0 |
+| powerdown | 10 | 8.8 |
+| powerdown under the fault start_hold_missing | 10 | 6.7 |
+| trim_undriven | 5 | 6.3 |
+| trim_change | 5 | 6.1 |
+| startup_zero_state | 5 | 3.9 |
+| startup_enable | 5 | 3.9 |
+| startup_supply | 5 | 3.6 |
+| line | 10 | 1.8 |
+| iq | 3 | 1.5 |
 | loops | 5 | 1.4 |
-| line | 10 | 1.4 |
-| iq | 3 | 1.0 |
-| psrr | 3 | 0.5 |
+| psrr | 7 | 0.8 |
 | noise | 5 | 0.4 |
-| ptat_core, ctat_core and sum_mirror configurations (DRC, LVS, extraction, block benches, faults) | | 2.7 |
-| total | | 138 |
+| the six block configurations (DRC, LVS, extraction, block benches, faults) | | 8.6 |
+| total | | 209 |
 
-The layout, extraction and pytest add about a minute. The total is over the budget of 120 CPU-minutes for a whole run, which a later machine with 2 cores needs. The drift bench is now bound by the model setup that ngspice repeats at every temperature point, and the ratio bench by the two operating points of each sample (see the design notes, CI time).
+The layout, extraction and pytest add about three minutes. Against the run of 135327b (139 CPU-minutes), the drift bench grew from 45 to 72 CPU-minutes, most likely because the extracted output stage has 121 MOS instances where its schematic has 53 (each finger and dummy is its own instance), and ngspice sets up every instance again at each temperature point. The function bench grew because it now waits 240 us for the gate filter before it reads the high range (see the design notes).
 
 ## Use
 

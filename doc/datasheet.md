@@ -68,13 +68,17 @@ The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of 
 
 The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options. Trim rows at c = -64 and +63 give both codes in their range. Under mismatch, range_ratio and ratio_trim give mean minus and plus 3 sigma of 50 samples at typical.
 
-The block configurations hold each drawn block on its own bench, at the same five corners and from the extraction:
+The block configurations hold each drawn block on its own bench, at the same five corners and from the extraction. The rows of the last three blocks are from the clean-clone CI run of commit 3c09c37, in which the IP's configuration ended SIGNOFF PASS with the same figures as above:
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
 | ptat_slope | least-squares slope of ln I_P, -40 to 125 C | 3216 | 3217 | 3218 | 3167 to 3267 | ppm/K |
 | ctat_slope | least-squares slope of ln I_N, -40 to 125 C | -2559 | -2467 | -2357 | -2502 to -2432 | ppm/K |
 | weight_balance | PTAT less CTAT weight error, low range, 27 C | -0.032 | -0.010 | -0.001 | -1.4 to 1.4 | % |
+| release | start-up circuit, EN to the kick devices released and the filter bypass open, -40, 27 and 125 C | 12.8 | 14.1 to 20.7 | 22.1 | at most 50 | us |
+| kick_leakage | start-up circuit, current drawn from PG or PGA once released, 125 C | 1.48 | 2.10 | 3.16 | at most 1000 | pA |
+| mirror_error | output stage, IOUT against the current sunk from PGO, both ranges at -40 and 125 C, worst of the four | 0.090 | 0.101 | 0.109 | -0.24 to 0.24 | % |
+| steering_level | trim decoder, worst distance of a steering gate from its level, -40 and 125 C | 0.011 | 0.014 | 0.016 | at most 20 | mV |
 
 ctat_slope misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (see the design notes). The whole-IP drift rows above hold at every corner.
 
@@ -101,6 +105,18 @@ Start-up from a 10 us supply ramp with EN tied high, and from EN with the supply
 ![start-up from the supply](plots/startup_supply.png)
 
 ![start-up from enable](plots/startup_enable.png)
+
+## Output compliance
+
+The function bench reads the high range with IOUT on the bench load (near 1.0 V) and again with the load's source lifted so that IOUT sits 0.95 to 1.05 V below VDD, the top of the compliance range. The change of the high-range current between the two is the output compliance error (clean-clone CI on 3c09c37, every block extracted):
+
+| Corner | VDD - IOUT | Change |
+|---|---|---|
+| typ | 1.00 V | -0.023 % |
+| slow | 0.95 V | -0.001 % |
+| fast | 1.05 V | -0.101 % |
+| res_slow_hbt_fast | 1.02 V | -0.008 % |
+| res_fast_hbt_slow | 0.97 V | -0.041 % |
 
 ## Range change while running
 
@@ -144,11 +160,11 @@ From the same run:
 
 | Corner | Gap, low range | Gap, high range | Model drift | Transistor drift, low range | Noise 0.1 to 10 Hz, model | Noise 0.1 to 10 Hz, transistors |
 |---|---|---|---|---|---|---|
-| typ | 0.034 % | 0.074 % | 0.68 % | 0.67 % | 0.76 nA | 0.76 nA |
-| slow | 0.036 % | 0.065 % | 0.78 % | 0.77 % | 0.68 nA | 0.68 nA |
-| fast | 0.034 % | 0.086 % | 0.63 % | 0.61 % | 0.84 nA | 0.85 nA |
-| res_slow_hbt_fast | 0.035 % | 0.067 % | 0.83 % | 0.79 % | 0.70 nA | 0.70 nA |
-| res_fast_hbt_slow | 0.033 % | 0.081 % | 0.91 % | 0.90 % | 0.82 nA | 0.83 nA |
+| typ | 0.022 % | 0.064 % | 0.68 % | 0.66 % | 0.76 nA | 0.76 nA |
+| slow | 0.021 % | 0.055 % | 0.78 % | 0.76 % | 0.68 nA | 0.68 nA |
+| fast | 0.022 % | 0.077 % | 0.63 % | 0.61 % | 0.84 nA | 0.85 nA |
+| res_slow_hbt_fast | 0.025 % | 0.057 % | 0.83 % | 0.81 % | 0.70 nA | 0.70 nA |
+| res_fast_hbt_slow | 0.021 % | 0.072 % | 0.91 % | 0.89 % | 0.82 nA | 0.83 nA |
 
 The transistor noise is the `noise` bench's inoise_lf_na, the whole IP from 0.1 to 10 Hz. The model leaves out the start-up circuit and the bench load. The output stage's own noise now comes from its deck with the trim decoder at c = 0. The high-range gap is larger because the model has no term for the output stage at 40 uA. At typical the fitted parameters were R0 = 5208 Ohm, tc1 = 155 ppm/K, tc2 = 0.39 ppm/K^2, 1 + a_P = 0.951, V_OS = 3.9 mV, d_eta = 0.26, VG0 = 0.935 V, VBE0 = 0.672 V and eta = 7.65, and the weight errors were under 0.06 %.
 
@@ -158,8 +174,8 @@ At typical the bench also runs each block bench at mismatch seeds 1 to 20, with 
 
 | Range | Yield, 1000 draws | Lower bound, 95 % | Mean plus 3 sigma, model | Mean plus 3 sigma, transistors (50 samples) |
 |---|---|---|---|---|
-| 10 uA | 100 % | 99.7 % | 0.95 % | 0.98 % |
-| 40 uA | 100 % | 99.7 % | 0.96 % | 0.98 % |
+| 10 uA | 100 % | 99.7 % | 0.95 % | 0.97 % |
+| 40 uA | 100 % | 99.7 % | 0.96 % | 0.96 % |
 
 Every draw held 1.5 %. The transistor column is the drift_mismatch and drift_high_mismatch rows at typical from the same run, in which one instance of the IP runs both ranges for each seed. The kit's mismatch model draws one 10 % Is error for every npn13G2 instance, which the PTAT block's samples carry.
 
@@ -200,19 +216,19 @@ A trim of R1 was considered first and not built. R1 alone tilts the drift, becau
 | +1 | 0000001 | 64, 1 | 1.002 |
 | +63 | 0111111 | all | 1.149 |
 
-From the same CI run (rows trim_error to trim_range_high, bench `trim_search`, 27 C and 3.3 V at each corner's skews, core extracted):
+From the same CI run (rows trim_error to trim_range_high, bench `trim_search`, 27 C and 3.3 V at each corner's skews, every block extracted):
 
 | Corner | Code chosen | Error from 10.00 uA | Largest step | Smallest step | Reach with c = +63 | Reach with c = -64 |
 |---|---|---|---|---|---|---|
-| typ | +3 | -0.093 % | 0.283 % | 0.182 % | 8.703 uA | 11.78 uA |
-| every corner | | -0.102 to +0.123 % | 0.283 to 0.284 % | 0.180 to 0.185 % | 8.703 uA | 11.78 uA |
+| typ | +3 | +0.029 % | 0.283 % | 0.192 % | 8.703 uA | 11.78 uA |
+| every corner | | -0.044 to +0.103 % | 0.282 to 0.284 % | 0.190 to 0.193 % | 8.703 to 8.704 uA | 11.78 uA |
 | limit | | within 0.3 % | at most 0.3 % | above 0 | at most 8.74 uA | at least 11.39 uA |
 
 The largest step is the first one above c = -64, where a step is the biggest share of the output. The smallest are the carries into the 16 unit, because the stacked small units carry about 1.5 % more than their share (see the design notes).
 
 ![output against code](plots/trim_code.png)
 
-**Over the skews and mismatch.** `make trim-skews` (record `doc/records/trim_skews.txt`, commit 18930ce, same netlists) ran the search over all 135 MOS, rppd, MIM and npn13G2 skews at 27 C and 3.3 V, and over 20 fixed-seed mismatch samples at typical and at each rppd sheet corner. One skew case and two samples stopped on a time step with the 10 ns pin edges of that run and were rerun once each with the 20 ns edges the bench now has.
+**Over the skews and mismatch.** `make trim-skews` (record `doc/records/trim_skews.txt`, commit 18930ce) ran the search over all 135 MOS, rppd, MIM and npn13G2 skews at 27 C and 3.3 V, and over 20 fixed-seed mismatch samples at typical and at each rppd sheet corner. One skew case and two samples stopped on a time step with the 10 ns pin edges of that run and were rerun once each with the 20 ns edges the bench now has. This record predates the drawn start-up circuit, output stage and trim decoder, and is not run again on them yet.
 
 | Cases | Untrimmed | Trimmed error | Largest step | Smallest step |
 |---|---|---|---|---|
