@@ -7,20 +7,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout")
 
 # LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-NBURIED = (32, 0)
-THICKOX = (44, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
+ACTIV, GATPOLY, CONT, PSD, THICKOX = (1, 0), (5, 0), (6, 0), (14, 0), (44, 0)
+NWELL, NBURIED = (31, 0), (32, 0)
+METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
+VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 METALS = [None, METAL1, METAL2, METAL3, METAL4]
 CUTS = [None, VIA1, VIA2, VIA3]
 
@@ -195,11 +186,10 @@ def row(block, devices, y, tap=None, spines=(), cover=(), straps=()):
 
     for (side, net), track in tracks.items():
         xs = [t[0] for t in terminals if t[2] == side and t[3] == net]
-        left = min(xs) - 0.3
         if net in spines:
-            left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
-            block.taps.setdefault(net, []).append((left + 0.4, track))
-        block.box(METAL2, left, track - 0.2, max(xs) + 0.3, track + 0.2)
+            to_spine(block, spines, net, max(xs) + 0.3, track)
+        else:
+            block.box(METAL2, min(xs) - 0.3, track - 0.2, max(xs) + 0.3, track + 0.2)
 
     low = min(tracks.values()) - 0.4
     high = max(max(tracks.values()) + 0.4, y + height + 0.3)
@@ -213,10 +203,19 @@ def tap_strip(block, kind, net, x1, y, x2, spines):
     block.place(kind, {"w": "%gu" % length, "l": "1u"}, x1, y)
     for i in range(int((length - 1.0) / 2.0) + 1):
         block.box(VIA1, x1 + 0.5 + 2.0 * i, y + 0.405, x1 + 0.69 + 2.0 * i, y + 0.595)
-    left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
-    block.box(METAL2, left, y + 0.3, x2, y + 0.7)
-    block.taps.setdefault(net, []).append((left + 0.4, y + 0.5))
+    to_spine(block, spines, net, x2, y + 0.5)
     return y + 1.5
+
+
+def spine_x(block, spines, net):
+    return block.x_left - 0.2 - SPINE_PITCH * spines.index(net)
+
+
+def to_spine(block, spines, net, x, y, width=0.4):
+    """Metal2 from the net's spine to x at height y."""
+    left = spine_x(block, spines, net) - 0.4
+    block.box(METAL2, left, y - width / 2, x, y + width / 2)
+    block.taps.setdefault(net, []).append((left + 0.4, y))
 
 
 def draw_spines(block, spines, ports):
@@ -224,7 +223,7 @@ def draw_spines(block, spines, ports):
         points = block.taps.get(net, [])
         if not points:
             continue
-        x = block.x_left - 0.2 - SPINE_PITCH * i
+        x = spine_x(block, spines, net)
         ys = [p[1] for p in points]
         block.box(METAL3, x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
         for _, py in points:
@@ -244,8 +243,6 @@ def pmos_well(block, pmos, spines):
 
 
 # HBT
-# A diode-connected npn13G2; the PTAT core's array and the CTAT core's row
-# are drawn in their own scripts.
 
 NPN_PITCH_X = 6.7
 NPN_PITCH_Y = 7.11
@@ -276,9 +273,7 @@ def ring(block, x1, y1, x2, y2, spines, kind="ptap1", net="VSS"):
         block.box(layer, x2 - 1.0 - grow, y1 - grow, x2 + grow, y2 + grow)
 
     bus = y1 + 0.5
-    left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
-    block.box(METAL2, left, bus - 0.3, x2, bus + 0.3)
-    block.taps.setdefault(net, []).append((left + 0.4, bus))
+    to_spine(block, spines, net, x2, bus, 0.6)
     for i in range(int((x2 - x1 - 1.0) / 2.0) + 1):
         block.box(VIA1, x1 + 0.4 + 2.0 * i, bus - 0.095, x1 + 0.59 + 2.0 * i, bus + 0.095)
 
@@ -304,18 +299,13 @@ def stack(block, rows_below, devices, **options):
 SEGMENT = {"w": "1u", "l": "20u", "b": 0}
 
 
-def folded(netlist, name, bends=10):
-    """rppd parameters for a long resistor, folded unless the schematic already is."""
+def folded(netlist, name):
+    """rppd parameters of a long resistor, which the schematic gives in its folded form."""
     line = re.search(r"^%s\s.*\brppd\b(.*)$" % name, netlist, re.M).group(1)
     values = dict(re.findall(r"(\w+)=([\w.]+)", line))
-    if int(values.get("b", 0)) > 0:
-        return {"w": values["w"], "l": values["l"], "b": int(values["b"])}
-
-    # the kit's model reads a folded rppd as (b + 1) l + (2 (w + 6 nm)/1.85 + ps) b
-    # long, so pick the stripe that gives the schematic's straight length
-    length = float(values["l"].rstrip("u"))
-    bend = 2 * (float(values["w"].rstrip("u")) + 0.006) / 1.85 + 0.18
-    return {"w": values["w"], "l": "%gu" % round((length - bends * bend) / (bends + 1), 2), "b": bends}
+    if int(values.get("b", 0)) == 0:
+        raise ValueError("%s is straight in the schematic; give it as legs l and bends b" % name)
+    return {"w": values["w"], "l": values["l"], "b": int(values["b"])}
 
 
 def read(name):

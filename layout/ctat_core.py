@@ -4,9 +4,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from common import (  # noqa: E402  the shared module beside this script
-    Block, METAL2, METAL3, NPN_PITCH_X, NPN_PITCH_Y, SEGMENT, SPINE_PITCH, VIA2,
-    core_mirror, count, diode, draw_spines, folded, mos, nmos_rows, pair_row,
-    read, resistor, stack)
+    Block, METAL3, NPN_PITCH_X, NPN_PITCH_Y, SEGMENT, VIA2, core_mirror, count,
+    diode, draw_spines, folded, mos, nmos_rows, pair_row, read, resistor, stack,
+    to_spine)
 
 def hbt_row(block, x, y, n, node, spines):
     """n diode-connected npn13G2 side by side, emitters to a VSS bus below."""
@@ -19,9 +19,7 @@ def hbt_row(block, x, y, n, node, spines):
         block.box(VIA2, cx - 0.095, bus_vss - 0.095, cx + 0.095, bus_vss + 0.095)
     right = x + n * NPN_PITCH_X
     for net, track, width in ((node, cy + 1.8, 0.4), ("VSS", bus_vss, 0.6)):
-        left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
-        block.box(METAL2, left, track - width / 2, right + 1.0, track + width / 2)
-        block.taps.setdefault(net, []).append((left + 0.4, track))
+        to_spine(block, spines, net, right + 1.0, track, width)
     return {"x_end": right, "low": bus_vss - 0.5, "high": y + NPN_PITCH_Y + 0.5}
 
 

@@ -5,13 +5,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from common import (  # noqa: E402  the shared module beside this script
-    METAL1, METAL3, METAL4, NWELL, PSD, SPINE_PITCH, THICKOX, VIA3, Block, draw_spines,
-    dummy, folded, interleave, mos, nmos_rows, pmos_rows, read, resistor, stack)
-
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
+    METAL1, METAL3, METAL4, METAL5, NWELL, PSD, THICKOX, TOPMETAL1, TOPVIA1, VIA3, VIA4,
+    Block, draw_spines, dummy, folded, interleave, mos, nmos_rows, pmos_rows, read,
+    resistor, spine_x, stack)
 
 ROWS = 5                   # unit rows of the output mirror, point-symmetric about the middle one
 PLATE_GAP = 1.0            # Metal5 gap between MIM plates, filled since the bottom plates share VDD
@@ -101,10 +97,6 @@ def unit_array(groups, stacks):
 # Top plates leave on TopMetal1 through a TopVia1 onto a Metal5 island, bottom
 # plates on a Metal5 tab. Both drop to a Metal4 strap that runs to the net's
 # spine.
-
-def spine_x(block, spines, net):
-    return block.x_left - 0.2 - SPINE_PITCH * spines.index(net)
-
 
 def strap(block, spines, net, x, y):
     """Metal4 from (x, y) to the net's spine, with the spine run up or down to meet it."""

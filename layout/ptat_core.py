@@ -4,9 +4,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from common import (  # noqa: E402  the shared module beside this script
-    Block, METAL2, METAL3, METAL4, NPN_PITCH_X, NPN_PITCH_Y, SEGMENT, SPINE_PITCH,
-    VIA2, VIA3, core_mirror, count, diode, draw_spines, folded, mos, nmos_rows,
-    pair_row, read, resistor)
+    Block, METAL2, METAL3, METAL4, NPN_PITCH_X, NPN_PITCH_Y, SEGMENT, VIA2, VIA3,
+    core_mirror, count, diode, draw_spines, folded, mos, nmos_rows, pair_row, read,
+    resistor, to_spine)
 
 # HBT ARRAY
 # Positions of per_position npn13G2 each, cols x rows devices a position, 3 x 3
@@ -70,9 +70,7 @@ def hbt_array(block, x, y, cols, rows, unit, array, spines):
 
     for net, track, width in ((array, bus_array_top, 0.4), (unit, bus_unit, 0.4),
                               (array, bus_array_bottom, 0.4), ("VSS", bus_vss, 0.6)):
-        left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
-        block.box(METAL2, left, track - width / 2, right + 1.0, track + width / 2)
-        block.taps.setdefault(net, []).append((left + 0.4, track))
+        to_spine(block, spines, net, right + 1.0, track, width)
 
     return {"x_end": right, "low": bus_vss - 0.5, "high": bus_unit + 0.4}
 

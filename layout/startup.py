@@ -5,10 +5,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from common import (  # noqa: E402  the shared module beside this script
-    METAL2, SPINE_PITCH, Block, draw_spines, mos, nmos_rows, pmos_rows, read)
-
-METAL5 = (67, 0)
-TOPMETAL1 = (126, 0)
+    METAL5, TOPMETAL1, Block, draw_spines, mos, nmos_rows, pmos_rows, read, to_spine)
 
 
 def device(netlist, name):
@@ -16,13 +13,6 @@ def device(netlist, name):
                      netlist, re.M)
     drain, gate, source, kind, width, length = line.groups()
     return mos(kind + "mosHV", width, length, 1, gate, source, drain)
-
-
-def track(block, spines, net, x, y):
-    """Metal2 from the net's spine to a via stack at (x, y)."""
-    left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
-    block.box(METAL2, left, y - 0.2, x, y + 0.2)
-    block.taps.setdefault(net, []).append((left + 0.4, y))
 
 
 def mim(block, netlist, name, spines, y):
@@ -39,14 +29,14 @@ def mim(block, netlist, name, spines, y):
     bottom_x = x + side / 4
     block.box(METAL5, bottom_x - 0.5, y - 0.5, bottom_x + 0.5, plate_y)
     block.place("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5"}, bottom_x, y)
-    track(block, spines, bottom, bottom_x, y)
+    to_spine(block, spines, bottom, bottom_x, y)
 
     # top plate, TopMetal1 down past the bottom plate to its own stack
     top_x = x + 3 * side / 4
     top_y = y + 1.6
     block.box(TOPMETAL1, top_x - 0.82, top_y, top_x + 0.82, plate_y + 2.0)
     block.place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1"}, top_x, top_y)
-    track(block, spines, top, top_x, top_y)
+    to_spine(block, spines, top, top_x, top_y)
 
 
 def startup():

@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from common import (  # noqa: E402  the shared module beside this script
     METAL1, METAL2, METAL3, PSD, SPINE_PITCH, THICKOX, TRACK_PITCH, Block,
-    draw_mos, draw_spines, mos, pmos_well, read, ring, tap_strip)
+    draw_mos, draw_spines, mos, pmos_well, read, ring, tap_strip, to_spine)
 
 DEVICE = re.compile(r"^X(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+\w+\s+sg13_hv_([np])mos\s+w=(\S+)\s+l=(\S+)", re.M)
 LONG = 20.0               # longer devices go to the pull-down array
@@ -151,11 +151,10 @@ def trim_decode():
 
     # TRACKS
     for (net, track), xs in wires.items():
-        left = min(xs) - 0.3
         if net in spines:
-            left = block.x_left - 0.6 - SPINE_PITCH * spines.index(net)
-            block.taps.setdefault(net, []).append((left + 0.4, track))
-        block.box(METAL2, left, track - 0.2, max(xs) + 0.3, track + 0.2)
+            to_spine(block, spines, net, max(xs) + 0.3, track)
+        else:
+            block.box(METAL2, min(xs) - 0.3, track - 0.2, max(xs) + 0.3, track + 0.2)
 
     draw_spines(block, spines, ports)
     block.write()

@@ -121,6 +121,8 @@ We met these faults while drawing the last three blocks:
 - The steering-gate pin labels of the output stage sat on bare Metal2 ends and gave 42 DRC errors. They now have Metal1 pads.
 - The straight-length branch of `folded()` in `layout/common.py` took 2.18 um of length a bend, where the kit's model takes 1.27 um at w = 1 um. No block used that branch, because every schematic carries its resistors in the drawn form (R_F is l = 121.35 um with b = 30, which the model reads as 3800 um), and the branch now uses the model's formula.
 - The first drawn output stage left 21.1 fF from PGF to VSS, against 20 fF estimated. See the supply ripple section for what brought it to 16.3 fF.
+- Three decks still used the output stage's pins from before the filter bypass: the trim decoder's bench and the model's output-stage deck, and the two planted faults of the IP, whose patches no longer applied to the top level and to the drawn start-up circuit. The crossings run reported the trim decoder's row as not measured, and the clean-clone CI on cffb36e failed on both faults. The decks now drive FB high through 100 kOhm, the fault patches follow the new pins, and start_hold_missing leaves the device out of the layout script as well and builds the extraction again.
+- The spine taps of the new scripts repeated the Metal2 run to a spine that the shared module already drew for its rows, rings and tap strips, in four copies. `layout/common.py` now has one `to_spine()` for all of them, and the six GDS files came out the same under an XOR with their earlier versions.
 
 ## Long resistors folded
 
