@@ -110,7 +110,7 @@ Open items and unmet stretch rows are listed in `signoff/pending`.
 
 ## CI time
 
-The clean-clone run of `.ci/run` on 3c09c37 took 32 min 14 s on 8 cores and 212 CPU-minutes, over both the 30 minutes and the 120 CPU-minutes that CI aims at (listed in `signoff/pending`). The table gives the CPU-minutes of each bench, read as the wall time of each of its single-threaded runs, summed, with eight runs sharing the machine.
+The clean-clone run of `.ci/run` on 3c09c37 took 32 min 14 s on 8 cores and 212 CPU-minutes, and the run on d574c66, with the same netlists and benches, took 28 min 10 s and 182 CPU-minutes. Both are over the 120 CPU-minutes that CI aims at (listed in `signoff/pending`), and the wall time sits at the 30 minutes that CI aims at on 8 cores. The table gives the CPU-minutes of each bench, read as the wall time of each of its single-threaded runs, summed, with eight runs sharing the machine.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
