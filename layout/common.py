@@ -17,10 +17,38 @@ CUTS = [None, VIA1, VIA2, VIA3]
 
 TRACK_PITCH = 0.8
 SPINE_PITCH = 1.2
+COVERS = {"nmosHV": [THICKOX], "pmosHV": [THICKOX, PSD]}
+
+
+# SCHEMATIC
+# Sizes, nets and counts come from the block's subcircuit in ip/.
+
+def read(name):
+    with open(os.path.join(ROOT, "ip", name + ".sp")) as handle:
+        return handle.read()
+
+
+def ports(netlist, name):
+    return re.search(r"^\.subckt\s+%s\s+(.*)$" % name, netlist, re.M).group(1).split()
 
 
 def count(netlist, pattern):
     return len(re.findall(pattern, netlist, re.M))
+
+
+def parts(netlist):
+    """Each instance by its name without the X: its nets, model and parameters, in netlist order."""
+    found = {}
+    line = r"^X(\w+)\s+(.*?)\s+(\w+)((?:\s+\w+=\S+)*)\s*(?:;.*)?$"
+    for name, nets, model, values in re.findall(line, netlist, re.M):
+        found[name] = dict(re.findall(r"(\w+)=(\S+)", values), nets=nets.split(), model=model)
+    return found
+
+
+def transistor(part):
+    """An sg13_hv MOS of the schematic as a device of a row."""
+    drain, gate, source = part["nets"][:3]
+    return mos(part["model"][8:] + "HV", part["w"], part["l"], int(part.get("ng", 1)), gate, source, drain)
 
 
 class Block:
@@ -28,7 +56,6 @@ class Block:
     def __init__(self, name):
         self.layout = pya.Layout()
         self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.name = name
         self.pcells = {}
@@ -51,14 +78,10 @@ class Block:
         return cell
 
     def shapes(self, cell, layer, x=0.0, y=0.0):
-        boxes = []
-        iterator = cell.begin_shapes_rec(self.layout.layer(*layer))
-        while not iterator.at_end():
-            if not iterator.shape().is_text():
-                box = iterator.shape().dbbox().transformed(iterator.dtrans())
-                boxes.append(box.moved(x, y))
-            iterator.next()
-        return boxes
+        """Boxes of a layer in a placed PCell, text left out."""
+        found = cell.begin_shapes_rec(self.layout.layer(*layer)).each()
+        return [s.shape().dbbox().transformed(s.dtrans()).moved(x, y)
+                for s in found if not s.shape().is_text()]
 
     def via(self, x, y, lower, upper, pad=0.4):
         for level in range(lower, upper + 1):
@@ -96,7 +119,11 @@ def resistor(params, bottom, top):
 
 
 def draw_mos(block, device, x, y):
+    """A MOS at (x, y) with its gate strip and its thick-oxide and implant covers."""
     cell = block.place(device["pcell"], device["params"], x, y)
+    frame = cell.dbbox().moved(x, y)
+    for layer in COVERS[device["pcell"]]:
+        block.box(layer, frame.left - 0.5, frame.bottom - 0.1, frame.right + 0.5, frame.top + 0.6)
     active = max(block.shapes(cell, ACTIV, x, y), key=lambda b: b.area())
     finger = active.height()
     bars = sorted((b for b in block.shapes(cell, METAL1, x, y) if b.height() >= finger - 0.01),
@@ -135,43 +162,46 @@ def draw_resistor(block, device, x, y):
                   (heads[-1].center().x, heads[-1].top, "up", device["top"])]
 
 
-def row(block, devices, y, tap=None, spines=(), cover=(), straps=()):
-    """Draw devices left to right from x = 0 and return the extent of the row."""
-    down_nets = []
-    up_nets = []
-    placed = []
-    x = 0.0
-    previous = None
+def line_up(block, devices, x, y):
+    """Draw devices left to right from x, 1 um apart and 3 um where the kind changes; return their frames."""
+    frames = []
     for device in devices:
-        if previous and previous != device["pcell"]:
+        if frames and devices[len(frames) - 1]["pcell"] != device["pcell"]:
             x += 2.0
-        previous = device["pcell"]
         frame = block.pcell(device["pcell"], device["params"]).dbbox()
         origin = x - frame.left
         draw = draw_resistor if device["pcell"] == "rppd" else draw_mos
-        cell, terminals = draw(block, device, origin, y)
-        placed.append(frame.moved(origin, y))
-        if device["pcell"] != "rppd":
-            for layer in cover:
-                block.box(layer, origin + frame.left - 0.5, y + frame.bottom - 0.1,
-                          origin + frame.right + 0.5, y + frame.top + 0.6)
-        for terminal in terminals:
-            nets = down_nets if terminal[2] == "down" else up_nets
-            if terminal[3] not in nets and terminal[3] not in straps:
-                nets.append(terminal[3])
-        device["terminals"] = terminals
+        device["terminals"] = draw(block, device, origin, y)[1]
+        frames.append(frame.moved(origin, y))
         x = origin + frame.right + 1.0
+    return frames
+
+
+def track_nets(devices, keys, straps):
+    """Nets of a row's tracks, in the order of the terminals that reach them."""
+    nets = [d[k] for d in devices for k in keys if k in d and not (k == "gate" and d.get("dummy"))]
+    return [net for net in dict.fromkeys(nets) if net not in straps]
+
+
+def stack(block, rows_below, devices, tap=None, spines=(), straps=()):
+    """Draw a row from x = 0 above the previous one, with room for its lower tracks; return its extent."""
+    nets = []    # room for the lower tracks; a net first met on a dummy counts twice and leaves a spare track
+    for device in devices:
+        ends = [device["bottom"]] if device["pcell"] == "rppd" else [device["source"], device["drain"]]
+        nets += [n for n in ends if n not in nets and n not in straps]
+    resistors = any(device["pcell"] == "rppd" for device in devices)
+    y = rows_below[-1]["high"] + 1.2 + 0.6 + TRACK_PITCH * (len(nets) - 1) + (0.43 if resistors else 0)
+    below = track_nets(devices, ("source", "drain", "bottom"), straps)
+    above = track_nets(devices, ("gate", "top"), straps)
+    placed = line_up(block, devices, 0.0, y)
     terminals = [t for d in devices for t in d["terminals"]]
     height = max(frame.top for frame in placed) - y
     bottom = min(t[1] for t in terminals if t[2] == "down")
     ceiling = max((t[1] for t in terminals if t[2] == "up"), default=y)
     x_end = placed[-1].right
 
-    tracks = {}
-    for i, net in enumerate(down_nets):
-        tracks[("down", net)] = bottom - 0.6 - i * TRACK_PITCH
-    for i, net in enumerate(up_nets):
-        tracks[("up", net)] = ceiling + 0.6 + i * TRACK_PITCH
+    tracks = {("down", net): bottom - 0.6 - i * TRACK_PITCH for i, net in enumerate(below)}
+    tracks.update({("up", net): ceiling + 0.6 + i * TRACK_PITCH for i, net in enumerate(above)})
 
     for net in straps:
         ends = [t for t in terminals if t[3] == net]
@@ -195,7 +225,8 @@ def row(block, devices, y, tap=None, spines=(), cover=(), straps=()):
     high = max(max(tracks.values()) + 0.4, y + height + 0.3)
     if tap:
         high = tap_strip(block, tap[0], tap[1], placed[0].left - 0.5, high + 0.7, x_end + 0.5, spines)
-    return {"x_end": x_end, "low": low, "high": high}
+    rows_below.append({"x_end": x_end, "low": low, "high": high})
+    return rows_below[-1]
 
 
 def tap_strip(block, kind, net, x1, y, x2, spines):
@@ -219,10 +250,8 @@ def to_spine(block, spines, net, x, y, width=0.4):
 
 
 def draw_spines(block, spines, ports):
-    for i, net in enumerate(spines):
-        points = block.taps.get(net, [])
-        if not points:
-            continue
+    for net in (n for n in spines if n in block.taps):
+        points = block.taps[net]
         x = spine_x(block, spines, net)
         ys = [p[1] for p in points]
         block.box(METAL3, x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
@@ -240,20 +269,6 @@ def pmos_well(block, pmos, spines):
     y2 = pmos[-1]["high"] + 2.0
     ring(block, x1, y1, x2, y2, spines, "ntap1", "VDD")
     block.box(NWELL, x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
-
-
-# HBT
-
-NPN_PITCH_X = 6.7
-NPN_PITCH_Y = 7.11
-
-
-def diode(block, cx, cy):
-    """npn13G2 centred on (cx, cy) with collector and base joined up to the Metal2 row."""
-    block.place("npn13G2", {"Nx": 1}, cx, cy)
-    block.box(METAL1, cx + 0.6, cy - 1.26, cx + 0.9, cy + 1.95)
-    block.box(VIA1, cx + 0.655, cy + 1.705, cx + 0.845, cy + 1.895)
-    block.box(VIA2, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
 
 
 def ring(block, x1, y1, x2, y2, spines, kind="ptap1", net="VSS"):
@@ -278,39 +293,14 @@ def ring(block, x1, y1, x2, y2, spines, kind="ptap1", net="VSS"):
         block.box(VIA1, x1 + 0.4 + 2.0 * i, bus - 0.095, x1 + 0.59 + 2.0 * i, bus + 0.095)
 
 
-def stack(block, rows_below, devices, **options):
-    """Place a row above the previous one, leaving room for its lower tracks."""
-    nets = []
-    resistors = False
-    for device in devices:
-        if device["pcell"] == "rppd":
-            resistors = True
-            terminals = [device["bottom"]]
-        else:
-            terminals = [device["source"], device["drain"]]
-        nets += [n for n in terminals if n not in nets and n not in options.get("straps", ())]
-    y = rows_below[-1]["high"] + 1.2 + 0.6 + TRACK_PITCH * (len(nets) - 1) + (0.43 if resistors else 0)
-    rows_below.append(row(block, devices, y, **options))
-    return rows_below[-1]
-
-
 # BLOCKS
-
-SEGMENT = {"w": "1u", "l": "20u", "b": 0}
-
 
 def folded(netlist, name):
     """rppd parameters of a long resistor, which the schematic gives in its folded form."""
-    line = re.search(r"^%s\s.*\brppd\b(.*)$" % name, netlist, re.M).group(1)
-    values = dict(re.findall(r"(\w+)=([\w.]+)", line))
-    if int(values.get("b", 0)) == 0:
+    part = parts(netlist)[name]
+    if int(part.get("b", 0)) == 0:
         raise ValueError("%s is straight in the schematic; give it as legs l and bends b" % name)
-    return {"w": values["w"], "l": values["l"], "b": int(values["b"])}
-
-
-def read(name):
-    with open(os.path.join(ROOT, "ip", name + ".sp")) as handle:
-        return handle.read()
+    return {"w": part["w"], "l": part["l"], "b": int(part["b"])}
 
 
 def interleave(counts):
@@ -336,17 +326,9 @@ def mirror_rows(counts, gates, supply="VDD"):
     return rows
 
 
-def pair_row(gate, first, second):
-    """MN3 and MN4 each as two halves in ABBA order between dummies."""
-    devices = [dummy("nmosHV", "10u", "4u", "VSS")]
-    for source, drain in (first, second, second, first):
-        devices.append(mos("nmosHV", "20u", "4u", 2, gate, source, drain))
-    return devices + [dummy("nmosHV", "10u", "4u", "VSS")]
-
-
 def nmos_rows(block, rows, row_list, spines, ring_bottom):
     for devices in row_list:
-        stack(block, rows, devices, tap=("ptap1", "VSS"), spines=spines, cover=[THICKOX])
+        stack(block, rows, devices, tap=("ptap1", "VSS"), spines=spines)
     right = max(r["x_end"] for r in rows if "x_end" in r) + 2.5
     ring(block, -2.5, ring_bottom, right, rows[-1]["high"] + 1.5, spines)
 
@@ -354,15 +336,5 @@ def nmos_rows(block, rows, row_list, spines, ring_bottom):
 def pmos_rows(block, rows, row_list, spines):
     pmos = [{"high": rows[-1]["high"] + 6.0}]
     for devices in row_list:
-        stack(block, pmos, devices, tap=("ntap1", "VDD"), spines=spines, cover=[THICKOX, PSD])
+        stack(block, pmos, devices, tap=("ntap1", "VDD"), spines=spines)
     pmos_well(block, pmos, spines)
-
-
-def core_mirror(block, rows, units, gate, cascode, spines):
-    """A core's PMOS mirror rows, with its two cascodes at the end of the first row."""
-    mirror = mirror_rows({"A1": units, "A2": units}, {"A1": gate, "A2": gate})
-    mirror[0] += [
-        mos("pmosHV", "20u", "1u", 2, cascode, "A1", gate),
-        mos("pmosHV", "20u", "1u", 2, cascode, "A2", "NC"),
-    ]
-    pmos_rows(block, rows, mirror, spines)

@@ -4,9 +4,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from common import (  # noqa: E402  the shared module beside this script
-    Block, METAL3, NPN_PITCH_X, NPN_PITCH_Y, SEGMENT, VIA2, core_mirror, count,
-    diode, draw_spines, folded, mos, nmos_rows, pair_row, read, resistor, stack,
-    to_spine)
+    Block, METAL3, VIA2, count, draw_spines, folded, mos, nmos_rows, read, resistor, stack, to_spine)
+from ptat_core import (  # noqa: E402  the parts the two cores share
+    NPN_PITCH_X, NPN_PITCH_Y, SEGMENT, core_mirror, diode, pair_row)
+
 
 def hbt_row(block, x, y, n, node, spines):
     """n diode-connected npn13G2 side by side, emitters to a VSS bus below."""
@@ -35,8 +36,8 @@ def ctat_core():
     # R1a as one serpentine of unit segments
     chain = ["S3"] + ["R1A_%d" % i for i in range(1, segments)] + ["VSS"]
     resistors = [
-        resistor(folded(netlist, "XRB"), "PGA", "PCA"),
-        resistor(folded(netlist, "XRBN"), "NC", "NGA"),
+        resistor(folded(netlist, "RB"), "PGA", "PCA"),
+        resistor(folded(netlist, "RBN"), "NC", "NGA"),
         resistor(SEGMENT, "VSS", "VSS"),
     ]
     for i in range(segments):

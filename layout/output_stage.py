@@ -5,37 +5,33 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from common import (  # noqa: E402  the shared module beside this script
-    METAL1, METAL3, METAL4, METAL5, NWELL, PSD, THICKOX, TOPMETAL1, TOPVIA1, VIA3, VIA4,
-    Block, draw_spines, dummy, folded, interleave, mos, nmos_rows, pmos_rows, read,
-    resistor, spine_x, stack)
+    METAL1, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, TOPVIA1, VIA3, VIA4, Block, draw_spines,
+    dummy, folded, interleave, nmos_rows, parts, pmos_rows, read, resistor, spine_x, stack,
+    transistor)
 
 ROWS = 5                   # unit rows of the output mirror, point-symmetric about the middle one
 PLATE_GAP = 1.0            # Metal5 gap between MIM plates, filled since the bottom plates share VDD
 HALO = 9.0                 # VDD well beyond PGF's wiring and plates, past the extractor's fringe halo
 
 
-def transistors(netlist):
-    devices = {}
-    pattern = r"^X(M\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+\w+\s+sg13_hv_pmos\s+(.*?)\s*(?:;.*)?$"
-    for name, drain, gate, source, rest in re.findall(pattern, netlist, re.M):
-        values = dict(re.findall(r"(\w+)=([\d.]+)", rest))
-        devices[name] = {"drain": drain, "gate": gate, "source": source, "w": float(values["w"]),
-                         "l": values["l"] + "u", "ng": int(values.get("ng", 1))}
-    return devices
+def natural(name):
+    return [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", name)]
 
 
-def finger(device, kind="pmosHV"):
-    width = "%gu" % round(device["w"] / device["ng"], 4)
-    return mos(kind, width, device["l"], 1, device["gate"], device["source"], device["drain"])
+def finger(part):
+    """One finger of a MOS of the schematic."""
+    ng = int(part.get("ng", 1))
+    return transistor(dict(part, w="%gu" % round(float(part["w"].rstrip("u")) / ng, 4), ng=1))
 
 
 def units(devices):
     """Fingers of MPO1, MPO2 and each trim unit, a stack in its series order."""
     groups = {}
-    for name in sorted(devices, key=lambda n: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", n)]):
+    for name in sorted(devices, key=natural):
         match = re.match(r"^(MPO[12]|MT\d+)(?:_(\d+))?$", name)
         if match:
-            groups.setdefault(match.group(1), []).extend([finger(devices[name])] * devices[name]["ng"])
+            part = devices[name]
+            groups.setdefault(match.group(1), []).extend([finger(part)] * int(part.get("ng", 1)))
     stacks = {unit for unit in groups if any(re.match(r"^%s_\d+$" % unit, name) for name in devices)}
     return groups, stacks
 
@@ -118,17 +114,17 @@ def plates(block, spines, netlist, names, x, y, columns=2, shield=0.0):
     A shield widens the bottom plates' Metal5 on every open side, so the top
     plates' fringe field ends on the bottom net and not on the substrate.
     """
-    lines = [re.search(r"^%s\s+(\w+)\s+(\w+)\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u" % name, netlist, re.M)
-             for name in names]
-    top, bottom = lines[0].group(1), lines[0].group(2)
-    width = max(float(m.group(3)) for m in lines)
-    length = max(float(m.group(4)) for m in lines)
+    found = parts(netlist)
+    caps = [found[name] for name in names]
+    top, bottom = caps[0]["nets"]
+    width = max(float(cap["w"].rstrip("u")) for cap in caps)
+    length = max(float(cap["l"].rstrip("u")) for cap in caps)
     pitch_x = width + 1.2 + PLATE_GAP
     pitch_y = length + 1.2 + PLATE_GAP
-    for i, match in enumerate(lines):
+    for i, cap in enumerate(caps):
         px = x + (i % columns) * pitch_x
         py = y + (i // columns) * pitch_y
-        block.place("cmim", {"w": match.group(3) + "u", "l": match.group(4) + "u"}, px, py)
+        block.place("cmim", {"w": cap["w"], "l": cap["l"]}, px, py)
         if i % columns:
             block.box(METAL5, px - 0.6 - PLATE_GAP, py - 0.6, px - 0.6, py + length + 0.6)
             block.box(TOPMETAL1, px - pitch_x + width - 1.0, py + 1.0, px + 1.0, py + 3.0)
@@ -140,11 +136,11 @@ def plates(block, spines, netlist, names, x, y, columns=2, shield=0.0):
             x1, y1, x2, y2 = px - 0.6, py - 0.6, px + width + 0.6, py + length + 0.6
             if column == 0:
                 block.box(METAL5, x1 - 1.0, y1, x1, y2)    # clear of the top plate's Metal5 island
-            if column == columns - 1 or i + 1 == len(lines):
+            if column == columns - 1 or i + 1 == len(caps):
                 block.box(METAL5, x2, y1 - shield, x2 + shield, y2 + shield)
             if line == 0:
                 block.box(METAL5, x1 - 1.0, y1 - shield, x2, y1)
-            if i + columns >= len(lines):
+            if i + columns >= len(caps):
                 block.box(METAL5, x1 - 1.0, y2, x2, y2 + shield)
 
     # top plate out to the left
@@ -162,13 +158,13 @@ def plates(block, spines, netlist, names, x, y, columns=2, shield=0.0):
     via4_pair(block, x - 2.4, by)
     block.box(METAL4, x - 3.0, by - 0.3, x - 1.8, by + 0.3)
     strap(block, spines, bottom, x - 1.8, by)
-    return {"x_end": x + (min(len(lines), columns) - 1) * pitch_x + width + 0.6 + shield,
-            "high": y + ((len(lines) - 1) // columns) * pitch_y + length + 0.6 + shield}
+    return {"x_end": x + (min(len(caps), columns) - 1) * pitch_x + width + 0.6 + shield,
+            "high": y + ((len(caps) - 1) // columns) * pitch_y + length + 0.6 + shield}
 
 
 def output_stage():
     netlist = read("output_stage")
-    devices = transistors(netlist)
+    devices = {name: part for name, part in parts(netlist).items() if part["model"] == "sg13_hv_pmos"}
     groups, stacks = units(devices)
     block = Block("output_stage")
     array = unit_array(groups, stacks)
@@ -176,9 +172,8 @@ def output_stage():
     # cascodes, steering pairs and the cascode bias diode in one row
     names = ["MPO1C", "MPO2C"] + sorted((n for n in devices if re.match(r"^MS\d+[OS]$", n)),
                                         key=lambda n: (-int(n[2:-1]), n[-1])) + ["MB1"]
-    cascodes = [mos("pmosHV", "%gu" % devices[n]["w"], devices[n]["l"], devices[n]["ng"],
-                    devices[n]["gate"], devices[n]["source"], devices[n]["drain"]) for n in names]
-    filter_resistor = resistor(folded(netlist, "XRF"), "PGO", "PGF")
+    cascodes = [transistor(devices[n]) for n in names]
+    filter_resistor = resistor(folded(netlist, "RF"), "PGO", "PGF")
     row_list = array + [cascodes + [filter_resistor]]
 
     # nets in more than one row run on spines, and so do the ports
@@ -190,13 +185,12 @@ def output_stage():
             for key in ("gate", "source", "drain", "bottom", "top"):
                 if key in device:
                     seen.setdefault(device[key], set()).add(index)
-    shared = sorted((net for net, where in seen.items() if len(where) > 1 and net not in ports),
-                    key=lambda n: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", n)])
+    shared = sorted((net for net, where in seen.items() if len(where) > 1 and net not in ports), key=natural)
     spines = ["PGF"] + ports + [n for n in shared if n != "PGF"]
 
     # cascode bias resistor over the substrate, the rest in one n-well
     rows = [{"high": 3.0}]
-    nmos_rows(block, rows, [[resistor(folded(netlist, "XRCB"), "VDD", "BM")]],
+    nmos_rows(block, rows, [[resistor(folded(netlist, "RCB"), "VDD", "BM")]],
               spines, rows[0]["high"] - 1.0)
     well_bottom = rows[-1]["high"] + 6.0
     pmos_rows(block, rows, row_list, spines)
@@ -210,11 +204,9 @@ def output_stage():
     block.box(NWELL, spine - HALO, well_bottom, block.x_left, well_top)
 
     # bypass in its own well on PGO, above the VDD well
-    bypass = devices["MBY"]
-    switch = mos("pmosHV", "%gu" % bypass["w"], bypass["l"], bypass["ng"], bypass["gate"], bypass["source"],
-                 bypass["drain"])
+    switch = transistor(devices["MBY"])
     top = [{"high": well_top + 3.0}]
-    extent = stack(block, top, [switch], tap=("ntap1", bypass["source"]), spines=spines, cover=[THICKOX, PSD])
+    extent = stack(block, top, [switch], tap=("ntap1", switch["source"]), spines=spines)
     block.box(NWELL, -1.5, top[0]["high"] + 1.0, extent["x_end"] + 1.5, extent["high"] - 0.3)
 
     # steering gates are labelled at their cascode's gate
@@ -227,11 +219,10 @@ def output_stage():
     draw_spines(block, spines, ports)
 
     # C_F and XCB over the rows
-    filter_plates = sorted((n for n in re.findall(r"^(XCF_\d+)\s", netlist, re.M)),
-                           key=lambda n: int(n.split("_")[1]))
+    filter_plates = sorted((n for n in parts(netlist) if re.match(r"^CF_\d+$", n)), key=natural)
     extent = plates(block, spines, netlist, filter_plates, 1.0, well_bottom + HALO, shield=3.0)
     block.box(NWELL, 0.0, well_bottom, extent["x_end"] + HALO, extent["high"] + HALO)
-    plates(block, spines, netlist, ["XCB"], 1.0, extent["high"] + 4.0)
+    plates(block, spines, netlist, ["CB"], 1.0, extent["high"] + 4.0)
     block.write()
 
 

@@ -4,9 +4,43 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from common import (  # noqa: E402  the shared module beside this script
-    Block, METAL2, METAL3, METAL4, NPN_PITCH_X, NPN_PITCH_Y, SEGMENT, VIA2, VIA3,
-    core_mirror, count, diode, draw_spines, folded, mos, nmos_rows, pair_row, read,
-    resistor, to_spine)
+    Block, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, VIA3, count, draw_spines, dummy,
+    folded, mirror_rows, mos, nmos_rows, pmos_rows, read, resistor, to_spine)
+
+# CORE PARTS
+# The CTAT core repeats the PTAT core's diodes, R1 segment, pair and mirror,
+# and its script takes them from here.
+
+NPN_PITCH_X = 6.7
+NPN_PITCH_Y = 7.11
+SEGMENT = {"w": "1u", "l": "20u", "b": 0}    # unit segment of R1
+
+
+def diode(block, cx, cy):
+    """npn13G2 centred on (cx, cy) with collector and base joined up to the Metal2 row."""
+    block.place("npn13G2", {"Nx": 1}, cx, cy)
+    block.box(METAL1, cx + 0.6, cy - 1.26, cx + 0.9, cy + 1.95)
+    block.box(VIA1, cx + 0.655, cy + 1.705, cx + 0.845, cy + 1.895)
+    block.box(VIA2, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+
+
+def pair_row(gate, first, second):
+    """MN3 and MN4 each as two halves in ABBA order between dummies."""
+    devices = [dummy("nmosHV", "10u", "4u", "VSS")]
+    for source, drain in (first, second, second, first):
+        devices.append(mos("nmosHV", "20u", "4u", 2, gate, source, drain))
+    return devices + [dummy("nmosHV", "10u", "4u", "VSS")]
+
+
+def core_mirror(block, rows, units, gate, cascode, spines):
+    """A core's PMOS mirror rows, with its two cascodes at the end of the first row."""
+    mirror = mirror_rows({"A1": units, "A2": units}, {"A1": gate, "A2": gate})
+    mirror[0] += [
+        mos("pmosHV", "20u", "1u", 2, cascode, "A1", gate),
+        mos("pmosHV", "20u", "1u", 2, cascode, "A2", "NC"),
+    ]
+    pmos_rows(block, rows, mirror, spines)
+
 
 # HBT ARRAY
 # Positions of per_position npn13G2 each, cols x rows devices a position, 3 x 3
@@ -86,8 +120,8 @@ def ptat_core():
 
     # resistors, pair and cascodes in one row
     resistors = [
-        resistor(folded(netlist, "XRB"), "PG", "PC"),
-        resistor(folded(netlist, "XRBN"), "NC", "NG"),
+        resistor(folded(netlist, "RB"), "PG", "PC"),
+        resistor(folded(netlist, "RBN"), "NC", "NG"),
         resistor(SEGMENT, "VSS", "VSS"),
         resistor(SEGMENT, "S3", "R1M"),
         resistor(SEGMENT, "E1", "R1M"),

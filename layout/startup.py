@@ -5,20 +5,13 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from common import (  # noqa: E402  the shared module beside this script
-    METAL5, TOPMETAL1, Block, draw_spines, mos, nmos_rows, pmos_rows, read, to_spine)
+    METAL5, TOPMETAL1, Block, draw_spines, nmos_rows, parts, pmos_rows, ports, read, to_spine,
+    transistor)
 
 
-def device(netlist, name):
-    line = re.search(r"^%s\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_hv_([np])mos\s+w=(\S+)\s+l=(\S+)" % name,
-                     netlist, re.M)
-    drain, gate, source, kind, width, length = line.groups()
-    return mos(kind + "mosHV", width, length, 1, gate, source, drain)
-
-
-def mim(block, netlist, name, spines, y):
+def mim(block, cap, spines, y):
     """A cap_cmim plate above the rows, top plate and bottom plate each on a track below it."""
-    top, bottom, width, length = re.search(
-        r"^%s\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=(\S+)\s+l=(\S+)" % name, netlist, re.M).groups()
+    (top, bottom), width, length = cap["nets"], cap["w"], cap["l"]
     plate = block.pcell("cmim", {"w": width, "l": length})
     side = plate.dbbox().width()
     x = 2.0
@@ -41,26 +34,26 @@ def mim(block, netlist, name, spines, y):
 
 def startup():
     netlist = read("startup")
+    devices = parts(netlist)
     block = Block("startup")
-    ports = re.search(r"^\.subckt\s+startup\s+(.*)$", netlist, re.M).group(1).split()
+    pins = ports(netlist, "startup")
 
     # enable buffer, pull-downs, sense pair, kick devices and bypass gate in one row
-    nmos = [device(netlist, name) for name in
-            ("XMI1N", "XMI2N", "XMDNG", "XMDNGA", "XMDNS", "XMDS", "XMSN2", "XMSN1", "XMK1", "XMK2",
-             "XMFN1", "XMFN2")]
+    nmos = [transistor(devices[name]) for name in
+            ("MI1N", "MI2N", "MDNG", "MDNGA", "MDNS", "MDS", "MSN2", "MSN1", "MK1", "MK2", "MFN1", "MFN2")]
 
     # The weak pull-up is a series stack of long segments. One segment sits
     # beside the inverters and pull-ups, the rest go two to a row above.
-    stack = [device(netlist, name) for name in re.findall(r"^(XMSP_\d+)\s", netlist, re.M)]
-    pmos = [[device(netlist, name) for name in ("XMI1P", "XMI2P", "XMUPG", "XMUPGA", "XMUPGO", "XMFP")]
+    stack = [transistor(part) for name, part in devices.items() if re.match(r"^MSP_\d+$", name)]
+    pmos = [[transistor(devices[name]) for name in ("MI1P", "MI2P", "MUPG", "MUPGA", "MUPGO", "MFP")]
             + stack[:1]]
     pmos += [stack[i:i + 2] for i in range(1, len(stack), 2)]
 
     # every net that leaves its row runs on a spine
-    spines = list(ports)
+    spines = list(pins)
     rows_of = {}
-    for index, devices in enumerate([nmos] + pmos):
-        for item in devices:
+    for index, row_devices in enumerate([nmos] + pmos):
+        for item in row_devices:
             for net in (item["gate"], item["source"], item["drain"]):
                 rows_of.setdefault(net, set()).add(index)
     spines += [net for net, found in rows_of.items() if len(found) > 1 and net not in spines]
@@ -68,9 +61,9 @@ def startup():
     rows = [{"high": 3.0}]    # room for the ring below the row
     nmos_rows(block, rows, [nmos], spines, rows[0]["high"] - 1.0)
     pmos_rows(block, rows, pmos, spines)
-    mim(block, netlist, "XCFB", spines, block.cell.dbbox().top + 1.5)
+    mim(block, devices["CFB"], spines, block.cell.dbbox().top + 1.5)
 
-    draw_spines(block, spines, ports)
+    draw_spines(block, spines, pins)
     block.write()
 
 

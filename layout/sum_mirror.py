@@ -35,7 +35,7 @@ def sum_mirror():
         mos("nmosHV", "1u", "0.5u", 1, "RB", "VSS", "NCS"),
     ]
     rows = [{"high": 3.0}]    # room for the ring below the bank
-    nmos_rows(block, rows, [bank, cascodes + decode + [resistor(folded(netlist, "XRBS"), "NSC", "NS")]],
+    nmos_rows(block, rows, [bank, cascodes + decode + [resistor(folded(netlist, "RBS"), "NSC", "NS")]],
               spines, rows[0]["high"] - 1.0)
 
     # copies, then cascodes and the range inverters

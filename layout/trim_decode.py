@@ -5,10 +5,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from common import (  # noqa: E402  the shared module beside this script
-    METAL1, METAL2, METAL3, PSD, SPINE_PITCH, THICKOX, TRACK_PITCH, Block,
-    draw_mos, draw_spines, mos, pmos_well, read, ring, tap_strip, to_spine)
+    METAL1, METAL2, METAL3, SPINE_PITCH, TRACK_PITCH, Block, draw_spines, line_up, parts,
+    pmos_well, ports, read, ring, tap_strip, to_spine, transistor)
 
-DEVICE = re.compile(r"^X(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+\w+\s+sg13_hv_([np])mos\s+w=(\S+)\s+l=(\S+)", re.M)
 LONG = 20.0               # longer devices go to the pull-down array
 GAP = 1.0
 PULL_DOWN_PITCH = 3.9
@@ -17,29 +16,14 @@ PULL_DOWN_PITCH = 3.9
 def slices(netlist):
     """Each bit's devices in netlist order, keyed by the bit in their names."""
     bits = {}
-    for name, drain, gate, source, kind, w, l in DEVICE.findall(netlist):
+    for name, part in parts(netlist).items():
         bit = int(re.search(r"\d+", name).group())
-        bits.setdefault(bit, []).append(mos(kind + "mosHV", w, l, 1, gate, source, drain))
+        bits.setdefault(bit, []).append(transistor(part))
     return bits
 
 
 def role(net, bit):
     return re.sub(r"%d$" % bit, "", net)
-
-
-def place(block, devices, x, y):
-    """Devices left to right from x with their thick-oxide and implant covers."""
-    terminals = []
-    for device in devices:
-        frame = block.pcell(device["pcell"], device["params"]).dbbox()
-        origin = x - frame.left
-        terminals += draw_mos(block, device, origin, y)[1]
-        cover = [THICKOX, PSD] if device["pcell"] == "pmosHV" else [THICKOX]
-        for layer in cover:
-            block.box(layer, origin + frame.left - 0.5, y + frame.bottom - 0.1,
-                      origin + frame.right + 0.5, y + frame.top + 0.6)
-        x = origin + frame.right + GAP
-    return terminals, x - GAP
 
 
 def tracks(devices, y, bit):
@@ -68,8 +52,9 @@ def length(device):
     return float(device["params"]["l"].rstrip("u"))
 
 
-def drop(block, terminals, heights, bit, wires):
-    for tx, ty, side, net in terminals:
+def drop(block, devices, heights, bit, wires):
+    """Each terminal of the placed devices to its role's track."""
+    for tx, ty, side, net in (t for d in devices for t in d["terminals"]):
         track = heights[(side, role(net, bit))]
         block.box(METAL1, tx - 0.1, ty, tx + 0.1, track)
         block.via(tx, track, 1, 2)
@@ -80,7 +65,7 @@ def trim_decode():
     netlist = read("trim_decode")
     bits = slices(netlist)
     order = sorted(bits, reverse=True)
-    ports = re.search(r"^\.subckt\s+trim_decode\s+(.*)$", netlist, re.M).group(1).split()
+    pins = ports(netlist, "trim_decode")
     block = Block("trim_decode")
     wires = {}
 
@@ -88,7 +73,7 @@ def trim_decode():
     # each slice joins its own nets on Metal3 columns.
     shared = {net for b in order for d in bits[b] for net in (d["gate"], d["source"], d["drain"])
               if role(net, b) == net}
-    spines = sorted(shared, key=lambda net: (ports.index(net) if net in ports else len(ports), net))
+    spines = sorted(shared, key=lambda net: (pins.index(net) if net in pins else len(pins), net))
     local = []
     for d in bits[order[0]]:
         for net in (d["gate"], d["source"], d["drain"]):
@@ -112,8 +97,8 @@ def trim_decode():
     # to the slice, so the rows stack at the pitch of their three tracks.
     for i, b in enumerate(order):
         y = i * PULL_DOWN_PITCH
-        terminals = place(block, pull_down[b], 0.0, y)[0]
-        drop(block, terminals, tracks(pull_down[b], y, b), b, wires)
+        line_up(block, pull_down[b], 0.0, y)
+        drop(block, pull_down[b], tracks(pull_down[b], y, b), b, wires)
     top = max(track for _, track in wires) + 1.1
     tap_top = tap_strip(block, "ptap1", "VSS", -0.5, top, x_end + 0.5, spines)
 
@@ -121,8 +106,8 @@ def trim_decode():
     y = tap_top + 1.2 + 0.6 + TRACK_PITCH * (downs(nmos[order[0]], order[0]) - 1)
     heights = tracks(nmos[order[0]], y, order[0])
     for b in order:
-        terminals = place(block, nmos[b], starts[b], y)[0]
-        drop(block, terminals, heights, b, wires)
+        line_up(block, nmos[b], starts[b], y)
+        drop(block, nmos[b], heights, b, wires)
     nmos_high = max(heights.values()) + 0.4
     ring(block, -2.5, -3.0, x_end + 2.5, nmos_high + 1.5, spines)
 
@@ -130,8 +115,8 @@ def trim_decode():
     y = nmos_high + 6.0 + 1.2 + 0.6 + TRACK_PITCH * (downs(pmos[order[0]], order[0]) - 1)
     heights = tracks(pmos[order[0]], y, order[0])
     for b in order:
-        terminals = place(block, pmos[b], starts[b], y)[0]
-        drop(block, terminals, heights, b, wires)
+        line_up(block, pmos[b], starts[b], y)
+        drop(block, pmos[b], heights, b, wires)
     low = min(heights.values()) - 0.4
     high = max(heights.values()) + 0.4
     pmos_well(block, [{}, {"low": low, "high": high, "x_end": x_end}], spines)
@@ -146,7 +131,7 @@ def trim_decode():
                 wires[(net, track)].append(x)
                 block.via(x, track, 2, 3)
             block.box(METAL3, x - 0.3, min(levels) - 0.3, x + 0.3, max(levels) + 0.3)
-            if net in ports:
+            if net in pins:
                 block.label(net, x, max(levels))
 
     # TRACKS
@@ -156,7 +141,7 @@ def trim_decode():
         else:
             block.box(METAL2, min(xs) - 0.3, track - 0.2, max(xs) + 0.3, track + 0.2)
 
-    draw_spines(block, spines, ports)
+    draw_spines(block, spines, pins)
     block.write()
 
 
