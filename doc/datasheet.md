@@ -268,7 +268,7 @@ Every block is drawn from the kit's PCells by its own script in `layout/` with t
 
 ## Bench conditions
 
-Every bench of the IP drives the whole circuit through its pins. The output is loaded by a diode-connected sg13_hv NMOS (10/2 um) with 1 pF of MIM. EN and RANGE are driven through 1 kOhm with 10 ns edges, or tied to a rail through 1 kOhm in the DC benches. The trim pins are held at c = 0 through 1 kOhm each (`benches/trim_code.sp`) except in the trim benches, which drive codes through 1 kOhm with 10 ns edges, and in `trim_undriven`, which leaves them open. The block benches load each block with a copy of its next stage (a cascoded copy leg into a stand-in of the sum diode, or the output stage's reference side).
+Every bench of the IP drives the whole circuit through its pins. The output is loaded by a diode-connected sg13_hv NMOS (10/2 um) with 1 pF of MIM. EN and RANGE are driven through 1 kOhm with 10 ns edges, or tied to a rail through 1 kOhm in the DC benches. The trim pins are held at c = 0 through 1 kOhm each (`benches/trim_code.sp`) except in the trim benches, which drive codes through 1 kOhm with 10 ns edges, and in `trim_undriven`, which leaves them open. The block benches load each block with its next stage: the model's benches with a copy of it (a cascoded copy leg into a stand-in of the sum diode, or the output stage's reference side), and the start-up, output-stage and trim-decoder benches with the output stage's and the decoder's own subcircuits.
 
 | Corner | MOS | rppd, MIM, npn13G2 | Supply | Temperature |
 |---|---|---|---|---|
