@@ -249,7 +249,7 @@ def to_spine(block, spines, net, x, y, width=0.4):
     block.taps.setdefault(net, []).append((left + 0.4, y))
 
 
-def draw_spines(block, spines, ports):
+def draw_spines(block, spines, pins):
     for net in (n for n in spines if n in block.taps):
         points = block.taps[net]
         x = spine_x(block, spines, net)
@@ -257,7 +257,7 @@ def draw_spines(block, spines, ports):
         block.box(METAL3, x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
         for _, py in points:
             block.box(VIA2, x - 0.095, py - 0.095, x + 0.095, py + 0.095)
-        if net in ports:
+        if net in pins:
             block.label(net, x, max(ys))
 
 

@@ -123,6 +123,9 @@ We met these faults while drawing the last three blocks:
 - The first drawn output stage left 21.1 fF from PGF to VSS, against 20 fF estimated. See the supply ripple section for what brought it to 16.3 fF.
 - Three decks still used the output stage's pins from before the filter bypass: the trim decoder's bench and the model's output-stage deck, and the two planted faults of the IP, whose patches no longer applied to the top level and to the drawn start-up circuit. The crossings run reported the trim decoder's row as not measured, and the clean-clone CI on cffb36e failed on both faults. The decks now drive FB high through 100 kOhm, the fault patches follow the new pins, and start_hold_missing leaves the device out of the layout script as well and builds the extraction again.
 - The spine taps of the new scripts repeated the Metal2 run to a spine that the shared module already drew for its rows, rings and tap strips, in four copies. `layout/common.py` now has one `to_spine()` for all of them, and the six GDS files came out the same under an XOR with their earlier versions.
+- The start-up circuit, output stage and trim decoder each read the schematic's MOS lines with a regular expression of their own, and the trim decoder drew the thick-oxide and implant covers that the rows already drew. One reader, `parts()`, now serves every script, and `draw_mos()` draws the covers. The parts that only the two cores share (diode, R1 segment, pair and mirror) moved to the PTAT core's script, which the CTAT core's script imports, so the shared module went from 368 to 340 lines. The six GDS files are the same under XOR with those of c4637b5.
+- The start-up circuit's MIM plate (C_FB) and the output stage's plates (C_F and XCB) are still drawn by two functions. C_FB is one plate taken down by the kit's via stacks; C_F is a grid with a Metal5 shield, whose PGF wiring sets the supply ripple. One function for both would move either GDS, so they stay apart.
+- The start-up bench loaded FB with a hand copy of the output stage's devices, R_F straight and no trim units, which could drift from `ip/output_stage.sp`. It now takes the output stage and the trim decoder at c = 0 themselves. The release and kick leakage are the same to 0.01 % at the five corners (`signoff sim signoff/startup.toml startup` on 6206ced and on c427eda, schematic load with the start-up circuit extracted).
 
 ## Long resistors folded
 
