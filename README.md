@@ -104,7 +104,7 @@ The absolute value is reported and not bound. Over the full cross of 135 MOS, rp
 
 `make drift-mismatch` (d6be373, every block extracted, one IP running both ranges a seed) gave mean plus 3 sigma of 0.97 % (low range) and 0.96 % (high range) over 50 samples at typical, and 1.30 % and 1.20 % over 100 samples at res_slow_hbt_fast. `make crossings` (d1a4cdf, the same netlists) met every whole-IP row and every block row but one: the CTAT slope row missed in the three cases with wcs HBTs, as at the locked corners.
 
-`make trim-skews` (commit 18930ce, record `doc/records/trim_skews.txt`, run while the start-up circuit, output stage and trim decoder were schematics) trimmed every one of the 135 skew combinations and of 60 mismatch samples (20 each at typical and at both rppd sheet corners) to within 0.13 % of 10.00 uA at 27 C and 3.3 V, from 8.96 to 11.11 uA untrimmed. Under mismatch 5 of the 60 samples have one slightly negative step at the carry from c = -1 to 0. It is not run again on the six extracted blocks yet, which `signoff/pending` lists.
+`make trim-skews` (c4637b5, record `doc/records/trim_skews.txt`, every block extracted) trimmed every one of the 135 skew combinations and of 60 mismatch samples (20 each at typical and at both rppd sheet corners) to within 0.13 % of 10.00 uA at 27 C and 3.3 V, from 8.97 to 11.13 uA untrimmed. Under mismatch 8 of the 60 samples have a slightly negative step (down to -0.037 %) at the carry from c = -1 to 0.
 
 Open items and unmet stretch rows are listed in `signoff/pending`.
 

@@ -228,16 +228,16 @@ The largest step is the first one above c = -64, where a step is the biggest sha
 
 ![output against code](plots/trim_code.png)
 
-**Over the skews and mismatch.** `make trim-skews` (record `doc/records/trim_skews.txt`, commit 18930ce) ran the search over all 135 MOS, rppd, MIM and npn13G2 skews at 27 C and 3.3 V, and over 20 fixed-seed mismatch samples at typical and at each rppd sheet corner. One skew case and two samples stopped on a time step with the 10 ns pin edges of that run and were rerun once each with the 20 ns edges the bench now has. This record predates the drawn start-up circuit, output stage and trim decoder, and is not run again on them yet.
+**Over the skews and mismatch.** `make trim-skews` (record `doc/records/trim_skews.txt`, commit c4637b5, every block extracted, wiring between blocks estimated) ran the search over all 135 MOS, rppd, MIM and npn13G2 skews at 27 C and 3.3 V, and over 20 fixed-seed mismatch samples at typical and at each rppd sheet corner. Every case ran through. The untrimmed column is the c = 0 reading of each search. The six GDS files and the trim search bench of the current commit are the same as those of c4637b5.
 
 | Cases | Untrimmed | Trimmed error | Largest step | Smallest step |
 |---|---|---|---|---|
-| 135 skews | 8.96 to 11.11 uA | -0.111 to +0.128 % | 0.284 % | 0.180 % |
-| 20 samples, typ | 9.79 to 10.05 uA (0.77 % a sigma) | -0.117 to +0.116 % | 0.482 % | -0.021 % |
-| 20 samples, rppd wcs | 8.89 to 9.13 uA | -0.107 to +0.102 % | 0.492 % | -0.032 % |
-| 20 samples, rppd bcs | 10.89 to 11.18 uA | -0.130 to +0.128 % | 0.471 % | -0.010 % |
+| 135 skews | 8.97 to 11.13 uA | -0.105 to +0.104 % | 0.284 % | 0.188 % |
+| 20 samples, typ | 9.79 to 10.07 uA (0.72 % a sigma) | -0.113 to +0.100 % | 0.616 % | -0.028 % |
+| 20 samples, rppd wcs | 8.89 to 9.15 uA | -0.093 to +0.101 % | 0.634 % | -0.037 % |
+| 20 samples, rppd bcs | 10.89 to 11.19 uA | -0.090 to +0.128 % | 0.596 % | -0.018 % |
 
-Every case trims to within 0.13 % of 10.00 uA. Under mismatch the carry from c = -1 to 0, where the 64 unit takes over from the other 63 steps, is no longer exact: 5 of the 60 samples have one step slightly negative there and steps reach 0.49 %. The trimmed error still holds, because the search picks the nearest code. The step rows are judged at the corners without mismatch, and larger units would be needed to hold them under mismatch.
+Every case trims to within 0.13 % of 10.00 uA. Under mismatch the carry from c = -1 to 0, where the 64 unit takes over from the other 63 steps, is no longer exact: 8 of the 60 samples have a step slightly negative there (down to -0.037 %), and the steps there and at the carry to c = 32 reach 0.63 %. The trimmed error still holds, because the search picks the nearest code. The step rows are judged at the corners without mismatch, and larger units would be needed to hold them under mismatch.
 
 The error model (bench `model`) fits the unit weights of the trim at each corner from the output stage and trim decoder alone (`benches/model/output_trim.sp`) and gave Delta = 0.2364 % at every corner. At typical its 1000 draws, built from 20 mismatch seeds of each block, trimmed to within 0.3 % in 100 % of draws (95 % lower bound 99.7 %), with the worst draw at 0.148 % and an untrimmed spread of 0.75 % a sigma.
 
