@@ -98,7 +98,7 @@ In that run all 28 checked rows of the main configuration were met and the stret
 
 The error model (bench `model`, see the datasheet) printed at typical a drift yield of 100 % of 1000 draws in each range and a trimmed-accuracy yield of 100 % within 0.3 % (95 % lower bound 99.7 % each), from 20 fixed-seed mismatch samples of each block bench, and 0.76 nA rms of output noise from 0.1 to 10 Hz, against 0.76 nA from the `noise` bench on the whole IP. Its drift agrees with the transistors to 0.11 % or better at c = -64 and +63 at every corner.
 
-Each drawn block has its own configuration with DRC, LVS, extraction and one or two rows from its block bench. In the run of 3c09c37, the configurations of ptat_core, sum_mirror, startup, output_stage and trim_decode ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (listed in `signoff/pending`, with the attempts in the design notes). The block rows are release (12.8 to 22.1 us against 50 us) and kick_leakage (at most 3.2 pA against 1000 pA) of the start-up circuit, mirror_error of the output stage (0.090 to 0.109 % against 0.24 %) and steering_level of the trim decoder (at most 0.016 mV against 20 mV). All six planted faults were caught.
+Each drawn block has its own configuration with DRC, LVS, extraction and one or two rows from its block bench. In the clean-clone runs of 3c09c37 and 9e595a5, the configurations of ptat_core, sum_mirror, startup, output_stage and trim_decode ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (listed in `signoff/pending`, with the attempts in the design notes). The block rows are release (12.8 to 22.1 us against 50 us) and kick_leakage (at most 3.2 pA against 1000 pA) of the start-up circuit, mirror_error of the output stage (0.090 to 0.109 % against 0.24 %) and steering_level of the trim decoder (at most 0.016 mV against 20 mV). All six planted faults were caught.
 
 The absolute value is reported and not bound. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews` on d1a4cdf, every block extracted), the low range reads 8.96 to 11.12 uA and follows the rppd sheet corner, and the drift stays between 0.60 and 0.89 % (high range 0.61 to 0.91 %, and 0.60 to 0.92 % at c = -64 and +63).
 
@@ -110,32 +110,32 @@ Open items and unmet stretch rows are listed in `signoff/pending`.
 
 ## CI time
 
-The clean-clone run of `.ci/run` on 3c09c37 took 32 min 14 s on 8 cores and 212 CPU-minutes, and the run on d574c66, with the same netlists and benches, took 28 min 10 s and 182 CPU-minutes. Both are over the 120 CPU-minutes that CI aims at (listed in `signoff/pending`), and the wall time sits at the 30 minutes that CI aims at on 8 cores. The table gives the CPU-minutes of each bench, read as the wall time of each of its single-threaded runs, summed, with eight runs sharing the machine.
+The clean-clone run of `.ci/run` on 9e595a5 took 25 min 14 s on 8 cores and 162 CPU-minutes (user plus system time), with nothing else of ours running on the machine. Earlier runs with the same netlists took 28 min 10 s and 182 CPU-minutes (d574c66) and 32 min 14 s and 212 CPU-minutes (3c09c37). All are over the 120 CPU-minutes that CI aims at (listed in `signoff/pending`). The table gives the CPU-minutes of each bench in the run of 9e595a5, read as the wall time of each of its single-threaded runs, summed, with eight runs sharing the machine.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| drift | 115 | 71.5 |
-| model | 5 | about 24 |
-| ratio | 150 | 18.3 |
-| trim_search | 5 | 16.0 |
-| function | 5 | 13.3 |
-| trim_search under the fault trim_bits_crossed | 5 | 12.0 |
-| powerdown | 10 | 8.8 |
-| powerdown under the fault start_hold_missing | 10 | 6.7 |
-| trim_undriven | 5 | 6.3 |
-| trim_change | 5 | 6.1 |
-| startup_zero_state | 5 | 3.9 |
-| startup_enable | 5 | 3.9 |
-| startup_supply | 5 | 3.6 |
-| line | 10 | 1.8 |
-| iq | 3 | 1.5 |
-| loops | 5 | 1.4 |
-| psrr | 7 | 0.8 |
-| noise | 5 | 0.4 |
-| the six block configurations (DRC, LVS, extraction, block benches, faults) | | 8.6 |
-| total | | 209 |
+| drift | 115 | 49.9 |
+| model | 5 | 17.5 |
+| ratio | 150 | 15.8 |
+| trim_search | 5 | 11.5 |
+| trim_search under the fault trim_bits_crossed | 5 | 11.3 |
+| function | 5 | 8.2 |
+| powerdown under the fault start_hold_missing | 10 | 6.4 |
+| powerdown | 10 | 6.1 |
+| trim_undriven | 5 | 6.0 |
+| trim_change | 5 | 5.8 |
+| startup_enable | 5 | 2.7 |
+| startup_zero_state | 5 | 2.6 |
+| startup_supply | 5 | 2.6 |
+| iq | 3 | 1.2 |
+| line | 10 | 1.2 |
+| loops | 5 | 1.0 |
+| psrr | 7 | 0.7 |
+| noise | 5 | 0.3 |
+| the six block benches and their three faults (startup 4.2, trim_decode 1.6, the other four 1.5) | | 7.3 |
+| total of the benches | | 158 |
 
-The layout, extraction and pytest add about three minutes. Against the run of 135327b (139 CPU-minutes), the drift bench grew from 45 to 72 CPU-minutes, most likely because the extracted output stage has 121 MOS instances where its schematic has 53 (each finger and dummy is its own instance), and ngspice sets up every instance again at each temperature point. The function bench grew because it now waits 240 us for the gate filter before it reads the high range (see the design notes).
+The model bench's figure is the wall time of its five corner runs, each a serial chain of ngspice runs. Layout, DRC, LVS, extraction and pytest make up the rest of the 162. The same benches on the same netlists took from 162 to 212 CPU-minutes in the three runs, and the drift bench alone from 49.9 to 71.5; we have not found what makes the per-run time differ between runs. In the run of 135327b, with the start-up circuit, output stage and trim decoder as schematics, the drift bench took 45 CPU-minutes. The function bench grew because it now waits 240 us for the gate filter before it reads the high range (see the design notes).
 
 ## Use
 

@@ -29,7 +29,7 @@ The output gate filter is about 1 MOhm of rppd, laid over an n-well on VDD, and 
 
 ## Electrical characteristics
 
-The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit cffb36e. Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Extracted" means that all six blocks are simulated from their C-only extraction, with the wiring between blocks estimated. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
+The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit cffb36e; the clean-clone run of 9e595a5 printed the same table. Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Extracted" means that all six blocks are simulated from their C-only extraction, with the wiring between blocks estimated. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|

@@ -189,4 +189,4 @@ The whole `.ci/run` took 42 minutes on 8 cores, most of it in the drift bench: 1
 
 The whole `.ci/run` then took 20 min 52 s on 8 cores and about 139 CPU-minutes (clean clone of 135327b), against 42 minutes and over 200 CPU-minutes before. It is within the 30 minutes that CI aims at, but still over the budget of 120 CPU-minutes. The drift bench takes 45.1 of them, the ratio bench 19.6 (two operating points with gmin stepping in each of its 150 runs) and the model bench 15.8. The README lists every bench.
 
-With the start-up circuit, output stage and trim decoder drawn and extracted, the clean-clone `.ci/run` on 3c09c37 took 32 min 14 s on 8 cores and 212 CPU-minutes. The drift bench went from 45 to 72 CPU-minutes with the same 115 runs. The extracted output stage holds 121 MOS instances, one for each finger and dummy, where its schematic holds 53 with ng and m, and the drift deck's cost is in the model setup of every instance at each temperature point, so we take this as the likely cause, though it was not profiled. The function bench went from 2.6 to 13.3 CPU-minutes, because it now runs 330 us to let the gate filter settle before it reads the high range. The next clean-clone run, on d574c66 with the same netlists and benches, took 28 min 10 s and 182 CPU-minutes. The CPU budget stands in `signoff/pending` (ci_cpu_minutes).
+With the start-up circuit, output stage and trim decoder drawn and extracted, the clean-clone `.ci/run` on 3c09c37 took 32 min 14 s on 8 cores and 212 CPU-minutes. The drift bench went from 45 to 72 CPU-minutes with the same 115 runs. We took the extracted output stage as the likely cause, since it holds 121 MOS instances, one for each finger and dummy, where its schematic holds 53 with ng and m. The function bench went from 2.6 to 13.3 CPU-minutes, because it now runs 330 us to let the gate filter settle before it reads the high range. The next clean-clone run, on d574c66 with the same netlists and benches, took 28 min 10 s and 182 CPU-minutes, and the one on 9e595a5, again with the same netlists, 25 min 14 s and 162 CPU-minutes, with the drift bench at 49.9 and the function bench at 8.2. So most of the rise in the run of 3c09c37 was not the extracted netlists; what makes the same runs take up to 43 % longer from one CI run to the next (the drift bench) is not found, and none of the three runs was profiled. The CPU budget stands in `signoff/pending` (ci_cpu_minutes).
