@@ -5,37 +5,51 @@ kedbiasref function, low and high range, high range again at the compliance limi
 .param trim=0
 
 * SUPPLY AND PINS
+* EN carries its final level as its DC value, so the operating points after
+* the transient run with the IP enabled.
 Vdd VDD 0 {vdd}
-Ven ENS 0 PWL(0 0 1u 0 1.01u {vdd})
+Ven ENS 0 DC {vdd} PWL(0 0 1u 0 1.01u {vdd})
 Ren ENS EN 1k
-Vrange RANGES 0 PWL(0 0 40u 0 40.01u {vdd})
+Vrange RANGES 0 0
 Rrange RANGES RANGE 1k
 Xdut VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT kedbiasref
 Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code={trim} high={vdd}
 
 * LOAD
-* The high range is read 240 us after RANGE rises, because the gate filter
-* settles with R_F C_F of 20 to 25 us and is within 0.02 % only then. The load's source is then lifted, so that
-* IOUT sits near VDD - 1.0 V.
+* For the last reading the load's source is lifted, so that IOUT sits near
+* VDD - 1.0 V.
 Vout IOUT LD 0
 Xload LD LIFT bench_load
-Vlift LIFT 0 PWL(0 0 290u 0 291u {vdd-2.0})
+Vlift LIFT 0 0
 
+* The low range is read from the start-up transient. The high range is read
+* from operating points, because after a RANGE edge the gate filter settles
+* with R_F C_F of 20 to 25 us and a transient must run 240 us to come within
+* 0.02 % of them.
 .control
 save i(vout) vdd iout
-tran 20n 330u
+tran 20n 39u
 meas tran low avg i(vout) from=34u to=39u
-meas tran high avg i(vout) from=280u to=289u
-meas tran lifted avg i(vout) from=324u to=329u
-let vhead = v(vdd) - v(iout)
-meas tran headroom avg vhead from=324u to=329u
-let iout_low_ua = low*1e6
-let iout_high_ua = high*1e6
-let headroom_v = headroom
-let compliance_pct = (lifted / high - 1) * 100
+let supply = v(vdd)[0]
+
+* HIGH RANGE
+alter vrange dc = $&supply
+op
+let high = i(vout)
+
+* AT THE COMPLIANCE LIMIT
+let lift = tran1.supply - 2.0
+alter vlift dc = $&lift
+op
+let lifted = i(vout)
+let headroom_v = v(vdd) - v(iout)
+
+let iout_low_ua = tran1.low * 1e6
+let iout_high_ua = op1.high * 1e6
+let compliance_pct = (lifted / op1.high - 1) * 100
 print iout_low_ua
 print iout_high_ua
-let iout_high_ua = lifted*1e6
+let iout_high_ua = lifted * 1e6
 print iout_high_ua
 print headroom_v
 print compliance_pct

@@ -18,12 +18,12 @@ Xload LD 0 bench_load
 
 .control
 save i(vdd) i(vout)
-tran 20n 60u
+tran 20n 40u
 
 * SETTLED CURRENTS
 let isupply = -i(vdd)
-meas tran supply avg isupply from=40u to=60u
-meas tran output avg i(vout) from=40u to=60u
+meas tran supply avg isupply from=30u to=40u
+meas tran output avg i(vout) from=30u to=40u
 let iq_ua = (supply - output) * 1e6
 print iq_ua
 .endc

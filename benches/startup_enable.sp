@@ -6,7 +6,7 @@ kedbiasref start-up from enable, supply already up, low range
 
 * SUPPLY AND PINS
 Vdd VDD 0 {vdd}
-Ven ENS 0 PWL(0 0 5u 0 5.01u {vdd})
+Ven ENS 0 DC {vdd} PWL(0 0 5u 0 5.01u {vdd})
 Ren ENS EN 1k
 Rrange RANGE 0 1k
 Xdut VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT kedbiasref
@@ -20,16 +20,18 @@ Xload LD 0 bench_load
 set wr_vecnames
 set wr_singlescale
 save i(vout) v(en)
-tran 20n 90u
-
-* ERROR 20 US AFTER ENABLE
+tran 20n 26u
 meas tran early find i(vout) at=25.01u
-meas tran final avg i(vout) from=80u to=90u
-let settle_error_pct = abs(early - final) / final * 100
-print settle_error_pct
 
 * WAVEFORMS
 let iout = i(vout)
 let enable = v(en)
 wrdata startup_enable.dat iout enable
+
+* ERROR 20 US AFTER ENABLE
+* Each PWL source carries its final level as its DC value, so the operating
+* point after the transient is the state that the output settles to.
+op
+let settle_error_pct = abs(tran1.early - i(vout)) / i(vout) * 100
+print settle_error_pct
 .endc

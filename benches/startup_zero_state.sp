@@ -25,11 +25,13 @@ Xload LD 0 bench_load
 
 .control
 save i(vout)
-tran 20n 90u
+tran 20n 21u
+meas tran early find i(vout) at=20u
 
 * ERROR 20 US AFTER RELEASE
-meas tran early find i(vout) at=20u
-meas tran final avg i(vout) from=80u to=90u
-let settle_error_pct = abs(early - final) / final * 100
+* The held gate nets apply to the transient only, so the operating point
+* after it is the state that the output settles to.
+op
+let settle_error_pct = abs(tran1.early - i(vout)) / i(vout) * 100
 print settle_error_pct
 .endc
