@@ -20,14 +20,19 @@ Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code={trim} high={vd
 Vout IOUT LD 0
 Xload LD 0 bench_load
 
+* The steps may grow to 5 us in power-down, where nothing moves but
+* leakage. The pulses' edges are breakpoints, so each start-up is still
+* stepped finely.
 .control
-save i(vdd)
-tran 100n 500u
+save i(vdd) i(v.xcode.v6) i(v.xcode.v5) i(v.xcode.v4) i(v.xcode.v3) i(v.xcode.v2) i(v.xcode.v1) i(v.xcode.v0)
+tran 100n 500u 0 5u
 
 * LEAKAGE AFTER EACH PULSE
 * At 125 C the mirror source nodes take about 200 us to charge through leakage,
-* so each window starts 200 us after EN falls.
-let isupply = -i(vdd)
+* so each window starts 200 us after EN falls. The trim pins' drivers count
+* with VDD, because a pin held high must draw no more than leakage either.
+let ipins = i(v.xcode.v6) + i(v.xcode.v5) + i(v.xcode.v4) + i(v.xcode.v3) + i(v.xcode.v2) + i(v.xcode.v1) + i(v.xcode.v0)
+let isupply = -i(vdd) - ipins
 meas tran leakage_long avg isupply from=200u to=250u
 meas tran leakage_short avg isupply from=450u to=500u
 let ipd_na = leakage_long * 1e9
