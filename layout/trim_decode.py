@@ -26,21 +26,22 @@ def role(net, bit):
     return re.sub(r"%d$" % bit, "", net)
 
 
-def tracks(devices, y, bit):
-    """Track heights by role, below the row for sources and drains, above it for gates."""
+def tracks(row, y):
+    """Track heights by role, shared by every slice of the row: below it for sources and drains, above it for gates."""
     roles = {"down": [], "up": []}
-    ceiling = y + max(float(d["params"]["w"].rstrip("u")) for d in devices) + 0.57
-    for device in devices:
-        for side, net in (("down", device["source"]), ("down", device["drain"]), ("up", device["gate"])):
-            if role(net, bit) not in roles[side]:
-                roles[side].append(role(net, bit))
+    ceiling = y + max(float(d["params"]["w"].rstrip("u")) for devices in row.values() for d in devices) + 0.57
+    for bit, devices in row.items():
+        for device in devices:
+            for side, net in (("down", device["source"]), ("down", device["drain"]), ("up", device["gate"])):
+                if role(net, bit) not in roles[side]:
+                    roles[side].append(role(net, bit))
     heights = {("down", r): y - 0.6 - i * TRACK_PITCH for i, r in enumerate(roles["down"])}
     heights.update({("up", r): ceiling + 0.6 + i * TRACK_PITCH for i, r in enumerate(roles["up"])})
     return heights
 
 
-def downs(devices, bit):
-    return sum(1 for side, _ in tracks(devices, 0.0, bit) if side == "down")
+def downs(row):
+    return sum(1 for side, _ in tracks(row, 0.0) if side == "down")
 
 
 def span(block, devices):
@@ -98,13 +99,13 @@ def trim_decode():
     for i, b in enumerate(order):
         y = i * PULL_DOWN_PITCH
         line_up(block, pull_down[b], 0.0, y)
-        drop(block, pull_down[b], tracks(pull_down[b], y, b), b, wires)
+        drop(block, pull_down[b], tracks({b: pull_down[b]}, y), b, wires)
     top = max(track for _, track in wires) + 1.1
     tap_top = tap_strip(block, "ptap1", "VSS", -0.5, top, x_end + 0.5, spines)
 
     # NMOS ROW
-    y = tap_top + 1.2 + 0.6 + TRACK_PITCH * (downs(nmos[order[0]], order[0]) - 1)
-    heights = tracks(nmos[order[0]], y, order[0])
+    y = tap_top + 1.2 + 0.6 + TRACK_PITCH * (downs(nmos) - 1)
+    heights = tracks(nmos, y)
     for b in order:
         line_up(block, nmos[b], starts[b], y)
         drop(block, nmos[b], heights, b, wires)
@@ -112,8 +113,8 @@ def trim_decode():
     ring(block, -2.5, -3.0, x_end + 2.5, nmos_high + 1.5, spines)
 
     # PMOS ROW
-    y = nmos_high + 6.0 + 1.2 + 0.6 + TRACK_PITCH * (downs(pmos[order[0]], order[0]) - 1)
-    heights = tracks(pmos[order[0]], y, order[0])
+    y = nmos_high + 6.0 + 1.2 + 0.6 + TRACK_PITCH * (downs(pmos) - 1)
+    heights = tracks(pmos, y)
     for b in order:
         line_up(block, pmos[b], starts[b], y)
         drop(block, pmos[b], heights, b, wires)
