@@ -30,7 +30,10 @@ Xload LD 0 bench_load
 set wr_vecnames
 set wr_singlescale
 save i(vout)
-tran 10n 110u
+
+* The output is quiet between changes, so the step ceiling is 100 ns. The
+* PWL corners of each change cut the step below 1 ns through the glitch.
+tran 10n 110u 0 100n
 let iout = i(vout)
 wrdata trim_change.dat iout
 
