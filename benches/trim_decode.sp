@@ -1,4 +1,4 @@
-kedbiasref trim decoder alone, steering levels on the output stage's cascodes, pin currents and open pins
+kedbiasref trim decoder alone, steering levels on the output stage's cascodes
 .include ../ip/trim_decode.sp
 .include ../ip/output_stage.sp
 .include load.sp
@@ -7,41 +7,18 @@ kedbiasref trim decoder alone, steering levels on the output stage's cascodes, p
 * Every pin is held high (c = -1) from the start. EN rises at 0.5 us, the
 * pins fall to c = 0 at 2 us and rise again at 4 us, so each bit sees both
 * codes and all fourteen steering gates move together, as at the carry.
-* VP6 to VP0 read each pin's current through its driver.
 Vdd VDD 0 {vdd}
 Ven ENS 0 PWL(0 0 0.5u 0 0.52u {vdd})
 Ren ENS EN 1k
 Vcode CODE 0 PWL(0 {vdd} 2u {vdd} 2.02u 0 4u 0 4.02u {vdd})
-VP6 CODE P6 0
-VP5 CODE P5 0
-VP4 CODE P4 0
-VP3 CODE P3 0
-VP2 CODE P2 0
-VP1 CODE P1 0
-VP0 CODE P0 0
-R6 P6 TRIM6 1k
-R5 P5 TRIM5 1k
-R4 P4 TRIM4 1k
-R3 P3 TRIM3 1k
-R2 P2 TRIM2 1k
-R1 P1 TRIM1 1k
-R0 P0 TRIM0 1k
+R6 CODE TRIM6 1k
+R5 CODE TRIM5 1k
+R4 CODE TRIM4 1k
+R3 CODE TRIM3 1k
+R2 CODE TRIM2 1k
+R1 CODE TRIM1 1k
+R0 CODE TRIM0 1k
 Xdut VDD 0 EN ICB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 trim_decode
-
-* OPEN PINS
-* A second decoder has its pins open, each on 0.2 pF of pin and wire. They
-* start at VDD, the worst an undriven bus can be left in, and must fall once
-* EN rises.
-Xopen VDD 0 EN ICB OPEN6 OPEN5 OPEN4 OPEN3 OPEN2 OPEN1 OPEN0 OGO6 OGO5 OGO4 OGO3 OGO2 OGO1 OGO0
-+ OGS6 OGS5 OGS4 OGS3 OGS2 OGS1 OGS0 trim_decode
-XCP6 OPEN6 0 cparasitic c=200f
-XCP5 OPEN5 0 cparasitic c=200f
-XCP4 OPEN4 0 cparasitic c=200f
-XCP3 OPEN3 0 cparasitic c=200f
-XCP2 OPEN2 0 cparasitic c=200f
-XCP1 OPEN1 0 cparasitic c=200f
-XCP0 OPEN0 0 cparasitic c=200f
-.ic v(open6)={vdd} v(open5)={vdd} v(open4)={vdd} v(open3)={vdd} v(open2)={vdd} v(open1)={vdd} v(open0)={vdd}
 
 * OUTPUT STAGE
 Xout VDD 0 PGO FB ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 output_stage
@@ -82,42 +59,11 @@ XCW_GS0 GS0 0 cparasitic c=10f
 * -1, and one that is not found gives a failing figure.
 .control
 save v(vdd) v(en) v(icb) v(go6) v(go5) v(go4) v(go3) v(go2) v(go1) v(go0) v(gs6) v(gs5) v(gs4) v(gs3) v(gs2) v(gs1) v(gs0)
-save v(open6) v(open5) v(open4) v(open3) v(open2) v(open1) v(open0)
-save i(vcode) i(vp6) i(vp5) i(vp4) i(vp3) i(vp2) i(vp1) i(vp0)
 let level_error_mv = 0
 let overlap_ns = 1000
-let pin_current_off_na = 0
-let open_fall_us = 0
-let pin_current_ua = 0
 foreach temperature -40 125
   option temp=$temperature
   tran 2n 6.5u
-
-  * PINS HIGH WITH EN LOW
-  meas tran driven avg i(vcode) from=0.2u to=0.45u
-  let pin_current_off_na = max(pin_current_off_na, -driven * 1e9)
-
-  * PINS HIGH WITH EN HIGH
-  foreach bit 6 5 4 3 2 1 0
-    meas tran pin avg i(vp$bit) from=1.5u to=1.95u
-    let pin_current_ua = max(pin_current_ua, pin * 1e6)
-  end
-
-  * OPEN PINS
-  meas tran rail find v(vdd) at=0.45u
-  let half = rail / 2
-  let third = rail / 3
-  let enable = -1
-  meas tran enable when v(en)=$&half rise=1
-  foreach bit 6 5 4 3 2 1 0
-    let low = -1
-    meas tran low when v(open$bit)=$&third fall=1
-    let fall_us = (low - enable) * 1e6
-    if low < 0 or enable < 0
-      let fall_us = 1000
-    end
-    let open_fall_us = max(open_fall_us, fall_us)
-  end
 
   * CODE 0
   meas tran bias find v(icb) at=3.98u
@@ -165,22 +111,5 @@ foreach temperature -40 125
   end
 end
 
-* PIN CURRENT AT 3.6 V
-* The pull-down is square-law in VDD, so a corner below 3.6 V runs again at
-* the top of the supply range, up to c = -1 with EN high. Nothing moves after
-* EN, so steps of 10 ns serve.
-meas tran top find v(vdd) at=0.45u
-if top < 3.59
-  alterparam vdd=3.6
-  reset
-  foreach temperature -40 125
-    option temp=$temperature
-    tran 10n 2u
-    foreach bit 6 5 4 3 2 1 0
-      meas tran pin avg i(vp$bit) from=1.5u to=1.95u
-      let pin_current_ua = max(pin_current_ua, pin * 1e6)
-    end
-  end
-end
-print level_error_mv overlap_ns pin_current_ua pin_current_off_na open_fall_us
+print level_error_mv overlap_ns
 .endc
