@@ -14,8 +14,11 @@ Vout IOUT LD 0
 Xload LD 0 bench_load
 
 * RANGE is raised to the supply after the first operating point, so both
-* ranges are read on the same mismatch draw.
+* ranges are read on the same mismatch draw. Each operating point goes
+* straight to gmin stepping in coarse steps of few iterations, which takes
+* about half the Newton iterations of the default settings.
 .control
+option noopiter gminfactor=100 itl2=15
 op
 let low = i(vout)
 let supply = v(vdd)
