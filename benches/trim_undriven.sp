@@ -6,7 +6,7 @@ kedbiasref start-up from a 10 us supply ramp with the trim pins open, low range
 * SUPPLY AND PINS
 * Xopen has its trim pins left open. Xdriven is held at c = 0 through 1 kOhm
 * and gives the value that Xopen must reach.
-Vdd VDD 0 PWL(0 0 10u {vdd})
+Vdd VDD 0 DC {vdd} PWL(0 0 10u {vdd})
 Ren VDD EN 1k
 Rrange RANGE 0 1k
 Xopen VDD 0 EN RANGE OPEN6 OPEN5 OPEN4 OPEN3 OPEN2 OPEN1 OPEN0 IOUTOPEN kedbiasref
@@ -23,16 +23,18 @@ Xloaddriven LDDRIVEN 0 bench_load
 set wr_vecnames
 set wr_singlescale
 save i(voutopen) i(voutdriven) v(vdd)
-tran 20n 90u
-
-* ERROR 20 US AFTER THE RAMP
+tran 20n 31u
 meas tran early find i(voutopen) at=30u
-meas tran final avg i(voutdriven) from=80u to=90u
-let settle_error_pct = abs(early - final) / final * 100
-print settle_error_pct
 
 * WAVEFORMS
 let iout = i(voutopen)
 let supply = v(vdd)
 wrdata trim_undriven.dat iout supply
+
+* ERROR 20 US AFTER THE RAMP
+* The supply's DC value is its final level, so the operating point after the
+* transient is the state that Xdriven settles to.
+op
+let settle_error_pct = abs(tran1.early - i(voutdriven)) / i(voutdriven) * 100
+print settle_error_pct
 .endc
