@@ -19,12 +19,14 @@ Xload LD 0 bench_load
 * One IP runs both ranges, low first, so both curves come from one die.
 * Each sweep runs from hot to cold. Upwards from -40 C most points took
 * over 100 Newton iterations and fell back to a new operating point.
-* The reset starts the second sweep from a clean circuit. Without it, and
-* with source stepping, its first operating point failed.
 * A temperature point costs about 0.3 s of model set-up, so the sweep takes
 * 16.5 K steps. 27 C is read between 26 and 42.5 C, and the box drift moved
 * by at most 0.004 % against 5 K steps at the five corners.
+* Each sweep's first operating point goes straight to gmin stepping in
+* coarse steps of few iterations, about half the iterations of the default
+* settings. A step that needs more falls back to a new operating point.
 .control
+option noopiter gminfactor=100 itl2=15
 set wr_vecnames
 set wr_singlescale
 save i(vout) vdd
@@ -32,7 +34,6 @@ dc temp 125 -40 -16.5
 let iout = i(vout)
 wrdata drift_low.dat iout
 let supply = v(vdd)[0]
-reset
 alter vrange dc = $&supply
 dc temp 125 -40 -16.5
 let iout = i(vout)
