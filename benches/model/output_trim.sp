@@ -1,9 +1,7 @@
 kedbiasref output stage and trim decoder alone, unit weights of the trim, low range
 .include ../../ip/output_stage.sp
 .include ../../ip/trim_decode.sp
-.include ../trim_code.sp
 .include ../load.sp
-.param trim=0
 
 * SUPPLY AND STAGE
 Vdd VDD 0 {vdd} ac 1
@@ -11,7 +9,20 @@ Ren VDD EN 1k
 Xdut VDD 0 PGO FB ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 output_stage
 RFB VDD FB 100k                                         ; the start-up circuit holds FB high, so the bypass is open
 Xtrim VDD 0 EN ICB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 trim_decode
-Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code={trim} high={vdd}
+V6 B6 0 0
+V5 B5 0 0
+V4 B4 0 0
+V3 B3 0 0
+V2 B2 0 0
+V1 B1 0 0
+V0 B0 0 0
+R6 B6 TRIM6 1k
+R5 B5 TRIM5 1k
+R4 B4 TRIM4 1k
+R3 B3 TRIM3 1k
+R2 B2 TRIM2 1k
+R1 B1 TRIM1 1k
+R0 B0 TRIM0 1k
 Vout IOUT LD 0
 Xload LD 0 bench_load
 
@@ -35,9 +46,10 @@ Rsense SENSE 0 1G
 * unit steered to VSS) and u = 2^k (unit k alone on top of it), of which
 * u = 64 is c = 0. A unit's current is its code's less c = -64's. c = +63,
 * every unit on, is not fitted and checks that the units add. All codes
-* run on one mismatch draw (alterparam and reset keep it), each at -40, 27
-* and 125 C.
+* run on one mismatch draw, each at -40, 27 and 125 C. The pins start at
+* c = 0, and each code is set on B6 to B0 in the control block.
 .control
+option noopiter gminfactor=100 itl2=15
 * NOISE OF EACH DEVICE, C = 0
 noise v(sense) vdd dec 10 0.1 100 1
 setplot noise1
@@ -45,9 +57,9 @@ set filetype=ascii
 write output_trim_noise.raw
 setplot const
 
-* ONE SWEEP A CODE
-* In steps of 1 K, so that it holds -40, 27 and 125 C; the continuation
-* points cost less than separate operating points.
+* ONE OPERATING POINT A CODE AND TEMPERATURE
+* Each is found in coarse gmin steps of few iterations, which costs less
+* than a sweep of every kelvin after a reset.
 let codes = vector(9)
 let codes[0] = -64
 let codes[1] = -63
@@ -62,16 +74,39 @@ let icold = vector(9)
 let ityp = vector(9)
 let ihot = vector(9)
 let isink = vector(9)
+let supply = vector(2)                 ; a scalar could not be written from the op plot
+op
+let const.supply[0] = v(vdd)
+setplot const
 let index = 0
 while index < 9
-  let code = const.codes[index]
-  alterparam trim=$&code
-  reset
-  dc temp -40 125 1
-  let const.icold[const.index] = i(vout)[0]
-  let const.ityp[const.index] = i(vout)[67]
-  let const.isink[const.index] = i(vsink)[67]
-  let const.ihot[const.index] = i(vout)[165]
+  let u = const.codes[const.index] + 128
+  let level = const.supply[0] * (floor(u / 64) - 2 * floor(u / 128))
+  alter v6 dc = $&level
+  let level = const.supply[0] * (floor(u / 32) - 2 * floor(u / 64))
+  alter v5 dc = $&level
+  let level = const.supply[0] * (floor(u / 16) - 2 * floor(u / 32))
+  alter v4 dc = $&level
+  let level = const.supply[0] * (floor(u / 8) - 2 * floor(u / 16))
+  alter v3 dc = $&level
+  let level = const.supply[0] * (floor(u / 4) - 2 * floor(u / 8))
+  alter v2 dc = $&level
+  let level = const.supply[0] * (floor(u / 2) - 2 * floor(u / 4))
+  alter v1 dc = $&level
+  let level = const.supply[0] * (u - 2 * floor(u / 2))
+  alter v0 dc = $&level
+  option temp=-40
+  op
+  let const.icold[const.index] = i(vout)
+  setplot const
+  option temp=27
+  op
+  let const.ityp[const.index] = i(vout)
+  let const.isink[const.index] = i(vsink)
+  setplot const
+  option temp=125
+  op
+  let const.ihot[const.index] = i(vout)
   setplot const
   let index = index + 1
 end
