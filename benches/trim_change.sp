@@ -39,7 +39,8 @@ wrdata trim_change.dat iout
 
 * EACH CHANGE
 * The settled values are the last 3 us before the change and before the next
-* one. The band holds both values, widened by 2 % of each.
+* one. The band holds both values, widened by 2 % of each. The charge is what
+* the load takes over the 25 us after the change beyond the new settled value.
 let changes = vector(4)
 let changes[0] = 10u
 let changes[1] = 35u
@@ -48,6 +49,7 @@ let changes[3] = 85u
 let settle_error_pct = 0
 let glitch_us = 0
 let excursion_pct = 0
+let charge_pc = 0
 let index = 0
 while index < 4
   let change = changes[index]
@@ -65,14 +67,17 @@ while index < 4
   meas tran outside_time integ outside from=$&change to=$&after_to
   meas tran lowest min iout from=$&change to=$&after_to
   meas tran highest max iout from=$&change to=$&after_to
+  meas tran delivered integ iout from=$&change to=$&after_to
   let under = (min(before, after) - lowest) / min(before, after) * 100
   let over = (highest - max(before, after)) / max(before, after) * 100
   let settle_error_pct = max(settle_error_pct, error)
   let glitch_us = max(glitch_us, outside_time * 1e6)
   let excursion_pct = max(excursion_pct, max(under, over))
+  let charge_pc = max(charge_pc, abs(delivered - after * 25u) * 1e12)
   let index = index + 1
 end
 print settle_error_pct
 print glitch_us
 print excursion_pct
+print charge_pc
 .endc
