@@ -12,7 +12,9 @@ by a reviewer with no part in it who read the built netlists and worked
 cases by hand from the kit's model files. The first trim plan switched
 segments of R1 and R1a, and cases TR0 to TR5 moved the code to the output
 mirror. Cases RP1 and OS1 come from the design notes, from runs made while
-the output stage was drawn, and had no separate reviewer.
+the output stage was drawn, and had no separate reviewer. A later review of
+the built trim decoder, by a reviewer with no part in it, added cases CM1
+and CM6.
 
 The last column names the bench or run that covers each case. Rows are judged
 by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
@@ -236,6 +238,31 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
        their extraction. Only the wiring between blocks is estimated.
      - row mirror_error of ``signoff/output_stage.toml`` at every corner,
        and every row of ``signoff/kedbiasref.toml``
+   * - CM1
+     - The trim decoder had no EN input and its pull-downs were always on.
+       With EN low and the fuse register holding c = -1 (every pin high),
+       3.6 to 12.4 uA flowed through the trim pins' drivers (``powerdown``
+       bench at c = -1, slow and fast, both temperature ends, before the
+       fix), against leakage only.
+     - serious
+     - trim_decode takes EN. Each pull-down sits over an enable switch with
+       its gate on EN, and each bit's first gate is a NAND with EN, so a
+       pin driven high or left open draws only leakage in power-down and
+       the steering gates rest at c = 0.
+     - own row powerdown_current_trim (``powerdown`` bench at c = -1,
+       counting VDD and the trim pins' drivers, both temperature ends,
+       every corner); row pin_current_off of ``signoff/trim_decode.toml``
+       and its planted fault pull_down_ungated
+   * - CM6
+     - The always-on 0.5/160 um pull-down drew about 1.2 uA from a pin held
+       high at 3.6 V (1.76 uA at ff, -40 C), over the 1 uA a pin budgeted.
+     - moderate
+     - The pull-down is 0.3/200 um. It draws at most 0.86 uA at 3.6 V at
+       every corner, and an open pin on 0.2 pF still falls below VDD/3
+       within 2.7 us of EN at ss, 3.0 V and 125 C.
+     - rows pin_current (VDD at 3.6 V at every corner) and open_fall of
+       ``signoff/trim_decode.toml`` (``trim_pins`` bench, -40 and 125 C);
+       own row trim_undriven
 
 Cases that held in the review: current directions along the whole path, the
 loop arrangement (NMOS diode over the unit HBT, PMOS diode over the resistor

@@ -37,7 +37,7 @@ The weights (7/9 and 9/8) balance the two slopes with the rppd temperature coeff
 | VSS | ground and substrate |
 | EN | high runs the IP, low is power-down with leakage only |
 | RANGE | low selects 10 uA, high selects 40 uA |
-| TRIM6 to TRIM0 | trim code c, two's complement from -64 to +63; each pin has a weak pull-down, so an open bus is c = 0, the untrimmed design |
+| TRIM6 to TRIM0 | trim code c, two's complement from -64 to +63; each pin has a weak pull-down while EN is high, so an open bus is c = 0, the untrimmed design, and with EN low a pin draws only leakage whatever it is driven to |
 | IOUT | sources the current into a grounded load, compliance VSS to VDD - 1.0 V |
 
 Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/kedbiasref.sp` wires the six of them with estimated wire loads between blocks. The devices are sg13_hv MOS, npn13G2, rppd and cap_cmim from the kit. The datasheet is `doc/datasheet.md`.
@@ -51,7 +51,7 @@ Every block is drawn from the kit's PCells by its own script in `layout/` (`make
 | sum_mirror | ![sum_mirror](doc/plots/layout_sum_mirror.png) | 21,271 um2 |
 | startup | ![startup](doc/plots/layout_startup.png) | 8,943 um2 |
 | output_stage | ![output_stage](doc/plots/layout_output_stage.png) | 48,929 um2 |
-| trim_decode | ![trim_decode](doc/plots/layout_trim_decode.png) | 12,066 um2 |
+| trim_decode | ![trim_decode](doc/plots/layout_trim_decode.png) | 14,256 um2 |
 
 There is no logic block. EN, RANGE and the trim code are decoded by transistor inverters inside the start-up circuit, the summing mirror and trim_decode.
 
@@ -170,10 +170,11 @@ Each is a patch that `signoff run` applies to a copy of the project, and must tu
 |---|---|---|
 | `tests/faults/start_hold_missing.patch` | the device that holds the start-up node S at VSS in power-down is left out of `ip/startup.sp` | row powerdown_current in `signoff/kedbiasref.toml` |
 | `tests/faults/array_strap_short.patch` | the unit position's collector strap in `layout/ptat_core.py` runs on into the array position above it | LVS in `signoff/ptat_core.toml` |
-| `tests/faults/trim_bits_crossed.patch` | code bits 4 and 5 are wired to each other's steering pairs in `ip/kedbiasref.sp` | row trim_monotonic in `signoff/kedbiasref.toml` |
+| `tests/faults/trim_bits_crossed.patch` | code bits 4 and 5 are wired to each other's steering pairs in `ip/kedbiasref.sp` | row trim_bit_weight in `signoff/kedbiasref.toml` |
 | `tests/faults/ctat_copy_unit_missing.patch` | the CTAT summing copy in `ip/sum_mirror.sp` has eight units in place of nine, which moves the model's CTAT weight from 9/8 to 1; the layout script counts the units from the schematic, so the drawn block matches it | row weight_balance in `signoff/sum_mirror.toml` |
 | `tests/faults/kick_gate_on_eno.patch` | the CTAT core's kick device in `ip/startup.sp` takes its gate from ENO in place of S, so it stays on while the IP runs | row kick_leakage in `signoff/startup.toml` |
 | `tests/faults/trim_sign_not_reversed.patch` | the sign bit in `ip/trim_decode.sp` is decoded as the other bits are, so its unit goes to IOUT while TRIM6 is high | row steering_level in `signoff/trim_decode.toml` |
+| `tests/faults/pull_down_ungated.patch` | bit 0's pull-down in `ip/trim_decode.sp` has its enable switch on VDD in place of EN, so it stays on in power-down | row pin_current_off in `signoff/trim_decode.toml` |
 
 ## Layout of the repository
 

@@ -176,6 +176,17 @@ The trim code scales the output mirror. MPO2 is a fixed part of 22 unit fingers 
 
 The trim units raised the supply ripple at 100 kHz from 3.83 to 4.11 %/V at typical (core extracted), and the code moves it by under 0.01 %/V. The path was not traced further. The row is a stretch goal that was already missed.
 
+## Trim pins in power-down
+
+The fuse register keeps driving the code while the IP is powered down, and the first decoder had its pull-downs always on. With EN low and every pin high (c = -1) the pins' drivers gave 3.6 to 12.4 uA, against leakage only (`powerdown` bench at c = -1, slow and fast, -40 and 125 C, counting the drivers with VDD). Each pull-down now sits over an enable switch (0.5/1 um, gate on EN), and each bit's first inverter is a NAND with EN, so with EN low every bit decodes as 0 and a pin that is driven or left open reaches only gates and off drains. The same bench then gives 5.6 nA at slow and 10.4 nA at fast, about what VDD alone draws. We met these on the way:
+
+- EN on the long pull-downs' own gates would have put about 2 pF on EN. The switches keep EN's load at about 0.13 pF, including 61 fF of extracted wire, so it needs no buffer.
+- The 0.5/160 um pull-down drew 1.76 uA at ff, -40 C and 3.6 V, and 0.3/160 um still 1.08 uA. At 0.3/200 um it draws at most 0.86 uA at 3.6 V, and an open pin on 0.2 pF falls below VDD/3 within 2.7 us of EN at ss, 3.0 V and 125 C (rows pin_current and open_fall of `signoff/trim_decode.toml`).
+- The first block bench read the pin currents and the open pins beside the steering levels, with a second decoder for the open pins and a second run at 3.6 V. It cost 3.5 times the old bench, and both planted faults rerun it at every corner. The pins now have a bench of their own (`benches/trim_pins.sp`, the decoder with a stand-in of the cascode bias), and the steering bench is back to one decoder on the output stage.
+- The patch of the fault trim_sign_not_reversed no longer applied once the pull-down lines changed, and was made again from the new schematic. The layout script took its tracks from the bit 6 slice alone, so a fault that added a track in another bit would have stopped it. It now collects the tracks over every slice, and the GDS of the committed schematic is the same under XOR.
+
+The redrawn block is 14,256 um2 (225.8 x 63.1 um), against 12,066 um2.
+
 ## CI time
 
 The whole `.ci/run` took 42 minutes on 8 cores, most of it in the drift bench: 115 runs of about 70 s (each corner at c = 0, -64 and +63, and 50 mismatch samples at typical and at res_slow_hbt_fast). We took the deck as signoff writes it and ran it by hand at typical on one thread in a scratch folder (not kept), with ngspice's `rusage all` and perf.
@@ -190,3 +201,25 @@ The whole `.ci/run` took 42 minutes on 8 cores, most of it in the drift bench: 1
 The whole `.ci/run` then took 20 min 52 s on 8 cores and about 139 CPU-minutes (clean clone of 135327b), against 42 minutes and over 200 CPU-minutes before. It is within the 30 minutes that CI aims at, but still over the budget of 120 CPU-minutes. The drift bench takes 45.1 of them, the ratio bench 19.6 (two operating points with gmin stepping in each of its 150 runs) and the model bench 15.8. The README lists every bench.
 
 With the start-up circuit, output stage and trim decoder drawn and extracted, the clean-clone `.ci/run` on 3c09c37 took 32 min 14 s on 8 cores and 212 CPU-minutes. The drift bench went from 45 to 72 CPU-minutes with the same 115 runs. We took the extracted output stage as the likely cause, since it holds 121 MOS instances, one for each finger and dummy, where its schematic holds 53 with ng and m. The function bench went from 2.6 to 13.3 CPU-minutes, because it now runs 330 us to let the gate filter settle before it reads the high range. The next clean-clone run, on d574c66 with the same netlists and benches, took 28 min 10 s and 182 CPU-minutes, and the one on 9e595a5, again with the same netlists, 25 min 14 s and 162 CPU-minutes, with the drift bench at 49.9 and the function bench at 8.2. So most of the rise in the run of 3c09c37 was not the extracted netlists; what makes the same runs take up to 43 % longer from one CI run to the next (the drift bench) is not found, and none of the three runs was profiled. The CPU budget stands in `signoff/pending` (ci_cpu_minutes).
+
+### A run on two cores
+
+A later machine may have two cores, and the clean-clone run of 12b2a84 took 258 CPU-minutes, so the decks had to get faster by half without fewer corners, samples, codes or rows. We took each deck as signoff writes it and ran it by hand on one thread with `rusage all`, or timed one `signoff sim` of one bench at one corner, old and new side by side on the same day. What each change saved, a run at typical:
+
+- **Drift.** A temperature point costs about 0.3 s of model set-up, far more than its Newton iterations, and the sweep had 34 of them in each range. It now takes 16.5 K steps (11 points). The box drift moved by at most 0.004 % against 5 K steps at the five corners and at both end codes, in both ranges (record `doc/records/drift_grid.txt`); the grid always reads a little low, because 27 C is interpolated between 26 and 42.5 C on a curve that bows. 29.4 s a run became 13.0 s. Each sweep's operating point now goes straight to gmin stepping in coarse steps of at most 15 iterations (`option noopiter gminfactor=100 itl2=15`), which halves its iterations (629 against 1245), and the reset between the ranges is gone. Together they saved a further 17 %, with the same drift to five digits at the five corners and both end codes, and four mismatch samples at res_slow_hbt_fast ran through.
+- **Ratio.** The same operating-point settings took a run from about 9 s to about 4.5 s, with the same figure on the first three seeds and no failure in 30 sampled runs.
+- **Start-up, function and trim_undriven.** These waited 60 to 290 us at 20 ns steps for a final value. They now end 1 us after their reading and take the settled value from an operating point after the transient: each PWL source carries its final level as its DC value. startup_enable went from about 40 to 20 s and trim_undriven from 97 to 66 s of ngspice time, and one `signoff sim` of the function bench, with its set-up of about 10 s, from 131 to 37 s. The operating point is the value that the old 80 to 90 us average was still approaching (time constant about 22 us), so the settling errors read 0.007 to 0.015 points higher than before, for example 0.1254 % against 0.1181 % for startup_zero_state at typical.
+- **iq** reads the supply current from 30 to 40 us in place of 40 to 60 us, the same 44.86 uA.
+- **Power-down** may take 5 us steps, where nothing moves but leakage, and the edges of the enable pulses are breakpoints. 52 s became 10 s at typical and 125 C, with the same current to 0.005 %.
+- **trim_change** takes 100 ns steps between code changes, 84 s to 21 s. The PWL corners still cut the step under 1 ns through each change. excursion_pct, the peak of a spike about 0.1 ns wide, moves by about a point with the step ceiling, old deck included, and glitch_us by up to 2 ns.
+- **Model.** The output-stage deck set each code with alterparam and a reset, then swept every kelvin from -40 to 125 C. It now sets the code on the pins' sources and takes three operating points a code, 17 s to 12 s a run, 21 runs at typical. The model bench at slow printed the same figures.
+- **Planted faults.** trim_bits_crossed reran the 128-code trim search at every corner (about 170 s a run). It is now caught by trim_bit_weight, a row on `benches/trim_bits.sp`, which reads each bit's weight from nine operating points (about 14 s). pull_down_ungated reruns the short `trim_pins` bench.
+
+Tried and not kept:
+
+- .nodeset values on the gate nets (PG, PGA, PGO, NG, NGA, NS) did not let the first Newton iteration converge, even with 500 iterations, so gmin stepping ran as before.
+- 11 K and 33 K steps in the drift deck each fell back to a full operating point at a cold step, which cost more than the points saved.
+- `reset` clears the options set in the control block, so the second range ran with the default gmin stepping. The reset had been needed only with source stepping, and is dropped.
+- Step ceilings of 200 ns and 1 us in startup_enable stopped with 'timestep too small' during the start-up, as before.
+- trtol=100 in the trim search halved its Newton iterations and moved no reading by more than 0.0012 % at typical, but at fast it stopped with 'timestep too small' in an npn13G2 of the PTAT core. The trim search is unchanged and is now the longest run of the IP.
+- A DC sweep of RANGE in the ratio bench fell back to a full operating point at the switching point, as before.
