@@ -269,5 +269,6 @@ loop arrangement (NMOS diode over the unit HBT, PMOS diode over the resistor
 branch), core headroom at the slow corner, HBT ratings, power-down entry,
 start-up settling, supply current, power-down leakage with S held low, and
 CI time. CI time held until the trim units were added, when a whole run took
-42 minutes on 8 cores. The design notes (CI time) give the faster drift deck
-and the figures that are still over the budget.
+42 minutes on 8 cores. The design notes (CI time) give the faster decks, with
+which the clean-clone run of da5eb0c on two cores took 61 minutes and 116
+CPU-minutes.

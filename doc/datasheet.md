@@ -16,7 +16,7 @@ Every figure below is simulated in ngspice with the kit's models. All six blocks
 | VSS | ground | also the substrate |
 | EN | 3.3 V CMOS input | high runs the IP, low is power-down |
 | RANGE | 3.3 V CMOS input | low selects 10 uA, high selects 40 uA |
-| TRIM6 to TRIM0 | 3.3 V CMOS inputs, weak pull-down | trim code c, two's complement from -64 to +63; all low (c = 0) is the untrimmed design |
+| TRIM6 to TRIM0 | 3.3 V CMOS inputs, weak pull-down while EN is high | trim code c, two's complement from -64 to +63; all low (c = 0) is the untrimmed design |
 | IOUT | output | sources into a grounded load, compliance VSS to VDD - 1.0 V |
 
 ## Operation
@@ -29,46 +29,49 @@ The output gate filter is about 1 MOhm of rppd, laid over an n-well on VDD, and 
 
 ## Electrical characteristics
 
-The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit cffb36e; the clean-clone run of 9e595a5 printed the same table. Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Extracted" means that all six blocks are simulated from their C-only extraction, with the wiring between blocks estimated. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
+The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit da5eb0c, made on two cores (`taskset -c 0,1`). Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Extracted" means that all six blocks are simulated from their C-only extraction, with the wiring between blocks estimated. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|
 | nominal | Low-range output current at typical, 3.3 V, 27 C | 9.922 | 9.922 | 9.922 | 9.8 to 10.2 | uA | extracted |
 | function | High-range output current, whole circuit on transistors (window wider than the rppd sheet spread) | 35.84 | 39.69 to 39.7 | 44.49 | 32 to 48 | uA | extracted |
-| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.607 | 0.656 | 0.888 | at most 1.5 | % | extracted |
-| drift_stretch | Drift, stretch goal | 0.607 | 0.656 | 0.888 | at most 0.75 (stretch) | % | extracted |
+| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.606 | 0.652 | 0.885 | at most 1.5 | % | extracted |
+| drift_stretch | Drift, stretch goal | 0.606 | 0.652 | 0.885 | at most 0.75 (stretch) | % | extracted |
 | line_regulation | Change of the low-range current, supply 3.0 to 3.6 V, at both temperature ends | 0.0486 | 0.0513 to 0.0601 | 0.0641 | at most 1 | % | extracted |
 | supply_ripple | Output change per volt of 100 kHz supply ripple, stretch goal | 0.902 | 0.902 | 0.902 | at most 1 (stretch) | %/V | extracted |
 | range_ratio | Error of the high-to-low range ratio against 4, mean and 3 sigma of mismatch at typical | -0.965 | -0.965 to 0.784 | 0.784 | -1.5 to 1.5 | % | extracted |
 | noise | Integrated output current noise, low range, 100 Hz to 1 MHz | 1.407 | 1.553 | 1.698 | at most 10 | nA rms | extracted |
-| startup_supply | Output error 20 us after the end of a 10 us supply ramp, enable high | 0.0881 | 0.103 | 0.103 | at most 1 | % | extracted |
-| startup_enable | Output error 20 us after enable rises | 0.114 | 0.118 | 0.121 | at most 1 | % | extracted |
-| startup_zero_state | Output error 20 us after release from the zero-current state, supply and enable high | 0.113 | 0.118 | 0.122 | at most 1 | % | extracted |
+| startup_supply | Output error 20 us after the end of a 10 us supply ramp, enable high | 0.0927 | 0.112 | 0.117 | at most 1 | % | extracted |
+| startup_enable | Output error 20 us after enable rises | 0.12 | 0.127 | 0.136 | at most 1 | % | extracted |
+| startup_zero_state | Output error 20 us after release from the zero-current state, supply and enable high | 0.116 | 0.125 | 0.134 | at most 1 | % | extracted |
 | loop_peaking | Largest peaking of the PTAT and CTAT core loops, small-signal response at their gate nets | 0 | 0 | 0 | at most 3 | dB | extracted |
 | supply_current | Supply current less the delivered output, low range | 44.86 | 44.86 | 44.86 | at most 60 | uA | extracted |
-| powerdown_current | Supply current with enable low, at both temperature ends | 4.001 | 4.402 to 6.8 | 10.2 | at most 200 | nA | extracted |
-| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.055 | 0.0642 | 0.0771 | at most 0.3 | % | model against the transistors (extracted) |
-| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.625 | 0.676 | 0.913 | at most 1.5 | % | extracted |
-| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.405 | 0.454 to 0.974 | 1.223 | at most 1.5 | % | extracted |
-| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.429 | 0.451 to 0.965 | 1.106 | at most 1.5 | % | extracted |
-| trim_error | Error from 10.00 uA of the code nearest it, low range, 27 C, 3.3 V | -0.0438 | 0.0291 | 0.103 | -0.3 to 0.3 | % | extracted |
+| powerdown_current | Supply current with enable low, at both temperature ends | 4.085 | 4.494 to 6.781 | 9.822 | at most 200 | nA | extracted |
+| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.0558 | 0.065 | 0.0778 | at most 0.3 | % | model against the transistors (extracted) |
+| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.621 | 0.673 | 0.91 | at most 1.5 | % | extracted |
+| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.402 | 0.452 to 0.97 | 1.223 | at most 1.5 | % | extracted |
+| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.426 | 0.45 to 0.96 | 1.107 | at most 1.5 | % | extracted |
+| trim_error | Error from 10.00 uA of the code nearest it, low range, 27 C, 3.3 V | -0.0426 | 0.0307 | 0.105 | -0.3 to 0.3 | % | extracted |
 | trim_step | Largest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.282 | 0.283 | 0.284 | at most 0.3 | % | extracted |
 | trim_monotonic | Smallest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.19 | 0.192 | 0.193 | at least 0 | % | extracted |
 | trim_range_low | Untrimmed current that c = +63 brings to 10.00 uA, 27 C, 3.3 V | 8.703 | 8.703 | 8.704 | at most 8.74 | uA | extracted |
 | trim_range_high | Untrimmed current that c = -64 brings to 10.00 uA, 27 C, 3.3 V | 11.78 | 11.78 | 11.78 | at least 11.39 | uA | extracted |
-| drift_trim | Drift of the low range at the end codes, -40 to 125 C, 3.3 V | 0.607 | 0.65 to 0.665 | 0.897 | at most 1.5 | % | extracted |
-| drift_high_trim | Drift of the high range at the end codes, -40 to 125 C, 3.3 V | 0.63 | 0.682 to 0.682 | 0.922 | at most 1.5 | % | extracted |
+| trim_bit_weight | Worst error of a trim bit's weight against its nominal 2^k steps, from operating points at c = 0, 2^k and -64 to +63, low range, 27 C, 3.3 V. Half a step keeps each carry's step between half a step and one and a half | 0.0769 | 0.0772 | 0.0774 | at most 0.5 | steps | extracted |
+| drift_trim | Drift of the low range at the end codes, -40 to 125 C, 3.3 V | 0.603 | 0.647 to 0.661 | 0.894 | at most 1.5 | % | extracted |
+| drift_high_trim | Drift of the high range at the end codes, -40 to 125 C, 3.3 V | 0.626 | 0.678 to 0.678 | 0.919 | at most 1.5 | % | extracted |
 | ratio_trim | Error of the high-to-low range ratio at the end codes, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.975 | -0.975 to 0.797 | 0.797 | -1.5 to 1.5 | % | extracted |
-| trim_change | Output error 20 us after the code changes while running (-1 to 0, 0 to -1, -1 to -64, -64 to +63) | 0.000518 | 0.000558 | 0.000575 | at most 1 | % | extracted |
-| trim_glitch | Time the output spends more than 2 % outside the band of the two codes' values, after each change | 0.0177 | 0.0177 | 0.0222 | at most 1 | us | extracted |
-| trim_undriven | Output error 20 us after a 10 us supply ramp with the trim pins open, against the value at c = 0 | 0.0881 | 0.103 | 0.103 | at most 1 | % | extracted |
+| trim_change | Output error 20 us after the code changes while running (-1 to 0, 0 to -1, -1 to -64, -64 to +63) | 0.000539 | 0.000569 | 0.000614 | at most 1 | % | extracted |
+| trim_glitch | Time the output spends more than 2 % outside the band of the two codes' values, after each change | 0.0175 | 0.0189 | 0.0229 | at most 1 | us | extracted |
+| trim_undriven | Output error 20 us after a 10 us supply ramp with the trim pins open, against the value at c = 0 | 0.0927 | 0.112 | 0.117 | at most 1 | % | extracted |
+| startup_enable_trim | Output error 20 us after enable rises, at the end codes, with the code held on the pins while EN is low | 0.12 | 0.127 to 0.127 | 0.136 | at most 1 | % | extracted |
 | supply_current_trim | Supply current less the delivered output, low range, at the end codes | 43.38 | 43.38 to 46.36 | 46.36 | at most 60 | uA | extracted |
-| supply_ripple_trim | Output change per volt of 100 kHz supply ripple at the end codes, stretch goal | 0.873 | 0.873 to 0.933 | 0.933 | at most 1 (stretch) | %/V | extracted |
-| supply_ripple_peak | Worst output change per volt of supply ripple from 10 Hz to 10 MHz, at every corner, against the 100 kHz goal | 8.717 | 9.835 | 11.17 | at most 1 (stretch) | %/V | extracted |
+| supply_ripple_trim | Output change per volt of 100 kHz supply ripple at the end codes, stretch goal | 0.873 | 0.873 to 0.934 | 0.934 | at most 1 (stretch) | %/V | extracted |
+| supply_ripple_peak | Worst output change per volt of supply ripple from 10 Hz to 10 MHz, at every corner, against the 100 kHz goal | 8.849 | 9.97 | 11.31 | at most 1 (stretch) | %/V | extracted |
+| powerdown_current_trim | Current of VDD and of the trim pins' drivers with enable low and every trim pin high (c = -1), at both temperature ends | 4.207 | 4.629 to 6.999 | 10.37 | at most 200 | nA | extracted |
 
-The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options. Trim rows at c = -64 and +63 give both codes in their range. Under mismatch, range_ratio and ratio_trim give mean minus and plus 3 sigma of 50 samples at typical.
+The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options, and powerdown_current_trim counts the trim pins' drivers with VDD, every pin held high. The start-up errors are taken against the operating point that the output settles to. Trim rows at c = -64 and +63 give both codes in their range. Under mismatch, range_ratio and ratio_trim give mean minus and plus 3 sigma of 50 samples at typical.
 
-The block configurations hold each drawn block on its own bench, at the same five corners and from the extraction. The rows of the last three blocks are from the clean-clone CI run of commit 3c09c37, in which the IP's configuration ended SIGNOFF PASS with the same figures as above:
+The block configurations hold each drawn block on its own bench, at the same five corners and from the extraction, in the same clean-clone run of da5eb0c:
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -78,7 +81,10 @@ The block configurations hold each drawn block on its own bench, at the same fiv
 | release | start-up circuit, EN to the kick devices released and the filter bypass open, -40, 27 and 125 C | 12.8 | 14.1 to 20.7 | 22.1 | at most 50 | us |
 | kick_leakage | start-up circuit, current drawn from PG or PGA once released, 125 C | 1.48 | 2.10 | 3.16 | at most 1000 | pA |
 | mirror_error | output stage, IOUT against the current sunk from PGO, both ranges at -40 and 125 C, worst of the four | 0.090 | 0.101 | 0.109 | -0.24 to 0.24 | % |
-| steering_level | trim decoder, worst distance of a steering gate from its level, -40 and 125 C | 0.011 | 0.014 | 0.016 | at most 20 | mV |
+| steering_level | trim decoder, worst distance of a steering gate from its level, -40 and 125 C | 0.014 | 0.018 | 0.022 | at most 20 | mV |
+| pin_current | trim decoder, current from a trim pin held high with EN high, VDD at 3.6 V, -40 and 125 C | 0.677 | 0.758 | 0.862 | at most 1 | uA |
+| pin_current_off | trim decoder, current from all seven trim pins held high with EN low, -40 and 125 C | 0.110 | 0.135 | 0.186 | at most 20 | nA |
+| open_fall | trim decoder, EN to the last of seven open pins on 0.2 pF below VDD/3, -40 and 125 C | 1.66 | 2.10 | 2.66 | at most 5 | us |
 
 ctat_slope misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (see the design notes). The whole-IP drift rows above hold at every corner.
 
@@ -100,7 +106,7 @@ Output ripple against the frequency of a supply ripple, low range, from the `psr
 
 Above the filter corner near 8 kHz the ripple is flat at about 0.9 %/V, under the 1 %/V stretch goal at 100 kHz at every corner. Above 1 MHz it rises 20 dB a decade and reaches 9 to 11 %/V at 10 MHz, where the project's row on the worst ripple is missed (see the design notes).
 
-Start-up from a 10 us supply ramp with EN tied high, and from EN with the supply up, low range, from the `startup_supply` and `startup_enable` benches at the typical corner:
+Start-up from a 10 us supply ramp with EN tied high, and from EN with the supply up, low range, from the `startup_supply` and `startup_enable` benches at the typical corner. Each transient ends 1 us after its reading, and the settled value is an operating point after it:
 
 ![start-up from the supply](plots/startup_supply.png)
 
@@ -108,14 +114,14 @@ Start-up from a 10 us supply ramp with EN tied high, and from EN with the supply
 
 ## Output compliance
 
-The function bench reads the high range with IOUT on the bench load (near 1.0 V) and again with the load's source lifted so that IOUT sits 0.95 to 1.05 V below VDD, the top of the compliance range. The change of the high-range current between the two is the output compliance error (clean-clone CI on 3c09c37, every block extracted):
+The function bench reads the high range with IOUT on the bench load (near 1.0 V) and again with the load's source lifted so that IOUT sits 0.95 to 1.05 V below VDD, the top of the compliance range. Both readings are operating points after the start-up transient, so each is the settled value. The change of the high-range current between the two is the output compliance error (clean-clone CI on da5eb0c, every block extracted):
 
 | Corner | VDD - IOUT | Change |
 |---|---|---|
-| typ | 1.00 V | -0.023 % |
-| slow | 0.95 V | -0.001 % |
+| typ | 1.00 V | -0.024 % |
+| slow | 0.95 V | -0.007 % |
 | fast | 1.05 V | -0.101 % |
-| res_slow_hbt_fast | 1.02 V | -0.008 % |
+| res_slow_hbt_fast | 1.02 V | -0.014 % |
 | res_fast_hbt_slow | 0.97 V | -0.041 % |
 
 ## Range change while running
@@ -160,11 +166,11 @@ From the same run:
 
 | Corner | Gap, low range | Gap, high range | Model drift | Transistor drift, low range | Noise 0.1 to 10 Hz, model | Noise 0.1 to 10 Hz, transistors |
 |---|---|---|---|---|---|---|
-| typ | 0.022 % | 0.064 % | 0.68 % | 0.66 % | 0.76 nA | 0.76 nA |
-| slow | 0.021 % | 0.055 % | 0.78 % | 0.76 % | 0.68 nA | 0.68 nA |
-| fast | 0.022 % | 0.077 % | 0.63 % | 0.61 % | 0.84 nA | 0.85 nA |
-| res_slow_hbt_fast | 0.025 % | 0.057 % | 0.83 % | 0.81 % | 0.70 nA | 0.70 nA |
-| res_fast_hbt_slow | 0.021 % | 0.072 % | 0.91 % | 0.89 % | 0.82 nA | 0.83 nA |
+| typ | 0.026 % | 0.065 % | 0.68 % | 0.65 % | 0.76 nA | 0.76 nA |
+| slow | 0.024 % | 0.056 % | 0.78 % | 0.76 % | 0.68 nA | 0.68 nA |
+| fast | 0.026 % | 0.078 % | 0.63 % | 0.61 % | 0.84 nA | 0.85 nA |
+| res_slow_hbt_fast | 0.029 % | 0.057 % | 0.83 % | 0.81 % | 0.70 nA | 0.70 nA |
+| res_fast_hbt_slow | 0.022 % | 0.073 % | 0.91 % | 0.89 % | 0.82 nA | 0.83 nA |
 
 The transistor noise is the `noise` bench's inoise_lf_na, the whole IP from 0.1 to 10 Hz. The model leaves out the start-up circuit and the bench load. The output stage's own noise now comes from its deck with the trim decoder at c = 0. The high-range gap is larger because the model has no term for the output stage at 40 uA. At typical the fitted parameters were R0 = 5208 Ohm, tc1 = 155 ppm/K, tc2 = 0.39 ppm/K^2, 1 + a_P = 0.951, V_OS = 3.9 mV, d_eta = 0.26, VG0 = 0.935 V, VBE0 = 0.672 V and eta = 7.65, and the weight errors were under 0.06 %.
 
@@ -204,7 +210,7 @@ The trim code scales the output mirror, after the sum of the two terms:
 
 The output side of the mirror is a fixed part of 22 unit fingers and seven binary units of 1 to 64 steps on the same filtered gate. Each unit is steered by a pair of cascodes to IOUT or to VSS, so its drain stays still when the code changes and nothing switches on the filtered gate or in a core. The code is two's complement and the units count offset binary (c + 64), so at c = 0 the 64 unit is on and the other 63 steps are steered away. Both terms of the sum scale alike, so the drift does not move with the code, and the ratio between ranges does not either because the code acts after the range bank.
 
-The code is meant to come from the chip's fuses, through its trim register and level shifters, as EN and RANGE do. Each pin has a weak pull-down (about 1 uA from a pin held high), so an open bus reads c = 0. In a PMIC this IP biases the LDO that makes the digital supply, so it must start and run at its untrimmed value before any code can be driven.
+The code is meant to come from the chip's fuses, through its trim register and level shifters, as EN and RANGE do. While EN is high each pin has a weak pull-down, so an open bus reads c = 0. In a PMIC this IP biases the LDO that makes the digital supply, so it must start and run at its untrimmed value before any code can be driven. The fuse register keeps driving the code while the IP is powered down, so with EN low the pull-downs are switched off and each bit's input gate is a NAND with EN: a pin held high or left open then draws only leakage, and the steering rests at c = 0.
 
 A trim of R1 was considered first and not built. R1 alone tilts the drift, because at the wcs sheet the PTAT term would have to rise about 28 %, which is 3.2 % of drift at 125 C. R1 and R1a switched together need switches inside the positive PTAT loop, whose on-resistance and charge at a code change move the output by more than a step at the slow corner. The design review lists these cases (TR0 to TR5).
 
@@ -220,15 +226,15 @@ From the same CI run (rows trim_error to trim_range_high, bench `trim_search`, 2
 
 | Corner | Code chosen | Error from 10.00 uA | Largest step | Smallest step | Reach with c = +63 | Reach with c = -64 |
 |---|---|---|---|---|---|---|
-| typ | +3 | +0.029 % | 0.283 % | 0.192 % | 8.703 uA | 11.78 uA |
-| every corner | | -0.044 to +0.103 % | 0.282 to 0.284 % | 0.190 to 0.193 % | 8.703 to 8.704 uA | 11.78 uA |
+| typ | +3 | +0.031 % | 0.283 % | 0.192 % | 8.703 uA | 11.78 uA |
+| every corner | | -0.043 to +0.105 % | 0.282 to 0.284 % | 0.190 to 0.193 % | 8.703 to 8.704 uA | 11.78 uA |
 | limit | | within 0.3 % | at most 0.3 % | above 0 | at most 8.74 uA | at least 11.39 uA |
 
-The largest step is the first one above c = -64, where a step is the biggest share of the output. The smallest are the carries into the 16 unit, because the stacked small units carry about 1.5 % more than their share (see the design notes).
+The largest step is the first one above c = -64, where a step is the biggest share of the output. The smallest are the carries into the 16 unit, because the stacked small units carry about 1.5 % more than their share (see the design notes). The `trim_bits` bench reads each bit's weight from operating points at c = 0, 2^k, -64 and +63, and every bit is within 0.078 steps of its nominal weight at every corner (row trim_bit_weight, at most half a step).
 
 ![output against code](plots/trim_code.png)
 
-**Over the skews and mismatch.** `make trim-skews` (record `doc/records/trim_skews.txt`, commit c4637b5, every block extracted, wiring between blocks estimated) ran the search over all 135 MOS, rppd, MIM and npn13G2 skews at 27 C and 3.3 V, and over 20 fixed-seed mismatch samples at typical and at each rppd sheet corner. Every case ran through. The untrimmed column is the c = 0 reading of each search. The six GDS files and the trim search bench of the current commit are the same as those of c4637b5.
+**Over the skews and mismatch.** `make trim-skews` (record `doc/records/trim_skews.txt`, commit c4637b5, every block extracted, wiring between blocks estimated) ran the search over all 135 MOS, rppd, MIM and npn13G2 skews at 27 C and 3.3 V, and over 20 fixed-seed mismatch samples at typical and at each rppd sheet corner. Every case ran through. The untrimmed column is the c = 0 reading of each search. The trim decoder has since been redrawn with EN, and the record has not been run again on it.
 
 | Cases | Untrimmed | Trimmed error | Largest step | Smallest step |
 |---|---|---|---|---|
@@ -239,19 +245,30 @@ The largest step is the first one above c = -64, where a step is the biggest sha
 
 Every case trims to within 0.13 % of 10.00 uA. Under mismatch the carry from c = -1 to 0, where the 64 unit takes over from the other 63 steps, is no longer exact: 8 of the 60 samples have a step slightly negative there (down to -0.037 %), and the steps there and at the carry to c = 32 reach 0.63 %. The trimmed error still holds, because the search picks the nearest code. The step rows are judged at the corners without mismatch, and larger units would be needed to hold them under mismatch.
 
-The error model (bench `model`) fits the unit weights of the trim at each corner from the output stage and trim decoder alone (`benches/model/output_trim.sp`) and gave Delta = 0.2364 % at every corner. At typical its 1000 draws, built from 20 mismatch seeds of each block, trimmed to within 0.3 % in 100 % of draws (95 % lower bound 99.7 %), with the worst draw at 0.148 % and an untrimmed spread of 0.75 % a sigma.
+The error model (bench `model`) fits the unit weights of the trim at each corner from the output stage and trim decoder alone (`benches/model/output_trim.sp`) and gave Delta = 0.2364 % at every corner. At typical its 1000 draws, built from 20 mismatch seeds of each block, trimmed to within 0.3 % in 100 % of draws (95 % lower bound 99.7 %), with the worst draw at 0.210 % and an untrimmed spread of 0.76 % a sigma (the clean-clone run of da5eb0c).
 
-**Drift and ratio at the end codes.** Rows drift_trim and drift_high_trim run the `drift` bench at c = -64 and +63 at every corner. The low range stays between 0.61 and 0.91 % and the high range between 0.64 and 0.93 %, against 0.61 to 0.90 % and 0.63 to 0.92 % at c = 0. ratio_trim gives -0.86 to +0.79 % at 3 sigma of 50 samples at typical. The model's drift agrees with the transistors to 0.12 % or better at both end codes at every corner.
+**Drift and ratio at the end codes.** Rows drift_trim and drift_high_trim run the `drift` bench at c = -64 and +63 at every corner. The low range stays between 0.60 and 0.89 % and the high range between 0.63 and 0.92 %, against 0.61 to 0.89 % and 0.62 to 0.91 % at c = 0. ratio_trim gives -0.98 to +0.80 % at 3 sigma of 50 samples at typical. The model's drift agrees with the transistors to 0.11 % or better at both end codes at every corner.
 
-**Supply.** The steered-away current shows in the supply current: 46.35 uA at c = -64 and 43.37 uA at c = +63 at typical, against 44.85 uA at c = 0 (rows supply_current_trim and supply_current). Ripple at 100 kHz is 4.11 %/V at every code at typical.
+**Supply.** The steered-away current shows in the supply current: 46.35 uA at c = -64 and 43.37 uA at c = +63 at typical, against 44.85 uA at c = 0 (rows supply_current_trim and supply_current). Ripple at 100 kHz is 0.87 to 0.93 %/V at the end codes at typical, against 0.90 %/V at c = 0 (row supply_ripple_trim).
 
-**Code change while running.** The `trim_change` bench steps the code from -1 to 0 and back across the carry, then from -1 to -64 and from -64 to +63, with 10 ns edges on the pins. At every corner the output is within 0.001 % of its new value 20 us later (row trim_change). It leaves the band of the two values widened by 2 % for 4.9 to 6.7 ns (row trim_glitch, at most 1 us), a spike of up to about 85 % into the 1 pF load while the steering gates swing. After the spike the output is within 0.06 % of its new value and settles further in about 1 us.
+**Code change while running.** The `trim_change` bench steps the code from -1 to 0 and back across the carry, then from -1 to -64 and from -64 to +63, with 10 ns edges on the pins. At every corner the output is within 0.001 % of its new value 20 us later (row trim_change). It leaves the band of the two values widened by 2 % for 17.5 to 22.9 ns (row trim_glitch, at most 1 us), a spike of up to about 127 % into the 1 pF load while the steering gates swing. After the spike the output is within 0.06 % of its new value and settles further in about 1 us. The charge that a change puts into the load beyond the new settled value, over the 25 us after it, is at most 0.043 pC at every corner (charge_pc of the same bench), about 4 ns of the 10 uA output.
 
 ![code change](plots/trim_change.png)
 
-**Power-up with the bus open.** The `trim_undriven` bench ramps the supply in 10 us with the trim pins left open, beside a second IP held at c = 0. 20 us after the ramp the open IP is within 0.006 % of the driven one at every corner (row trim_undriven).
+**Power-up with the bus open.** The `trim_undriven` bench ramps the supply in 10 us with the trim pins left open, beside a second IP held at c = 0. 20 us after the ramp the open IP is within 0.093 to 0.117 % of the value that the driven one settles to at every corner (row trim_undriven), the same as a start-up with the pins driven (row startup_supply).
 
 ![start-up with open trim pins](plots/trim_undriven.png)
+
+**Trim pin current.** Each pull-down is a 0.3/200 um NMOS over an enable switch, and each bit's input gate is a NAND with EN. The figures come from the trim decoder's own configuration in the clean-clone run of da5eb0c (bench `trim_pins`, the decoder extracted, -40 and 125 C at each corner), and the last row from the IP's:
+
+| Condition | Min | Typ | Max | Limit |
+|---|---|---|---|---|
+| EN high, one pin held at 3.6 V (every corner at 3.6 V) | 0.68 uA | 0.76 uA | 0.86 uA | at most 1 uA a pin |
+| EN low, all seven pins held high, their sum | 0.11 nA | 0.14 nA | 0.19 nA | at most 20 nA |
+| EN high, an open pin on 0.2 pF from VDD to below VDD/3 | 1.66 us | 2.10 us | 2.66 us | at most 5 us |
+| EN low, VDD and the pins' drivers together at c = -1 (row powerdown_current_trim) | 4.2 nA | 4.6 to 7.0 nA | 10.4 nA | at most 200 nA |
+
+EN is loaded by the gates of seven switches and seven NANDs and their wiring, about 0.13 pF.
 
 ## Layout
 
@@ -264,11 +281,11 @@ Every block is drawn from the kit's PCells by its own script in `layout/` with t
 | sum_mirror | ![sum_mirror](plots/layout_sum_mirror.png) | 21,271 um2 |
 | startup | ![startup](plots/layout_startup.png) | 8,943 um2 |
 | output_stage | ![output_stage](plots/layout_output_stage.png) | 48,929 um2 |
-| trim_decode | ![trim_decode](plots/layout_trim_decode.png) | 12,066 um2 |
+| trim_decode | ![trim_decode](plots/layout_trim_decode.png) | 14,256 um2 |
 
 ## Bench conditions
 
-Every bench of the IP drives the whole circuit through its pins. The output is loaded by a diode-connected sg13_hv NMOS (10/2 um) with 1 pF of MIM. EN and RANGE are driven through 1 kOhm with 10 ns edges, or tied to a rail through 1 kOhm in the DC benches. The trim pins are held at c = 0 through 1 kOhm each (`benches/trim_code.sp`) except in the trim benches, which drive codes through 1 kOhm with 10 ns edges, and in `trim_undriven`, which leaves them open. The block benches load each block with its next stage: the model's benches with a copy of it (a cascoded copy leg into a stand-in of the sum diode, or the output stage's reference side), and the start-up, output-stage and trim-decoder benches with the output stage's and the decoder's own subcircuits.
+Every bench of the IP drives the whole circuit through its pins. The output is loaded by a diode-connected sg13_hv NMOS (10/2 um) with 1 pF of MIM. EN and RANGE are driven through 1 kOhm with 10 ns edges, or tied to a rail through 1 kOhm in the DC benches. The trim pins are held at c = 0 through 1 kOhm each (`benches/trim_code.sp`) except in the trim benches, which drive codes through 1 kOhm with 10 or 20 ns edges or set them between operating points (`trim_bits`), and in `trim_undriven`, which leaves them open. The block benches load each block with its next stage: the model's benches with a copy of it (a cascoded copy leg into a stand-in of the sum diode, or the output stage's reference side), and the start-up, output-stage and trim-decoder benches with the output stage's and the decoder's own subcircuits. The trim decoder's pin bench (`trim_pins`) reads only the pins, so its steering gates carry their estimated wire loads and ICB comes from a stand-in of the output stage's bias diode.
 
 | Corner | MOS | rppd, MIM, npn13G2 | Supply | Temperature |
 |---|---|---|---|---|
