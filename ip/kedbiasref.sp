@@ -1,6 +1,7 @@
 * kedbiasref top level
 .include ptat_core.sp
 .include ctat_core.sp
+.include curvature_core.sp
 .include sum_mirror.sp
 .include startup.sp
 .include output_stage.sp
@@ -9,8 +10,9 @@
 .subckt kedbiasref VDD VSS EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT
 Xptat VDD VSS PG PC NG ptat_core
 Xctat VDD VSS PGA PCA NGA ctat_core
-Xsum VDD VSS PG PC PGA PCA RANGE PGO ICB NS sum_mirror
-Xstart VDD VSS EN PG PGA NG NGA NS PGO FB startup
+Xcurv VDD VSS PG PC NG PGA PCA PGC NGC curvature_core
+Xsum VDD VSS PG PC PGA PCA PGC RANGE PGO ICB NS sum_mirror
+Xstart VDD VSS EN PG PGA NG NGA NGC NS PGO FB startup
 Xout VDD VSS PGO FB ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 output_stage
 Xtrim VDD VSS EN ICB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 trim_decode
 
@@ -21,6 +23,8 @@ XCW_NG NG VSS cparasitic c=30f
 XCW_PGA PGA VSS cparasitic c=40f
 XCW_PCA PCA VSS cparasitic c=40f
 XCW_NGA NGA VSS cparasitic c=30f
+XCW_PGC PGC VSS cparasitic c=40f
+XCW_NGC NGC VSS cparasitic c=30f
 XCW_NS NS VSS cparasitic c=30f
 XCW_PGO PGO VSS cparasitic c=40f
 XCW_FB FB VSS cparasitic c=20f

@@ -1,21 +1,19 @@
 * Weighted summing mirror and range bank
 
-.subckt sum_mirror VDD VSS PG PC PGA PCA RANGE ISINK ICB NS
+.subckt sum_mirror VDD VSS PG PC PGA PCA PGC RANGE ISINK ICB NS
 
-* PTAT COPY, WEIGHT 7/9
+* PTAT COPY, WEIGHT 4/9
 XM20_0 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XM20_1 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XM20_2 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XM20_3 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
-XM20_4 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
-XM20_5 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
-XM20_6 A20 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XM20C NSC PC A20 VDD sg13_hv_pmos w=20u l=1u ng=2     ; same bias as MP1C, so the copy sees the core VSD
 
-* CTAT COPY, WEIGHT 9/8
-* The weights set the PTAT and CTAT terms near 4.1 and 5.8 uA. The CTAT share
-* is 1.6 % under a zero slope at 27 C, which centres the tilt that the
-* resistor and HBT skews give the curve.
+* CTAT COPY, WEIGHT 10.5/8
+* With the curvature term the weights set the PTAT, CTAT and curvature terms
+* near 2.4, 6.7 and 0.5 uA at 27 C. The curvature term is strongly PTAT, so
+* the PTAT weight falls from 7/9 to 4/9. The half unit brings the sum back
+* near 10 uA, so that the trim range still reaches 10 uA at every corner.
 XM22_0 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XM22_1 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XM22_2 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
@@ -25,7 +23,15 @@ XM22_5 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XM22_6 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XM22_7 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XM22_8 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XM22_9 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
+XM22_H A22 PGA VDD VDD sg13_hv_pmos w=2u l=8u                ; half unit, 3 % of the output
 XM22C NSC PCA A22 VDD sg13_hv_pmos w=20u l=1u ng=2
+
+* CURVATURE COPY, WEIGHT 2
+* Two units of the curvature core's 4/16 mirror unit, about 0.5 uA at 27 C.
+XM24_0 A24 PGC VDD VDD sg13_hv_pmos w=4u l=16u
+XM24_1 A24 PGC VDD VDD sg13_hv_pmos w=4u l=16u
+XM24C NSC PC A24 VDD sg13_hv_pmos w=20u l=1u ng=2
 
 * SUM DIODE
 * Strong inversion (gm/ID near 3) and 100 um2 keep the unit error near 0.2 %.
