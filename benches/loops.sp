@@ -1,4 +1,4 @@
-kedbiasref core loops, small-signal response at the gate nets
+kedbiasref core and curvature loops, small-signal response at the gate nets
 .include ../ip/kedbiasref.sp
 .include load.sp
 .include trim_code.sp
@@ -21,6 +21,8 @@ Ipg 0 xdut.pg dc 0 ac 0
 Ing 0 xdut.ng dc 0 ac 0
 Ipga 0 xdut.pga dc 0 ac 0
 Inga 0 xdut.nga dc 0 ac 0
+Ipgc 0 xdut.pgc dc 0 ac 0
+Ingc 0 xdut.ngc dc 0 ac 0
 
 * Peaking is the largest impedance over its low-frequency value.
 .control
@@ -64,6 +66,27 @@ print peak_nga_db
 if peak_nga_db > peaking_db
   let peaking_db = peak_nga_db
 end
+alter @inga[acmag] = 0
+
+alter @ipgc[acmag] = 1
+ac dec 20 1k 1G
+let z = mag(v(xdut.pgc))
+let peak_pgc_db = db(vecmax(z) / z[0])
+print peak_pgc_db
+if peak_pgc_db > peaking_db
+  let peaking_db = peak_pgc_db
+end
+alter @ipgc[acmag] = 0
+
+alter @ingc[acmag] = 1
+ac dec 20 1k 1G
+let z = mag(v(xdut.ngc))
+let peak_ngc_db = db(vecmax(z) / z[0])
+print peak_ngc_db
+if peak_ngc_db > peaking_db
+  let peaking_db = peak_ngc_db
+end
+alter @ingc[acmag] = 0
 
 print peaking_db
 .endc

@@ -3,7 +3,7 @@ import itertools
 import sys
 from pathlib import Path
 
-BLOCKS = ["ptat_core", "ctat_core", "sum_mirror", "startup", "output_stage", "trim_decode"]
+BLOCKS = ["ptat_core", "ctat_core", "curvature_core", "sum_mirror", "startup", "output_stage", "trim_decode"]
 MOS_SKEWS = ["tt", "ss", "ff", "sf", "fs"]
 PASSIVE_SKEWS = ["typ", "wcs", "bcs"]
 
