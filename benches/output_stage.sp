@@ -25,11 +25,12 @@ Xload LD 0 bench_load
 
 * SINK
 * The summing mirror draws the current from PGO and feeds ICB, with its range
-* pin driven through 1 kOhm. Its PTAT and CTAT reference legs are the core
-* diode sides with rppd in place of the NMOS pair, as in its own bench.
+* pin driven through 1 kOhm. Its PTAT, CTAT and curvature reference legs are
+* the core diode sides with rppd in place of the NMOS pair, as in its own
+* bench.
 Vrange RANGES 0 {range*vdd}
 Rrange RANGES RANGE 1k
-Xsum VDD 0 PG PC PGA PCA RANGE ISINK ICB NS sum_mirror
+Xsum VDD 0 PG PC PGA PCA PGC RANGE ISINK ICB NS sum_mirror
 Vsink PGO ISINK 0
 
 XMP_0 AP PG VDD VDD sg13_hv_pmos w=4u l=8u
@@ -56,6 +57,10 @@ XMN_7 AN PGA VDD VDD sg13_hv_pmos w=4u l=8u
 XMNC PGA PCA AN VDD sg13_hv_pmos w=20u l=1u ng=2
 XRBN PGA PCA 0 rppd w=1u l=220u b=0
 XRN PCA 0 0 rppd w=1u l=1525u b=0
+
+XMC AC PGC VDD VDD sg13_hv_pmos w=4u l=16u
+XMCC PGC PC AC VDD sg13_hv_pmos w=20u l=1u ng=2
+XRC PGC 0 0 rppd w=1u l=19000u b=0
 
 * Both temperature ends in one sweep a range, run from 125 C down, where
 * each point converges from the last in a few iterations.

@@ -1,6 +1,7 @@
 kedbiasref start-up circuit alone, release after enable and kick leakage into the cores
 .include ../ip/ptat_core.sp
 .include ../ip/ctat_core.sp
+.include ../ip/curvature_core.sp
 .include ../ip/sum_mirror.sp
 .include ../ip/startup.sp
 .include ../ip/output_stage.sp
@@ -14,15 +15,16 @@ Ven ENS 0 PWL(0 0 1u 0 1.01u {vdd})
 Ren ENS EN 1k
 Rrange RANGE 0 1k
 
-* START-UP AND CORES
+* START-UP, CORES AND CURVATURE LOOP
 * PG and PGA reach the start-up circuit through 0 V sources, which read its
 * current into the cores' gate nets.
-Xdut VDD 0 EN PGK PGAK NG NGA NS PGO FB startup
+Xdut VDD 0 EN PGK PGAK NG NGA NGC NS PGO FB startup
 Vpg PG PGK 0
 Vpga PGA PGAK 0
 Xptat VDD 0 PG PC NG ptat_core
 Xctat VDD 0 PGA PCA NGA ctat_core
-Xsum VDD 0 PG PC PGA PCA RANGE PGO ICB NS sum_mirror
+Xcurv VDD 0 PG PC NG PGA PCA PGC NGC curvature_core
+Xsum VDD 0 PG PC PGA PCA PGC RANGE PGO ICB NS sum_mirror
 
 * OUTPUT STAGE AND TRIM DECODER
 * The start-up circuit's next stage is the output stage: its bypass on FB
@@ -41,6 +43,8 @@ XCW_NG NG 0 cparasitic c=30f
 XCW_PGA PGA 0 cparasitic c=40f
 XCW_PCA PCA 0 cparasitic c=40f
 XCW_NGA NGA 0 cparasitic c=30f
+XCW_PGC PGC 0 cparasitic c=40f
+XCW_NGC NGC 0 cparasitic c=30f
 XCW_NS NS 0 cparasitic c=30f
 XCW_PGO PGO 0 cparasitic c=40f
 XCW_FB FB 0 cparasitic c=20f

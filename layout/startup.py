@@ -38,9 +38,10 @@ def startup():
     block = Block("startup")
     pins = ports(netlist, "startup")
 
-    # enable buffer, pull-downs, sense pair, kick devices and bypass gate in one row
+    # enable buffer, pull-downs, sense stack, kick devices and bypass gate in one row
     nmos = [transistor(devices[name]) for name in
-            ("MI1N", "MI2N", "MDNG", "MDNGA", "MDNS", "MDS", "MSN2", "MSN1", "MK1", "MK2", "MFN1", "MFN2")]
+            ("MI1N", "MI2N", "MDNG", "MDNGA", "MDNS", "MDS", "MSN3", "MSN2", "MSN1", "MK1", "MK2", "MFN1",
+             "MFN2")]
 
     # The weak pull-up is a series stack of long segments. One segment sits
     # beside the inverters and pull-ups, the rest go two to a row above.
