@@ -11,7 +11,7 @@ XM20C NSC PC A20 VDD sg13_hv_pmos w=20u l=1u ng=2     ; same bias as MP1C, so th
 
 * CTAT COPY, WEIGHT 10.5/8
 * With the curvature term the weights set the PTAT, CTAT and curvature terms
-* near 2.4, 6.7 and 0.5 uA at 27 C. The curvature term is strongly PTAT, so
+* near 2.35, 6.8 and 0.95 uA at 27 C. The curvature term is strongly PTAT, so
 * the PTAT weight falls from 7/9 to 4/9. The half unit brings the sum back
 * near 10 uA, so that the trim range still reaches 10 uA at every corner.
 XM22_0 A22 PGA VDD VDD sg13_hv_pmos w=4u l=8u
@@ -28,7 +28,7 @@ XM22_H A22 PGA VDD VDD sg13_hv_pmos w=2u l=8u                ; half unit, 3 % of
 XM22C NSC PCA A22 VDD sg13_hv_pmos w=20u l=1u ng=2
 
 * CURVATURE COPY, WEIGHT 2
-* Two units of the curvature core's 4/16 mirror unit, about 0.5 uA at 27 C.
+* Two units of the curvature core's 4/16 mirror unit, about 0.95 uA at 27 C.
 XM24_0 A24 PGC VDD VDD sg13_hv_pmos w=4u l=16u
 XM24_1 A24 PGC VDD VDD sg13_hv_pmos w=4u l=16u
 XM24C NSC PC A24 VDD sg13_hv_pmos w=20u l=1u ng=2
