@@ -16,11 +16,12 @@ Ren ENS EN 1k
 Rrange RANGE 0 1k
 
 * START-UP, CORES AND CURVATURE LOOP
-* PG and PGA reach the start-up circuit through 0 V sources, which read its
-* current into the cores' gate nets.
-Xdut VDD 0 EN PGK PGAK NG NGA NGC NS PGO FB startup
+* PG, PGA and PGC reach the start-up circuit through 0 V sources, which read
+* its current into the loops' gate nets.
+Xdut VDD 0 EN PGK PGAK PGCK NG NGA NGC NS PGO FB startup
 Vpg PG PGK 0
 Vpga PGA PGAK 0
+Vpgc PGC PGCK 0
 Xptat VDD 0 PG PC NG ptat_core
 Xctat VDD 0 PGA PCA NGA ctat_core
 Xcurv VDD 0 PG PC NG PGA PCA PGC NGC curvature_core
@@ -51,7 +52,7 @@ XCW_FB FB 0 cparasitic c=20f
 XCW_ICB ICB 0 cparasitic c=30f
 
 .control
-save v(vdd) v(en) v(xdut.s) v(fb) v(pgo) v(pgf) i(vpg) i(vpga)
+save v(vdd) v(en) v(xdut.s) v(fb) v(pgo) v(pgf) i(vpg) i(vpga) i(vpgc)
 * Steps of at most 20 ns give the release and leakage of 10 ns steps to
 * 0.01 % at the five corners, in 60 % of the time. At 100 ns the HBT model
 * stops on "timestep too small" during the kick.
@@ -70,11 +71,12 @@ let release_us = (max(kick, bypass) - enable) * 1e6
 print kick_us release_us
 
 * LEAKAGE ONCE RELEASED
-* The larger of the two gate nets, read after FB has settled at VDD. The pin
+* The largest of the three gate nets, read after FB has settled at VDD. The pin
 * current is the sum of the kick devices' leakage and the opposite leakage
 * of the power-down pull-ups, with the few pA of the rshunt on the split node.
 meas tran leak_pg avg i(vpg) from=36u to=40u
 meas tran leak_pga avg i(vpga) from=36u to=40u
-let leak_pa = max(abs(leak_pg), abs(leak_pga)) * 1e12
+meas tran leak_pgc avg i(vpgc) from=36u to=40u
+let leak_pa = max(max(abs(leak_pg), abs(leak_pga)), abs(leak_pgc)) * 1e12
 print leak_pa
 .endc

@@ -1,6 +1,6 @@
 * Enable buffer, power-down switches and start-up
 
-.subckt startup VDD VSS EN PG PGA NG NGA NGC NS PGO FB
+.subckt startup VDD VSS EN PG PGA PGC NG NGA NGC NS PGO FB
 
 * ENABLE BUFFER
 XMI1N ENB EN VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -37,6 +37,11 @@ XMSN2 SM NGA SM2 VSS sg13_hv_nmos w=2u l=1u
 XMSN3 SM2 NGC VSS VSS sg13_hv_nmos w=2u l=1u             ; NGC sits near NG, 1.0 to 1.5 V, once the curvature loop runs
 XMK1 PG S VSS VSS sg13_hv_nmos w=1u l=10u                ; long, to leak little into PG at 125 C
 XMK2 PGA S VSS VSS sg13_hv_nmos w=1u l=10u
+XMK3 PGC S VSS VSS sg13_hv_nmos w=1u l=10u
+* The curvature loop also rests with no current, with NGC at or under its
+* diodes' VBE, and nothing but leakage to lift it. XMK3 turns its mirror on,
+* so NGC rises only by the loop's own NMOS diode and the sense on NGC reads a
+* running loop, not the kick.
 
 * FILTER BYPASS GATE
 * FB holds the bypass of R_F closed in power-down and while the kick devices
