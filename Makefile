@@ -13,7 +13,7 @@ all: characterise plots
 # the shared module layout/common.py. The GDS stays in build/.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-DRAWN := ptat_core ctat_core sum_mirror startup output_stage trim_decode
+DRAWN := ptat_core ctat_core curvature_core sum_mirror startup output_stage trim_decode
 
 # KLayout exits 0 after a script error, so each log and file is checked.
 layout:
