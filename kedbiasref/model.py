@@ -10,10 +10,15 @@ T0_C = 27.0
 T0_K = T0_C + constants.zero_Celsius
 LN8 = math.log(8.0)
 
-W_PTAT = 7.0 / 9.0   # summing copy over core mirror, PTAT side
-W_CTAT = 9.0 / 8.0   # summing copy over core mirror, CTAT side
+W_PTAT = 4.0 / 9.0    # summing copy over core mirror, PTAT side
+W_CTAT = 10.5 / 8.0   # summing copy over core mirror, CTAT side
+W_CURV = 2.0          # summing copy over the curvature loop's unit
+WEIGHTS = (W_PTAT, W_CTAT, W_CURV)
 R1_SEGMENTS = 2
 R1A_SEGMENTS = 25
+R_C_SEGMENTS = 11
+CURV_SHARE_PTAT = 6.0 / 9.0   # I_P' / I_P, the copy that feeds QD
+CURV_SHARE_CTAT = 6.0 / 8.0   # I_N' / I_N, the copy that feeds QR
 
 DRIFT_LIMIT_PCT = 1.5
 TEMPERATURES = np.arange(-40.0, 125.0 + 1e-9, 5.0)
@@ -41,12 +46,18 @@ PARAMETERS = {
     "ctat_vg0_v": "extrapolated band gap of the VBE fit",
     "ctat_vbe0_v": "VBE at 27 C",
     "ctat_eta": "curvature exponent of the VBE fit",
+    "curv_gain": "1 + a_C, the curvature term's scale on VT ln(A_eff I_P / I_N)",
+    "curv_area": "A_eff, the diode ratio on I_P / I_N, copies included",
+    "curv_offset_v": "flat offset added to the curvature term's voltage",
     "weight_ptat_error_cold_pct": "PTAT summing weight error at -40 C",
     "weight_ptat_error_pct": "PTAT summing weight error at 27 C",
     "weight_ptat_error_hot_pct": "PTAT summing weight error at 125 C",
     "weight_ctat_error_cold_pct": "CTAT summing weight error at -40 C",
     "weight_ctat_error_pct": "CTAT summing weight error at 27 C",
     "weight_ctat_error_hot_pct": "CTAT summing weight error at 125 C",
+    "weight_curv_error_cold_pct": "curvature summing weight error at -40 C",
+    "weight_curv_error_pct": "curvature summing weight error at 27 C",
+    "weight_curv_error_hot_pct": "curvature summing weight error at 125 C",
     "stage_gain": "I_OUT(0) over the current sunk from PGO, at 27 C",
     "trim_step_cold_pct": "trim step Delta at -40 C, % of I_OUT(0)",
     "trim_step_pct": "trim step Delta at 27 C, % of I_OUT(0)",
@@ -60,6 +71,7 @@ PARAMETERS |= {
 
 PTAT_KEYS = ("ptat_gain", "ptat_offset_v", "ptat_curvature")
 CTAT_KEYS = ("ctat_vg0_v", "ctat_vbe0_v", "ctat_eta")
+CURV_KEYS = ("curv_gain", "curv_area", "curv_offset_v")
 WEIGHT_KEYS = tuple(key for key in PARAMETERS if key.startswith("weight_"))
 STAGE_KEYS = ("stage_gain",) + tuple(key for key in PARAMETERS if key.startswith("trim_"))
 
@@ -91,7 +103,7 @@ def parse_table(text, source="table"):
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
         raise ModelError(f"{source}: missing {', '.join(missing)}")
-    for name in ("r_segment_ohm", "stage_gain", "trim_step_cold_pct", "trim_step_pct",
+    for name in ("r_segment_ohm", "curv_area", "stage_gain", "trim_step_cold_pct", "trim_step_pct",
                  "trim_step_hot_pct"):
         if values[name] <= 0.0:
             raise ModelError(f"{source}: {name} must be positive")
@@ -144,6 +156,40 @@ def ctat_current(values, temperature_c):
     return vbe(values, temperature_c) / resistance(values, temperature_c, R1A_SEGMENTS)
 
 
+def curvature_current(values, temperature_c):
+    """I_C = [(1 + a_C) VT ln(A_eff (I_P + I_C / s_P) / (I_N + I_C / s_N)) + V_OS] / R_C.
+
+    I_C also runs through both diode groups, on top of the copies s_P I_P
+    and s_N I_N, so the equation is solved by fixed-point iteration. The
+    loop gain of I_C on itself is under 0.1, so 20 steps are far below
+    the fit's own error.
+    """
+    ptat = ptat_current(values, temperature_c)
+    ctat = ctat_current(values, temperature_c)
+    voltage = thermal_voltage(temperature_c)
+    resistor = resistance(values, temperature_c, R_C_SEGMENTS)
+    current = np.zeros(np.broadcast(ptat, ctat, values["curv_area"]).shape)
+    for _ in range(20):
+        ratio = (ptat + current / CURV_SHARE_PTAT) / (ctat + current / CURV_SHARE_CTAT)
+        current = (values["curv_gain"] * voltage * np.log(values["curv_area"] * ratio)
+                   + values["curv_offset_v"]) / resistor
+    return current
+
+
+def curvature_sensitivity(values, temperature_c=T0_C):
+    """dI_C / dI_P and dI_C / dI_N, from the implicit equation of curvature_current."""
+    ptat = ptat_current(values, temperature_c)
+    ctat = ctat_current(values, temperature_c)
+    current = curvature_current(values, temperature_c)
+    voltage = values["curv_gain"] * thermal_voltage(temperature_c)
+    through_ptat = ptat + current / CURV_SHARE_PTAT
+    through_ctat = ctat + current / CURV_SHARE_CTAT
+    loop = (resistance(values, temperature_c, R_C_SEGMENTS)
+            - voltage * (1.0 / (CURV_SHARE_PTAT * through_ptat)
+                         - 1.0 / (CURV_SHARE_CTAT * through_ctat)))
+    return voltage / through_ptat / loop, -voltage / through_ctat / loop
+
+
 def parabola(values, name, temperature_c):
     """A parameter over temperature, through name_cold_pct, name_pct and name_hot_pct."""
     points = [values[f"{name}{suffix}_pct"] for suffix in ("_cold", "", "_hot")]
@@ -156,13 +202,17 @@ def weight_error(values, term, temperature_c):
     return parabola(values, f"weight_{term}_error", temperature_c) / 100.0
 
 
-def output_current(values, temperature_c, weights=(W_PTAT, W_CTAT)):
-    """w_P (1 + a) I_P + w_C (1 + b) I_C, at unit bank gain."""
-    w_ptat, w_ctat = weights
-    return (w_ptat * (1.0 + weight_error(values, "ptat", temperature_c))
-            * ptat_current(values, temperature_c)
-            + w_ctat * (1.0 + weight_error(values, "ctat", temperature_c))
-            * ctat_current(values, temperature_c))
+def output_current(values, temperature_c, weights=WEIGHTS):
+    """w_P (1 + a) I_P + w_N (1 + b) I_N + w_C (1 + c) I_C, at unit bank gain."""
+    w_ptat, w_ctat, w_curv = weights
+    current = (w_ptat * (1.0 + weight_error(values, "ptat", temperature_c))
+               * ptat_current(values, temperature_c)
+               + w_ctat * (1.0 + weight_error(values, "ctat", temperature_c))
+               * ctat_current(values, temperature_c))
+    if w_curv:
+        current = current + (w_curv * (1.0 + weight_error(values, "curv", temperature_c))
+                             * curvature_current(values, temperature_c))
+    return current
 
 
 # TRIM
@@ -220,7 +270,7 @@ def trimmed_current(values, code, temperature_c=T0_C):
             * trim_factor(values, code, temperature_c))
 
 
-def drift_pct(values, temperature_c=TEMPERATURES, weights=(W_PTAT, W_CTAT), code=0):
+def drift_pct(values, temperature_c=TEMPERATURES, weights=WEIGHTS, code=0):
     """I(T) k(c, T) against its 27 C value, in %; k(0, T) = 1."""
     current = (output_current(values, temperature_c, weights)
                * trim_factor(values, code, temperature_c))
@@ -228,7 +278,7 @@ def drift_pct(values, temperature_c=TEMPERATURES, weights=(W_PTAT, W_CTAT), code
     return (current / reference - 1.0) * 100.0
 
 
-def box_drift_pct(values, temperature_c=TEMPERATURES, weights=(W_PTAT, W_CTAT), code=0):
+def box_drift_pct(values, temperature_c=TEMPERATURES, weights=WEIGHTS, code=0):
     return float(np.max(np.abs(drift_pct(values, temperature_c, weights, code))))
 
 
@@ -290,6 +340,30 @@ def fit_ctat(temperature_c, current, resistor):
     design = np.column_stack([1.0 - ratio, ratio, -thermal_voltage(temperature_c) * np.log(ratio)])
     (vg0, vbe0, eta_less_one), *_ = np.linalg.lstsq(design, voltage, rcond=None)
     return {"ctat_vg0_v": float(vg0), "ctat_vbe0_v": float(vbe0), "ctat_eta": float(eta_less_one + 1.0)}
+
+
+def fit_curvature(temperature_c, copy_current, ptat_current, ctat_current, resistor):
+    """1 + a_C, A_eff and V_OS from the curvature bench's copy of w_C units and core currents.
+
+    With I_C and the core currents measured in the same run, the equation
+    of curvature_current is linear in 1 + a_C, (1 + a_C) ln A_eff and V_OS.
+    Without the scale term the fit misses the simulated copy by about 0.5 %
+    at 125 C, and with it by under 0.05 %.
+    """
+    temperature_c, copy_current = _checked(temperature_c, copy_current, "curvature core", 3)
+    for what, current in (("PTAT current", ptat_current), ("CTAT current", ctat_current)):
+        _checked(temperature_c, current, f"curvature core, {what}", 3)
+    current = copy_current / W_CURV
+    ratio = ((np.asarray(ptat_current) + current / CURV_SHARE_PTAT)
+             / (np.asarray(ctat_current) + current / CURV_SHARE_CTAT))
+    thermal = thermal_voltage(temperature_c)
+    voltage = current * resistance(resistor, temperature_c, R_C_SEGMENTS)
+    design = np.column_stack([thermal * np.log(ratio), thermal, np.ones_like(temperature_c)])
+    (gain, log_area, offset), *_ = np.linalg.lstsq(design, voltage, rcond=None)
+    if gain <= 0.0:
+        raise ModelError("curvature core: the copy current does not follow ln(I_P / I_N)")
+    return {"curv_gain": float(gain), "curv_area": float(np.exp(log_area / gain)),
+            "curv_offset_v": float(offset)}
 
 
 def fit_error_pct(model_current, simulated_current):
@@ -371,6 +445,40 @@ def trim_fit_error_pct(values, code, cold, typical, hot, check=63):
     return float(np.max(np.abs(gaps)) * 100.0)
 
 
+# SHARES OF THE BOW
+BOW_TEMPERATURES = (-40.0, 42.5, 125.0)
+
+
+def bow_pct(values, weights=WEIGHTS):
+    """Drift at 42.5 C less the mean of the drift at -40 and 125 C, in %.
+
+    Positive when the curve sags at the ends. A straight tilt reads zero,
+    so the shares of the bow can be read apart from the weights' balance.
+    """
+    cold, middle, hot = drift_pct(values, BOW_TEMPERATURES, weights)
+    return float(middle - (cold + hot) / 2.0)
+
+
+def bow_parts(values):
+    """The bow and the shares of rppd's tc2, of VBE curvature and of the curvature term.
+
+    Each share is the bow less the bow with that cause taken out: tc2 set
+    to zero, the VBE curvature exponent set to one, or w_C set to zero. The
+    shares interact a little, so rest is what the three leave over. The box
+    drift of each case would mostly show the tilt that the change also
+    brings (w_C = 0 alone tilts the output by several %), so it is not used.
+    """
+    bow = bow_pct(values)
+    parts = {
+        "bow_pct": bow,
+        "bow_tc2_pct": bow - bow_pct(dict(values, r_tc2=0.0)),
+        "bow_vbe_pct": bow - bow_pct(dict(values, ctat_eta=1.0)),
+        "bow_correction_pct": bow - bow_pct(values, (W_PTAT, W_CTAT, 0.0)),
+    }
+    parts["bow_rest_pct"] = bow - parts["bow_tc2_pct"] - parts["bow_vbe_pct"] - parts["bow_correction_pct"]
+    return parts
+
+
 # MISMATCH YIELD
 def draw_parts(nominal, samples, draws=1000, seed=1):
     """Parameters of drawn parts, one array of draws a parameter.
@@ -385,7 +493,7 @@ def draw_parts(nominal, samples, draws=1000, seed=1):
         raise ModelError(f"yield: {len(samples)} mismatch samples, at least 3 are needed")
     generator = np.random.default_rng(seed)
     drawn = {name: np.full(draws, value) for name, value in nominal.items()}
-    for keys in (PTAT_KEYS, CTAT_KEYS, WEIGHT_KEYS, STAGE_KEYS):
+    for keys in (PTAT_KEYS, CTAT_KEYS, CURV_KEYS, WEIGHT_KEYS, STAGE_KEYS):
         matrix = np.array([[sample[key] for key in keys] for sample in samples])
         covariance = np.atleast_2d(np.cov(matrix, rowvar=False))
         offsets = generator.multivariate_normal(np.zeros(len(keys)), covariance, size=draws,
@@ -429,20 +537,34 @@ def yield_lower_bound(fraction, draws, confidence=0.95):
 
 
 # NOISE
-def output_noise_density(frequency, ptat_density, ctat_density, mirror_density, stage_density):
+def noise_gains(values):
+    """Gains of the PTAT and CTAT core currents to the output at 27 C.
+
+    The curvature core copies both core currents, so a core's noise also
+    moves I_C: w_P + w_C dI_C/dI_P and w_N + w_C dI_C/dI_N.
+    """
+    ptat, ctat = curvature_sensitivity(values)
+    return float(W_PTAT + W_CURV * ptat), float(W_CTAT + W_CURV * ctat)
+
+
+def output_noise_density(frequency, ptat_density, ctat_density, mirror_density, stage_density,
+                         gains=(W_PTAT, W_CTAT)):
     """Output density in A/rtHz from the block densities.
 
     The core densities are the currents of the PTAT and CTAT cores and reach
-    the output through their weights. The summing mirror's and the output
-    stage's own densities are already at the output, through mirrors of
-    unit gain in low range. The four are uncorrelated.
+    the output through their gains (noise_gains). The summing mirror's and
+    the output stage's own densities are already at the output, through
+    mirrors of unit gain in low range. The four are uncorrelated. The
+    curvature core's own devices are left out, since its bench runs no
+    noise analysis.
     """
     arrays = [np.asarray(array, dtype=float)
               for array in (frequency, ptat_density, ctat_density, mirror_density, stage_density)]
     if len({array.shape for array in arrays}) != 1:
         raise ModelError("noise: the block densities are on different frequencies")
     frequency, ptat_density, ctat_density, mirror_density, stage_density = arrays
-    return np.sqrt((W_PTAT * ptat_density)**2 + (W_CTAT * ctat_density)**2
+    ptat_gain, ctat_gain = gains
+    return np.sqrt((ptat_gain * ptat_density)**2 + (ctat_gain * ctat_density)**2
                    + mirror_density**2 + stage_density**2)
 
 

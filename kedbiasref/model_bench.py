@@ -16,7 +16,9 @@ BLOCK_DECKS = {
     "ptat_core": ROOT / "benches/ptat_core.sp",
     "ctat_core": ROOT / "benches/ctat_core.sp",
     "sum_mirror": ROOT / "benches/sum_mirror.sp",
+    "curvature_core": ROOT / "benches/curvature_core.sp",
 }
+NOISE_BLOCKS = ("ptat_core", "ctat_core", "sum_mirror")   # the curvature bench runs no .noise
 SEGMENT_DECK = ROOT / "benches/model/rppd_segment.sp"
 TRIM_DECK = ROOT / "benches/model/output_trim.sp"
 DRIFT_DECK = ROOT / "benches/drift.sp"
@@ -127,6 +129,15 @@ def table(path, column):
     return data[None], data[column]
 
 
+def read_columns(path, columns):
+    """The sweep and the named columns of a wrdata table, in that order."""
+    try:
+        data = read_table(path, [None, *columns])
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    return (data[None], *(data[column] for column in columns))
+
+
 def figure(figures, name, deck):
     if name not in figures:
         raise BenchError(f"{deck} printed no {name}")
@@ -206,6 +217,8 @@ def block_parameters(folder, header, netlist, resistor, noise=True):
     ctat_t, ctat_i = table(folder / "ctat_core/ctat_core.dat", "ictat")
     values |= model.fit_ptat(ptat_t, ptat_i, resistor)
     values |= model.fit_ctat(ctat_t, ctat_i, resistor)
+    curv = read_columns(folder / "curvature_core/curvature_core.dat", ["icurv", "iptat", "ictat"])
+    values |= model.fit_curvature(*curv, resistor)
     for key in model.WEIGHT_KEYS:
         values[key] = figure(runs["sum_mirror"], key, "sum_mirror")
     trim, trim_fit_error = trim_parameters(folder, header, netlist)
@@ -213,12 +226,14 @@ def block_parameters(folder, header, netlist, resistor, noise=True):
     fits = {
         "ptat_fit_error_pct": model.fit_error_pct(model.ptat_current(values, ptat_t), ptat_i),
         "ctat_fit_error_pct": model.fit_error_pct(model.ctat_current(values, ctat_t), ctat_i),
+        "curv_fit_error_pct": model.fit_error_pct(
+            model.W_CURV * model.curvature_current(values, curv[0]), curv[1]),
         "trim_fit_error_pct": trim_fit_error,
     }
     densities = None
     if noise:
         densities = [block_noise(folder / f"{name}/{name}_noise.raw")
-                     for name in (*BLOCK_DECKS, "output_trim")]
+                     for name in (*NOISE_BLOCKS, "output_trim")]
     return values, fits, densities
 
 
@@ -279,13 +294,15 @@ def run(corner, typical, seeds, draws):
     for other, _ in densities[1:]:
         if not np.allclose(other, frequency):
             raise BenchError("the block noise runs used different frequencies")
-    density = model.output_noise_density(frequency, *(density for _, density in densities))
+    density = model.output_noise_density(frequency, *(density for _, density in densities),
+                                         gains=model.noise_gains(values))
     printed["noise_lf_na"] = model.low_frequency_noise_na(frequency, density)
     np.savetxt(folder / "model_noise.dat", np.column_stack([frequency, density]),
                header="frequency inoise", comments="")
 
-    # MISMATCH YIELD
+    # MISMATCH YIELD AND SHARES OF THE BOW
     if corner == typical:
+        printed |= model.bow_parts(values)
         header_text = header.read_text()
         samples = []
         for seed in range(1, seeds + 1):

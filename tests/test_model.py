@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from kedbiasref import model
-from kedbiasref.model_bench import BenchError, block_noise, drift_at_code, expand, mismatch_header
+from kedbiasref.model_bench import (BenchError, block_noise, drift_at_code, expand, figure,
+                                    mismatch_header)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -13,21 +14,25 @@ BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 KELVIN_27C = 300.15
 VT_27C = BOLTZMANN_OVER_Q * KELVIN_27C
 R_SEGMENT = 10e3
+CURV_WEIGHT_KEYS = ("weight_curv_error_cold_pct", "weight_curv_error_pct", "weight_curv_error_hot_pct")
 
 
 def balanced():
     """A PTAT and a CTAT term with no curvature, no resistor coefficient and slopes that cancel.
 
     I_P = ln(8) VT / (2 R) rises by I_P0 / T0 a kelvin. The CTAT term must
-    fall by as much after its weight: w_C (VG0 - VBE0) / (T0 25 R) =
-    w_P I_P0 / T0.
+    fall by as much after its weight: w_N (VG0 - VBE0) / (T0 25 R) =
+    w_P I_P0 / T0. The curvature copy is switched off by a weight error of
+    -100 %; its core is the design's, A_eff = 3 (6/9) / (6/8).
     """
     ptat_at_27 = math.log(8.0) * VT_27C / (2 * R_SEGMENT)
     vbe0 = 0.65
     vg0 = vbe0 + model.W_PTAT * ptat_at_27 * 25 * R_SEGMENT / model.W_CTAT
     values = dict.fromkeys(model.PARAMETERS, 0.0)
     values |= {"r_segment_ohm": R_SEGMENT, "ptat_gain": 1.0, "ctat_vg0_v": vg0,
-               "ctat_vbe0_v": vbe0, "ctat_eta": 1.0, "stage_gain": 1.0}
+               "ctat_vbe0_v": vbe0, "ctat_eta": 1.0, "stage_gain": 1.0,
+               "curv_gain": 1.0, "curv_area": 8.0 / 3.0}
+    values |= dict.fromkeys(CURV_WEIGHT_KEYS, -100.0)
     values |= ideal_trim(0.236)
     return values, ptat_at_27
 
@@ -76,7 +81,7 @@ def test_swapped_weights_drift_by_hand():
     w_ptat, w_ctat = model.W_PTAT, model.W_CTAT
     slope = ptat_at_27 / KELVIN_27C * (w_ctat**2 - w_ptat**2) / w_ctat
     at_27 = w_ctat * ptat_at_27 + w_ptat * ctat_at_27
-    drift = model.drift_pct(values, [-40.0, 125.0], weights=(w_ctat, w_ptat))
+    drift = model.drift_pct(values, [-40.0, 125.0], weights=(w_ctat, w_ptat, 0.0))
     assert drift[0] == pytest.approx(-67 * slope / at_27 * 100, rel=1e-9)
     assert drift[1] == pytest.approx(98 * slope / at_27 * 100, rel=1e-9)
     assert drift[1] > 0
@@ -146,6 +151,118 @@ def test_agreement_needs_27c_inside():
 
 def test_fit_error_factor_of_two():
     assert model.fit_error_pct([2.0, 2.0], [1.0, 1.0]) == pytest.approx(100.0)
+
+
+# CURVATURE TERM
+
+def with_curvature():
+    """The balanced terms with the curvature copy on and a core near the schematic's."""
+    values, _ = balanced()
+    values |= dict.fromkeys(CURV_WEIGHT_KEYS, 0.0)
+    return values | {"curv_gain": 1.2, "curv_area": 2.0, "curv_offset_v": 4.8e-3}
+
+
+def test_curvature_current_solves_its_equation():
+    values = with_curvature()
+    temperature = np.array([-40.0, 27.0, 125.0])
+    current = model.curvature_current(values, temperature)
+    ptat = model.ptat_current(values, temperature)
+    ctat = model.ctat_current(values, temperature)
+    ratio = (ptat + current / (6 / 9)) / (ctat + current / (6 / 8))
+    voltage = 1.2 * BOLTZMANN_OVER_Q * (temperature + 273.15) * np.log(2.0 * ratio) + 4.8e-3
+    assert current * 11 * R_SEGMENT == pytest.approx(voltage, rel=1e-12)
+    assert np.all(np.diff(current) > 0)
+
+
+def test_fit_curvature_recovers_its_terms():
+    temperature = np.arange(-40.0, 126.0, 5.0)
+    truth = with_curvature() | {"r_tc1": 150e-6, "r_tc2": 4e-7}
+    resistor = {key: truth[key] for key in ("r_segment_ohm", "r_tc1", "r_tc2")}
+    copy = model.W_CURV * model.curvature_current(truth, temperature)
+    fit = model.fit_curvature(temperature, copy, model.ptat_current(truth, temperature),
+                              model.ctat_current(truth, temperature), resistor)
+    for key, value in fit.items():
+        assert value == pytest.approx(truth[key], rel=1e-9), key
+
+
+def test_fit_curvature_of_a_falling_copy_fails():
+    temperature = np.arange(-40.0, 126.0, 5.0)
+    truth = with_curvature() | {"curv_gain": -0.5, "curv_offset_v": 0.05}
+    resistor = {key: truth[key] for key in ("r_segment_ohm", "r_tc1", "r_tc2")}
+    copy = model.W_CURV * model.curvature_current(truth, temperature)
+    with pytest.raises(model.ModelError, match="does not follow"):
+        model.fit_curvature(temperature, copy, model.ptat_current(truth, temperature),
+                            model.ctat_current(truth, temperature), resistor)
+
+
+def test_curvature_weight_error_adds_its_share():
+    """1 % more curvature weight adds 0.01 w_C I_C(T) to the output."""
+    values = with_curvature()
+    raised = values | dict.fromkeys(CURV_WEIGHT_KEYS, 1.0)
+    temperature = np.array([-40.0, 27.0, 125.0])
+    added = model.output_current(raised, temperature) - model.output_current(values, temperature)
+    expected = 0.01 * model.W_CURV * model.curvature_current(values, temperature)
+    assert added == pytest.approx(expected, rel=1e-9)
+
+
+def test_curvature_sensitivity_against_a_step():
+    """A step of 1e-6 in ptat_gain scales I_P by as much; the same step in
+    both VBE terms scales I_N, since eta = 1."""
+    values = with_curvature()
+    step = 1e-6
+    ptat, ctat = model.curvature_sensitivity(values)
+    base = model.curvature_current(values, 27.0)
+    moved = model.curvature_current(values | {"ptat_gain": 1.0 + step}, 27.0)
+    assert (moved - base) / (step * model.ptat_current(values, 27.0)) == pytest.approx(ptat, rel=1e-4)
+    scaled = values | {"ctat_vg0_v": values["ctat_vg0_v"] * (1 + step),
+                       "ctat_vbe0_v": values["ctat_vbe0_v"] * (1 + step)}
+    moved = model.curvature_current(scaled, 27.0)
+    assert (moved - base) / (step * model.ctat_current(values, 27.0)) == pytest.approx(ctat, rel=1e-4)
+    assert ptat > 0 > ctat
+    gains = model.noise_gains(values)
+    assert gains == pytest.approx((model.W_PTAT + 2 * ptat, model.W_CTAT + 2 * ctat), rel=1e-12)
+
+
+def test_bow_of_tc2_alone_by_hand():
+    """With the terms balanced, I(T) = I0 / (1 + tc2 dT^2) and the whole bow is tc2's."""
+    values, _ = balanced()
+    values["r_tc2"] = 4e-7
+    drift = {temperature: (1 / (1 + 4e-7 * (temperature - 27) ** 2) - 1) * 100
+             for temperature in (-40.0, 42.5, 125.0)}
+    expected = drift[42.5] - (drift[-40.0] + drift[125.0]) / 2
+    parts = model.bow_parts(values)
+    assert parts["bow_pct"] == pytest.approx(expected, rel=1e-9)
+    assert parts["bow_tc2_pct"] == pytest.approx(expected, rel=1e-9)
+    for key in ("bow_vbe_pct", "bow_correction_pct", "bow_rest_pct"):
+        assert parts[key] == pytest.approx(0.0, abs=1e-12), key
+
+
+def test_bow_ignores_a_tilt():
+    values, _ = balanced()
+    values |= {"weight_ptat_error_cold_pct": 1.0, "weight_ptat_error_pct": 1.0,
+               "weight_ptat_error_hot_pct": 1.0}
+    assert model.box_drift_pct(values) > 0.01
+    assert model.bow_pct(values) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_schematic_table_shares_of_the_bow():
+    """The table fitted from the schematic's block benches at typical, with
+    the summing weights' errors at zero: the curvature term takes out the
+    bow that tc2 and VBE curvature put in."""
+    values = model.read_table(CASES / "model_parameters.txt")
+    parts = model.bow_parts(values)
+    assert parts["bow_tc2_pct"] > 0.1
+    assert parts["bow_vbe_pct"] > 0.1
+    assert parts["bow_correction_pct"] < -0.5
+    assert abs(parts["bow_pct"]) < 0.05
+    assert model.box_drift_pct(values) < 0.3
+    ptat_gain, ctat_gain = model.noise_gains(values)
+    assert ptat_gain > model.W_PTAT and ctat_gain < model.W_CTAT
+
+
+def test_sum_mirror_without_the_curvature_weight_fails():
+    with pytest.raises(BenchError, match="sum_mirror printed no weight_curv_error_pct"):
+        figure({"weight_ptat_error_pct": 0.0}, "weight_curv_error_pct", "sum_mirror")
 
 
 # TRIM
@@ -396,7 +513,10 @@ def test_yield_lower_bound_all_pass():
 def test_output_density_weights_each_core():
     frequency = np.array([0.1, 1.0, 10.0])
     density = model.output_noise_density(frequency, [9.0] * 3, [8.0] * 3, [0.0] * 3, [0.0] * 3)
-    assert density == pytest.approx([math.hypot(7.0, 9.0)] * 3, rel=1e-12)
+    assert density == pytest.approx([math.hypot(4.0, 10.5)] * 3, rel=1e-12)
+    density = model.output_noise_density(frequency, [1.0] * 3, [1.0] * 3, [0.0] * 3, [0.0] * 3,
+                                         gains=(0.6, 0.8))
+    assert density == pytest.approx([1.0] * 3, rel=1e-12)
     density = model.output_noise_density(frequency, [0.0] * 3, [0.0] * 3, [3.0] * 3, [4.0] * 3)
     assert density == pytest.approx([5.0] * 3, rel=1e-12)
 

@@ -181,6 +181,7 @@ Each is a patch that `signoff run` applies to a copy of the project, and must tu
 | `tests/faults/kick_gate_on_eno.patch` | the CTAT core's kick device in `ip/startup.sp` takes its gate from ENO in place of S, so it stays on while the IP runs | row kick_leakage in `signoff/startup.toml` |
 | `tests/faults/trim_sign_not_reversed.patch` | the sign bit in `ip/trim_decode.sp` is decoded as the other bits are, so its unit goes to IOUT while TRIM6 is high | row steering_level in `signoff/trim_decode.toml` |
 | `tests/faults/pull_down_ungated.patch` | bit 0's pull-down in `ip/trim_decode.sp` has its enable switch on VDD in place of EN, so it stays on in power-down | row pin_current_off in `signoff/trim_decode.toml` |
+| `tests/faults/curvature_copies_swapped.patch` | the curvature core's copies of I_P and I_N in `ip/curvature_core.sp` take each other's gates, so the logarithm follows I_N / I_P and I_C falls with temperature | row curvature_shape in `signoff/curvature_core.toml` |
 
 ## Layout of the repository
 
