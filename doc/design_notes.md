@@ -187,6 +187,27 @@ The fuse register keeps driving the code while the IP is powered down, and the f
 
 The redrawn block is 14,256 um2 (225.8 x 63.1 um), against 12,066 um2.
 
+## Curvature correction
+
+The bow that is left after the two-term sum (peak near 45 C, about 0.6 % down at both ends at typical) comes about equally from rppd's tc2 and from the curvature of VBE. The curvature core adds a third term, I_C = VT ln(A I_P'/I_N')/R_C, from 16 npn13G2 fed by six units of the PTAT mirror and 48 fed by six units of the CTAT mirror (A = 3), over 11 unit segments of rppd, in a self-biased loop like the cores'. I_P/I_N goes as T/VBE, so I_C carries a T ln T term against both parts of the bow. The summing mirror takes it with two 4/16 units, and the PTAT weight falls from 7/9 to 4/9 because I_C is strongly PTAT. The error model splits the bow at typical as +0.27 % from tc2, +0.28 % from VBE curvature and -0.73 % from the curvature term (model bench on the schematic, run while the model was built).
+
+We sized it with hand copies of the drift deck (other blocks extracted, the curvature core and summing mirror from their schematics, low range, 16.5 K steps, not kept), fitting the three weights to each run's unit currents before settling on integer counts:
+
+- A first loop with its NMOS cascodes self-biased on NGC, three-unit copies, A = 4 and R_C of 7 segments ran at 0.6 to 1.6 uA. Its ln A part is a large PTAT current, and I_C through the same diodes flattened the logarithm, so the fit wanted the PTAT weight near zero and still left 0.47 % at the worst corner.
+- Six-unit copies with A = 2 gave 0.11 to 0.37 % over the five corners, but an operating point showed the pair with 15 to 27 mV of VDS. A self-cascode with a W/L ratio of two gives only nVT ln 2. The cascode gates now sit on the PTAT core's NG, which leaves the pair 0.1 V or more.
+- With the NG cascodes, A = 2 left 4.5 mV across R_C at -40 C against a pair offset of 0.6 mV at one sigma, so A is 3.
+- At A = 3, R_C of 13, 12.5 and 12 segments gave 0.59, 0.30 and 0.53 % at the worst corner. One segment moves I_C by 8 % and the drift by about 0.3 %. At 12.5 segments the output fell to 8.70 uA at res_slow_hbt_fast, which the trim's +14.9 % only just reaches.
+- A half-width unit in the CTAT copy (weight 10.5/8) brings the output back to 10.09 uA at typical, and with 11 segments the drift was 0.04 to 0.37 %.
+
+With these sizes and every other block extracted, `signoff sim signoff/kedbiasref.toml drift` gave 0.35 % (high range 0.39 %) at res_fast_hbt_slow and 0.14 % (0.11 %) at res_slow_hbt_fast, against 0.89 % before. On the schematic, 20 fixed-seed mismatch samples at res_slow_hbt_fast gave mean plus 3 sigma of 0.65 % (low range) and 0.58 % (high range), against 1.22 % and 1.11 % before. The supply current rose to 53.6 uA at c = 0 and 55.1 uA at c = -64 (iq bench, typical, schematic), the noise to 1.57 nA rms (typical, schematic), and loop peaking stayed at 0 dB on all six gate nets at slow and fast.
+
+Faults met on the way:
+
+- The IP did not start. From a supply ramp the curvature loop stayed off with NGC under its diodes' VBE, the new sense device on NGC stayed off, and the start-up circuit kicked the cores for ever (144 % error at 30 us, typical). The loop has a zero-current state like the cores, held by leakage. A kick device XMK3 on PGC, gated by S like the cores' kicks, turns the loop's mirror on, so NGC rises only through the loop's own NMOS diode. A kick on NGC itself was tried first and was not kept: the sense then read the kick, S fell, and the loop dropped back to zero with the output at 9.13 uA. With XMK3 the start-up from a supply ramp settled to 0.13 to 0.15 % at fast and at both skew crossings, every block extracted.
+- Open: with every block extracted, the operating point that the start-up decks take after their transient did not converge at typical and slow (gmin and source stepping failed), so startup_supply and startup_zero_state gave no figure there. A hand copy of the deck at typical converged with `option noopiter gminfactor=100` before the operating point, but the same option in the decks run by signoff did not. The start-up benches need another way to read the settled value before the main configuration can run.
+
+The curvature core is drawn (17,257 um2), and the summing mirror and start-up circuit are redrawn. Their own configurations pass with their faults caught. The main configuration, `make drift-mismatch`, `make skews` and the clean-clone CI have not been run on this design.
+
 ## CI time
 
 The whole `.ci/run` took 42 minutes on 8 cores, most of it in the drift bench: 115 runs of about 70 s (each corner at c = 0, -64 and +63, and 50 mismatch samples at typical and at res_slow_hbt_fast). We took the deck as signoff writes it and ran it by hand at typical on one thread in a scratch folder (not kept), with ngspice's `rusage all` and perf.
