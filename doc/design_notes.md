@@ -189,7 +189,7 @@ The redrawn block is 14,256 um2 (225.8 x 63.1 um), against 12,066 um2.
 
 ## Curvature correction
 
-The bow that is left after the two-term sum (peak near 45 C, about 0.6 % down at both ends at typical) comes about equally from rppd's tc2 and from the curvature of VBE. The curvature core adds a third term, I_C = VT ln(A I_P'/I_N')/R_C, from 16 npn13G2 fed by six units of the PTAT mirror and 48 fed by six units of the CTAT mirror (A = 3), over 11 unit segments of rppd, in a self-biased loop like the cores'. I_P/I_N goes as T/VBE, so I_C carries a T ln T term against both parts of the bow. The summing mirror takes it with two 4/16 units, and the PTAT weight falls from 7/9 to 4/9 because I_C is strongly PTAT. The error model splits the bow at typical as +0.27 % from tc2, +0.28 % from VBE curvature and -0.73 % from the curvature term (model bench on the schematic, run while the model was built).
+The bow that is left after the two-term sum (peak near 45 C, about 0.6 % down at both ends at typical) comes about equally from rppd's tc2 and from the curvature of VBE. The curvature core adds a third term, I_C = VT ln(A I_P'/I_N')/R_C, from 16 npn13G2 fed by six units of the PTAT mirror and 48 fed by six units of the CTAT mirror (A = 3), over 11 unit segments of rppd, in a self-biased loop like the cores'. I_P/I_N goes as T/VBE, so I_C carries a T ln T term against both parts of the bow. The summing mirror takes it with two 4/16 units, and the PTAT weight falls from 7/9 to 4/9 because I_C is strongly PTAT. The error model splits the bow at typical as +0.27 % from tc2, +0.28 % from VBE curvature and -0.73 % from the curvature term (the model fitted on the schematic with a stand-in summing-mirror bench while it was built, not kept).
 
 We sized it with hand copies of the drift deck (other blocks extracted, the curvature core and summing mirror from their schematics, low range, 16.5 K steps, not kept), fitting the three weights to each run's unit currents before settling on integer counts:
 
@@ -199,7 +199,7 @@ We sized it with hand copies of the drift deck (other blocks extracted, the curv
 - At A = 3, R_C of 13, 12.5 and 12 segments gave 0.59, 0.30 and 0.53 % at the worst corner. One segment moves I_C by 8 % and the drift by about 0.3 %. At 12.5 segments the output fell to 8.70 uA at res_slow_hbt_fast, which the trim's +14.9 % only just reaches.
 - A half-width unit in the CTAT copy (weight 10.5/8) brings the output back to 10.09 uA at typical, and with 11 segments the drift was 0.04 to 0.37 %.
 
-With these sizes and every other block extracted, `signoff sim signoff/kedbiasref.toml drift` gave 0.35 % (high range 0.39 %) at res_fast_hbt_slow and 0.14 % (0.11 %) at res_slow_hbt_fast, against 0.89 % before. On the schematic, 20 fixed-seed mismatch samples at res_slow_hbt_fast gave mean plus 3 sigma of 0.65 % (low range) and 0.58 % (high range), against 1.22 % and 1.11 % before. The supply current rose to 53.6 uA at c = 0 and 55.1 uA at c = -64 (iq bench, typical, schematic), the noise to 1.57 nA rms (typical, schematic), and loop peaking stayed at 0 dB on all six gate nets at slow and fast.
+With these sizes, the curvature core from its schematic and every other block extracted, `signoff sim signoff/kedbiasref.toml drift` gave 0.35 % (high range 0.39 %) at res_fast_hbt_slow and 0.14 % (0.11 %) at res_slow_hbt_fast, against 0.89 % before. On the schematic, 20 fixed-seed mismatch samples at res_slow_hbt_fast gave mean plus 3 sigma of 0.65 % (low range) and 0.58 % (high range), against 1.22 % and 1.11 % before. The supply current rose to 53.6 uA at c = 0 and 55.1 uA at c = -64 (iq bench, typical, schematic), the noise to 1.57 nA rms (typical, schematic), and loop peaking stayed at 0 dB on all six gate nets at slow and fast.
 
 Faults met on the way:
 
