@@ -204,7 +204,7 @@ With these sizes, the curvature core from its schematic and every other block ex
 Faults met on the way:
 
 - The IP did not start. From a supply ramp the curvature loop stayed off with NGC under its diodes' VBE, the new sense device on NGC stayed off, and the start-up circuit kicked the cores for ever (144 % error at 30 us, typical). The loop has a zero-current state like the cores, held by leakage. A kick device XMK3 on PGC, gated by S like the cores' kicks, turns the loop's mirror on, so NGC rises only through the loop's own NMOS diode. A kick on NGC itself was tried first and was not kept: the sense then read the kick, S fell, and the loop dropped back to zero with the output at 9.13 uA. With XMK3 the start-up from a supply ramp settled to 0.13 to 0.15 % at fast and at both skew crossings, every block extracted.
-- Open: with every block extracted, the operating point that the start-up decks take after their transient did not converge at typical and slow (gmin and source stepping failed), so startup_supply and startup_zero_state gave no figure there. A hand copy of the deck at typical converged with `option noopiter gminfactor=100` before the operating point, but the same option in the decks run by signoff did not. The start-up benches need another way to read the settled value before the main configuration can run.
+- Open: with every block extracted, the operating point that the start-up decks take after their transient did not converge at typical and slow (gmin and source stepping failed), so startup_supply and startup_zero_state gave no figure there. A hand copy of the deck at typical converged with `option noopiter gminfactor=100` before the operating point, but the same option in the decks run by signoff did not. Hand copies of the deck run in signoff's setup then tried, at typical and slow: `option noopiter gminfactor=100` or `gminfactor=10 itl1=300` before the operating point (typical did not converge), a transient operating point with `optran 0 0 0 100n 20u 0` (it settled in the zero-current state), and a `.nodeset` of the running state (S low, FB high, the gate nets near their running levels) with `optran 0 1 1 0 10u 0` before the operating point. The last converged at typical (0.156 %) and, in the deck run by `signoff sim`, at fast and both skew crossings, but not at slow with either of two sets of levels. The start-up benches need another way to read the settled value, for example a longer transient, before the main configuration can run.
 
 The curvature core is drawn (17,257 um2), and the summing mirror and start-up circuit are redrawn. Their own configurations pass with their faults caught. The main configuration, `make drift-mismatch`, `make skews` and the clean-clone CI have not been run on this design.
 
