@@ -18,7 +18,7 @@ Rrange RANGE 0 1k
 * START-UP, CORES AND CURVATURE LOOP
 * PG, PGA and PGC reach the start-up circuit through 0 V sources, which read
 * its current into the loops' gate nets.
-Xdut VDD 0 EN PGK PGAK PGCK NG NGA NGC NS PGO FB startup
+Xdut VDD 0 EN PGK PGAK PGCK NG NGA NS PGO FB startup
 Vpg PG PGK 0
 Vpga PGA PGAK 0
 Vpgc PGC PGCK 0

@@ -38,6 +38,14 @@ XMP2 A2 PGC VDD VDD sg13_hv_pmos w=4u l=16u
 XMP1C PGC PC A1 VDD sg13_hv_pmos w=20u l=1u ng=2
 XMP2C NGC PC A2 VDD sg13_hv_pmos w=20u l=1u ng=2
 
+* TRICKLE
+* The loop also rests with no current, NGC at or under its diodes' VBE, even
+* while the cores run. About 15 nA from the PTAT core's gate into NGC lifts
+* the pair out of that state whenever the cores run, so the loop has no
+* second state. It adds a few mV to the VBE difference at -40 C, less when
+* hot, which R_C takes into account.
+XMT NGC PG VDD VDD sg13_hv_pmos w=0.5u l=40u
+
 * NMOS PAIR AND ITS CASCODES
 * The pair is the cores' pair in weak inversion, 160 um2 for offset. An
 * offset adds a nearly constant current, which moves the absolute value and

@@ -12,7 +12,7 @@ Xptat VDD VSS PG PC NG ptat_core
 Xctat VDD VSS PGA PCA NGA ctat_core
 Xcurv VDD VSS PG PC NG PGA PCA PGC NGC curvature_core
 Xsum VDD VSS PG PC PGA PCA PGC RANGE PGO ICB NS sum_mirror
-Xstart VDD VSS EN PG PGA PGC NG NGA NGC NS PGO FB startup
+Xstart VDD VSS EN PG PGA PGC NG NGA NS PGO FB startup
 Xout VDD VSS PGO FB ICB IOUT GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 output_stage
 Xtrim VDD VSS EN ICB TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GO6 GO5 GO4 GO3 GO2 GO1 GO0 GS6 GS5 GS4 GS3 GS2 GS1 GS0 trim_decode
 

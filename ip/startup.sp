@@ -1,6 +1,6 @@
 * Enable buffer, power-down switches and start-up
 
-.subckt startup VDD VSS EN PG PGA PGC NG NGA NGC NS PGO FB
+.subckt startup VDD VSS EN PG PGA PGC NG NGA NS PGO FB
 
 * ENABLE BUFFER
 XMI1N ENB EN VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -21,9 +21,8 @@ XMDNS NS ENB VSS VSS sg13_hv_nmos w=1u l=4u
 XMDS S ENB VSS VSS sg13_hv_nmos w=1u l=1u                ; holds S low in power-down, so the kick devices never fight the pull-ups
 
 * START-UP
-* The weak pull-up gives about 0.35 uA. All three sense devices must conduct,
-* that is both cores and the curvature loop must run, before S falls and the
-* kick devices let go.
+* The weak pull-up gives about 0.35 uA. Both sense devices must conduct, that
+* is both cores must run, before S falls and the kick devices let go.
 * XMSP is 0.5/120 um drawn as five 0.5/24 um in series. The stack carries
 * 1.4 to 2.4 % more than the single device at the ss, tt and ff corners, and
 * leaks within 2 % of it at 125 C.
@@ -32,16 +31,11 @@ XMSP_1 SP_2 ENB SP_1 VDD sg13_hv_pmos w=0.5u l=24u
 XMSP_2 SP_3 ENB SP_2 VDD sg13_hv_pmos w=0.5u l=24u
 XMSP_3 SP_4 ENB SP_3 VDD sg13_hv_pmos w=0.5u l=24u
 XMSP_4 S ENB SP_4 VDD sg13_hv_pmos w=0.5u l=24u
-XMSN1 S NG SM VSS sg13_hv_nmos w=2u l=1u                ; sinks many times the pull-up once all three gates are up
-XMSN2 SM NGA SM2 VSS sg13_hv_nmos w=2u l=1u
-XMSN3 SM2 NGC VSS VSS sg13_hv_nmos w=2u l=1u             ; NGC sits near NG, 1.0 to 1.5 V, once the curvature loop runs
+XMSN1 S NG SM VSS sg13_hv_nmos w=2u l=1u                ; sinks many times the pull-up once both gates are up
+XMSN2 SM NGA VSS VSS sg13_hv_nmos w=2u l=1u
 XMK1 PG S VSS VSS sg13_hv_nmos w=1u l=10u                ; long, to leak little into PG at 125 C
 XMK2 PGA S VSS VSS sg13_hv_nmos w=1u l=10u
-XMK3 PGC S VSS VSS sg13_hv_nmos w=1u l=10u
-* The curvature loop also rests with no current, with NGC at or under its
-* diodes' VBE, and nothing but leakage to lift it. XMK3 turns its mirror on,
-* so NGC rises only by the loop's own NMOS diode and the sense on NGC reads a
-* running loop, not the kick.
+XMK3 PGC S VSS VSS sg13_hv_nmos w=1u l=10u               ; starts the curvature loop with the cores
 
 * FILTER BYPASS GATE
 * FB holds the bypass of R_F closed in power-down and while the kick devices

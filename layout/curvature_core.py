@@ -96,7 +96,7 @@ def curvature_core():
     unit = devices["MP1"]
     output = [dummy("pmosHV", unit["w"], unit["l"], "VDD"), transistor(unit), transistor(devices["MP2"]),
               dummy("pmosHV", unit["w"], unit["l"], "VDD"),
-              transistor(devices["MP1C"]), transistor(devices["MP2C"])]
+              transistor(devices["MP1C"]), transistor(devices["MP2C"]), transistor(devices["MT"])]
     pmos_rows(block, rows, mirror + [output], spines)
 
     draw_spines(block, spines, pins)

@@ -40,7 +40,7 @@ def startup():
 
     # enable buffer, pull-downs, sense stack, kick devices and bypass gate in one row
     nmos = [transistor(devices[name]) for name in
-            ("MI1N", "MI2N", "MDNG", "MDNGA", "MDNS", "MDS", "MSN3", "MSN2", "MSN1", "MK1", "MK2", "MK3", "MFN1",
+            ("MI1N", "MI2N", "MDNG", "MDNGA", "MDNS", "MDS", "MSN2", "MSN1", "MK1", "MK2", "MK3", "MFN1",
              "MFN2")]
 
     # The weak pull-up is a series stack of long segments. One segment sits
