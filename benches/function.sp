@@ -27,6 +27,10 @@ Vlift LIFT 0 0
 * with R_F C_F of 20 to 25 us and a transient must run 240 us to come within
 * 0.02 % of them.
 .control
+* The three self-biased loops and the start-up circuit give the operating
+* point more than one state to fall into. Gmin stepping in fine steps finds
+* the running state at every corner, where coarse steps did not.
+option noopiter gminfactor=3 itl2=40
 save i(vout) vdd iout
 tran 20n 39u
 meas tran low avg i(vout) from=34u to=39u

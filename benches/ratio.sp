@@ -15,10 +15,9 @@ Xload LD 0 bench_load
 
 * RANGE is raised to the supply after the first operating point, so both
 * ranges are read on the same mismatch draw. Each operating point goes
-* straight to gmin stepping in coarse steps of few iterations, which takes
-* about half the Newton iterations of the default settings.
+* straight to gmin stepping in fine steps, as in the drift deck.
 .control
-option noopiter gminfactor=100 itl2=15
+option noopiter gminfactor=3 itl2=40
 op
 let low = i(vout)
 let supply = v(vdd)

@@ -24,6 +24,10 @@ Xload LD 0 bench_load
 .ic v(xdut.ng)=0 v(xdut.nga)=0 v(xdut.ns)=0 v(xdut.xstart.s)=0
 
 .control
+* The three self-biased loops and the start-up circuit give the operating
+* point more than one state to fall into. Gmin stepping in fine steps finds
+* the running state at every corner, where coarse steps did not.
+option noopiter gminfactor=3 itl2=40
 save i(vout)
 tran 20n 21u
 meas tran early find i(vout) at=20u

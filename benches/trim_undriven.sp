@@ -20,6 +20,10 @@ Voutdriven IOUTDRIVEN LDDRIVEN 0
 Xloaddriven LDDRIVEN 0 bench_load
 
 .control
+* The three self-biased loops and the start-up circuit give the operating
+* point more than one state to fall into. Gmin stepping in fine steps finds
+* the running state at every corner, where coarse steps did not.
+option noopiter gminfactor=3 itl2=40
 set wr_vecnames
 set wr_singlescale
 save i(voutopen) i(voutdriven) v(vdd)
