@@ -30,7 +30,7 @@ Vlift LIFT 0 0
 * The three self-biased loops and the start-up circuit give the operating
 * point more than one state to fall into. Gmin stepping in fine steps finds
 * the running state at every corner, where coarse steps did not.
-option noopiter gminfactor=3 itl2=40
+option gminfactor=3 itl2=40
 save i(vout) vdd iout
 tran 20n 39u
 meas tran low avg i(vout) from=34u to=39u

@@ -29,7 +29,7 @@ Ingc 0 xdut.ngc dc 0 ac 0
 * The three self-biased loops and the start-up circuit give the operating
 * point more than one state to fall into. Gmin stepping in fine steps finds
 * the running state at every corner, where coarse steps did not.
-option noopiter gminfactor=3 itl2=40
+option gminfactor=3 itl2=40
 let peaking_db = 0
 
 alter @ipg[acmag] = 1

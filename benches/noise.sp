@@ -21,7 +21,7 @@ Rsense SENSE 0 1G
 * The three self-biased loops and the start-up circuit give the operating
 * point more than one state to fall into. Gmin stepping in fine steps finds
 * the running state at every corner, where coarse steps did not.
-option noopiter gminfactor=3 itl2=40
+option gminfactor=3 itl2=40
 set wr_vecnames
 set wr_singlescale
 noise v(sense) vdd dec 20 0.1 10Meg

@@ -27,7 +27,7 @@ Xload LD 0 bench_load
 * The three self-biased loops and the start-up circuit give the operating
 * point more than one state to fall into. Gmin stepping in fine steps finds
 * the running state at every corner, where coarse steps did not.
-option noopiter gminfactor=3 itl2=40
+option gminfactor=3 itl2=40
 save i(vdd) i(v.xcode.v6) i(v.xcode.v5) i(v.xcode.v4) i(v.xcode.v3) i(v.xcode.v2) i(v.xcode.v1) i(v.xcode.v0)
 tran 100n 500u 0 5u
 

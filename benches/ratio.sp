@@ -14,10 +14,10 @@ Vout IOUT LD 0
 Xload LD 0 bench_load
 
 * RANGE is raised to the supply after the first operating point, so both
-* ranges are read on the same mismatch draw. Each operating point goes
-* straight to gmin stepping in fine steps, as in the drift deck.
+* ranges are read on the same mismatch draw. Each operating point steps
+* gmin finely, as in the drift deck.
 .control
-option noopiter gminfactor=3 itl2=40
+option gminfactor=3 itl2=40
 op
 let low = i(vout)
 let supply = v(vdd)

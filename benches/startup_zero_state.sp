@@ -27,7 +27,7 @@ Xload LD 0 bench_load
 * The three self-biased loops and the start-up circuit give the operating
 * point more than one state to fall into. Gmin stepping in fine steps finds
 * the running state at every corner, where coarse steps did not.
-option noopiter gminfactor=3 itl2=40
+option gminfactor=3 itl2=40
 save i(vout)
 tran 20n 21u
 meas tran early find i(vout) at=20u

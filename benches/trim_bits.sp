@@ -33,7 +33,7 @@ Xload LD 0 bench_load
 * c = 0, and the sign bit's the output at c = 0 less that at c = -64, each in
 * steps against its nominal 2^k.
 .control
-option noopiter gminfactor=3 itl2=40
+option gminfactor=3 itl2=40
 let supply = vector(2)                 ; a scalar could not be written from the op plot
 let codes = vector(9)
 let codes[0] = 0

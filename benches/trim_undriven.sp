@@ -23,7 +23,7 @@ Xloaddriven LDDRIVEN 0 bench_load
 * The three self-biased loops and the start-up circuit give the operating
 * point more than one state to fall into. Gmin stepping in fine steps finds
 * the running state at every corner, where coarse steps did not.
-option noopiter gminfactor=3 itl2=40
+option gminfactor=3 itl2=40
 set wr_vecnames
 set wr_singlescale
 save i(voutopen) i(voutdriven) v(vdd)

@@ -49,7 +49,7 @@ Rsense SENSE 0 1G
 * run on one mismatch draw, each at -40, 27 and 125 C. The pins start at
 * c = 0, and each code is set on B6 to B0 in the control block.
 .control
-option noopiter gminfactor=3 itl2=40
+option gminfactor=3 itl2=40
 * NOISE OF EACH DEVICE, C = 0
 noise v(sense) vdd dec 10 0.1 100 1
 setplot noise1

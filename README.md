@@ -2,33 +2,33 @@
 
 kedbiasref is a bias-current IP for a power-management chip on IHP SG13G2. It sources 10 uA or 40 uA, selected by one pin, and holds within 1.5 % of its 27 C value from -40 to 125 C without trim. A seven-bit trim code from the chip's fuses then sets the absolute value to within 0.3 % of 10 uA, in steps of 0.236 %, without moving the drift. It is quiet enough to bias the chip's LDO error amplifiers and oscillator directly.
 
-The output is the weighted sum of a PTAT current and a CTAT current, both made across rppd resistors, with no bandgap voltage and no buffer amplifier in the path:
+The output is the weighted sum of a PTAT current, a CTAT current and a small curvature current, all made across rppd resistors, with no bandgap voltage and no buffer amplifier in the path:
 
-    I_REF = (Z20/Z1) ln(8) VT/R1 + (Z22/Z1a) VBE/R1a
+    I_REF = (Z20/Z1) ln(8) VT/R1 + (Z22/Z1a) VBE/R1a + (Z24/Z1c) VT ln(A I_P'/I_N')/R_C
 
-The weights (7/9 and 9/8) balance the two slopes with the rppd temperature coefficient included, leaning a little to PTAT so that the tilt of the resistor and HBT skews is centred. R1 and R1a are series counts of one rppd segment, so the sheet-resistance corner moves only the absolute value. The trim code corrects that value at the output mirror, after the sum, so both terms scale alike and the drift and the ratio between ranges stay as they are.
+The third term comes from two groups of npn13G2 fed by copies of the PTAT and CTAT currents. Their ratio goes as T/VBE, so the term carries the T ln T shape that cancels the bow of VBE and of rppd's tc2. The weights (4/9, 10.5/8 and 2) balance the slopes with the rppd temperature coefficient included. R1, R1a and R_C are series counts of one rppd segment, so the sheet-resistance corner moves only the absolute value. The trim code corrects that value at the output mirror, after the sum, so every term scales alike and the drift and the ratio between ranges stay as they are.
 
 ## Block diagram
 
 ```
                  VDD
-      +-----------+------------+--------------------+
-      |           |            |                    |
- +----------+ +----------+ +------------+    +--------------+
- | ptat_core| | ctat_core| | sum_mirror |    | output_stage |
- | 1:8 HBT  | | VBE/R1a  | | 7/9 PTAT + |PGO | MPO1 diode,  |
- | dVBE/R1  | |          | | 9/8 CTAT,  |--->| R_F C_F gate |---> IOUT
- +----------+ +----------+ | x1/x4 bank | ICB| filter, MPO2 |
-   PG PC NG    PGA PCA NGA | (RANGE)    |--->| and 7 steered|
-      |           |        +------------+    | trim units   |
-      |           |           ^    NS        +--------------+
-      |           |           |    |            ^ PGO   ^ GO, GS
-      +-----+-----+-----------+----+------------+       |
-            |                                    +-------------+
-      +-----------+                              | trim_decode |<--- TRIM6..TRIM0
-      |  startup  |<--- EN                       | pull-downs, |
-      +-----------+                              | selectors   |
-  (power-down switches, kick until both cores run) +-------------+
+      +-----------+------------+------------+--------------------+
+      |           |            |            |                    |
+ +----------+ +----------+ +----------+ +------------+    +--------------+
+ | ptat_core| | ctat_core| | curvature| | sum_mirror |    | output_stage |
+ | 1:8 HBT  | | VBE/R1a  | | _core    | | 4/9 PTAT + |PGO | MPO1 diode,  |
+ | dVBE/R1  | |          | | VT ln(A  | | 10.5/8 CTAT|--->| R_F C_F gate |---> IOUT
+ +----------+ +----------+ | IP'/IN') | | + 2 curv., | ICB| filter, MPO2 |
+   PG PC NG    PGA PCA NGA | /R_C     | | x1/x4 bank |--->| and 7 steered|
+      |           |        +----------+ | (RANGE)    |    | trim units   |
+      |           |          PGC  NGC   +------------+    +--------------+
+      |           |           |            ^    NS           ^ PGO   ^ GO, GS
+      +-----+-----+-----------+------------+----+------------+       |
+            |                                          +-------------+
+      +-----------+                                    | trim_decode |<--- TRIM6..TRIM0
+      |  startup  |<--- EN                             | pull-downs, |
+      +-----------+                                    | selectors   |
+  (power-down switches, kick until both cores run)     +-------------+
 ```
 
 | Pin | Function |
@@ -40,9 +40,9 @@ The weights (7/9 and 9/8) balance the two slopes with the rppd temperature coeff
 | TRIM6 to TRIM0 | trim code c, two's complement from -64 to +63; each pin has a weak pull-down while EN is high, so an open bus is c = 0, the untrimmed design, and with EN low a pin draws only leakage whatever it is driven to |
 | IOUT | sources the current into a grounded load, compliance VSS to VDD - 1.0 V |
 
-Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/kedbiasref.sp` wires the six of them with estimated wire loads between blocks. The devices are sg13_hv MOS, npn13G2, rppd and cap_cmim from the kit. The datasheet is `doc/datasheet.md`.
+Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/kedbiasref.sp` wires the seven of them with estimated wire loads between blocks. The devices are sg13_hv MOS, npn13G2, rppd and cap_cmim from the kit. The datasheet is `doc/datasheet.md`.
 
-Every block is drawn from the kit's PCells by its own script in `layout/` (`make layout`, GDS in `build/layout/`), and every row of the IP simulates the C-only extraction of all six (`make extracted`). Only the wiring between blocks in `ip/kedbiasref.sp` is still an estimate.
+Every block is drawn from the kit's PCells by its own script in `layout/` (`make layout`, GDS in `build/layout/`), and every row of the IP simulates the C-only extraction of all seven (`make extracted`). Only the wiring between blocks in `ip/kedbiasref.sp` is still an estimate.
 
 | Block | Drawn | Area |
 |---|---|---|
