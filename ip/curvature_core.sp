@@ -46,21 +46,23 @@ XMP2C NGC PC A2 VDD sg13_hv_pmos w=20u l=1u ng=2
 * hot, which R_C takes into account.
 XMT NGC PG VDD VDD sg13_hv_pmos w=0.5u l=40u
 
-* NMOS PAIR AND ITS CASCODES
+* NMOS PAIR AND ITS CASCODE
 * The pair is the cores' pair in weak inversion, 160 um2 for offset. An
 * offset adds a nearly constant current, which moves the absolute value and
 * hardly the drift. At under a micro-ampere a resistor cascode bias would
-* need several hundred kOhm, so the cascode gates sit on the PTAT core's NG:
-* the core's pair runs at 5 uA, and the pair here keeps 0.1 V or more of VDS.
+* need several hundred kOhm, so MN3's cascode gate sits on the PTAT core's
+* NG, which holds MN3 at 0.2 V or more of VDS. MN4 is a plain diode: with a
+* cascode on NG as well, NGC floated whenever NG was low, and the operating
+* point of the whole IP failed at -40 C. The 0.3 V more of VDS that MN4 has
+* moves I_C by a nearly constant amount.
 XMN3 B3 NGC S3 VSS sg13_hv_nmos w=40u l=4u ng=4
-XMN4 B4 NGC ED VSS sg13_hv_nmos w=40u l=4u ng=4
+XMN4 NGC NGC ED VSS sg13_hv_nmos w=40u l=4u ng=4
 XMN3C PGC NG B3 VSS sg13_hv_nmos w=20u l=1u ng=2
-XMN4C NGC NG B4 VSS sg13_hv_nmos w=20u l=1u ng=2
 
 * R_C
-* 11 unit segments, the segment of R1 and R1a. The count sets the third
-* weight against the bow: 12 leaves the curve bowed at the slow-resistor
-* corner and 10 bends it the other way.
+* Ten unit segments, the segment of R1 and R1a. The count sets the third
+* weight against the bow, about 0.3 % of drift a segment at the skew
+* crossings: eleven left 0.79 % at res_slow_hbt_fast.
 XRC_0 S3 RC_1 VSS rppd w=1u l=20u b=0
 XRC_1 RC_1 RC_2 VSS rppd w=1u l=20u b=0
 XRC_2 RC_2 RC_3 VSS rppd w=1u l=20u b=0
@@ -70,8 +72,7 @@ XRC_5 RC_5 RC_6 VSS rppd w=1u l=20u b=0
 XRC_6 RC_6 RC_7 VSS rppd w=1u l=20u b=0
 XRC_7 RC_7 RC_8 VSS rppd w=1u l=20u b=0
 XRC_8 RC_8 RC_9 VSS rppd w=1u l=20u b=0
-XRC_9 RC_9 RC_10 VSS rppd w=1u l=20u b=0
-XRC_10 RC_10 ER VSS rppd w=1u l=20u b=0
+XRC_9 RC_9 ER VSS rppd w=1u l=20u b=0
 
 * DIODES
 * QD carries I_P' on 16 devices and QR carries I_N' on 48, A = 3, so that the

@@ -66,7 +66,7 @@ def curvature_core():
     devices = parts(netlist)
     block = Block("curvature_core")
     pins = ports(netlist, "curvature_core")
-    spines = pins + ["ED", "ER", "S3", "B3", "B4", "AP", "AN", "A1", "A2"]
+    spines = pins + ["ED", "ER", "S3", "B3", "AP", "AN", "A1", "A2"]
 
     # QD spread evenly among QR about one centre, so a gradient of Is shifts both VBE alike and leaves ln(A)
     pattern = centroid_pattern(count(netlist, r"^XQD_\d+\s"), count(netlist, r"^XQR_\d+\s"), COLUMNS)
@@ -82,8 +82,8 @@ def curvature_core():
     resistors.append(resistor(SEGMENT, "VSS", "VSS"))
 
     # MN3 and MN4 as the cores' ABBA pair row, so a gradient adds no offset to the VBE difference
-    pair = pair_row(devices["MN3"]["nets"][1], ("S3", "B3"), ("ED", "B4"))
-    cascodes = [transistor(devices["MN3C"]), transistor(devices["MN4C"])]
+    pair = pair_row(devices["MN3"]["nets"][1], ("S3", "B3"), ("ED", "NGC"))
+    cascodes = [transistor(devices["MN3C"])]
     stack(block, rows, resistors + pair + cascodes, tap=("ptap1", "VSS"), spines=spines, straps=chain[1:-1])
     ring(block, -2.5, rows[0]["low"], max(r["x_end"] for r in rows) + 2.5, rows[-1]["high"] + 1.5, spines)
 
