@@ -38,6 +38,12 @@ XMP2 A2 PGC VDD VDD sg13_hv_pmos w=4u l=16u
 XMP1C PGC PC A1 VDD sg13_hv_pmos w=20u l=1u ng=2
 XMP2C NGC PC A2 VDD sg13_hv_pmos w=20u l=1u ng=2
 
+* PGC must follow VDD. Its wiring to the summing mirror and its share of the
+* substrate draw a displacement current through MP1 when the supply moves,
+* and the summing copy passes that on. With 2 pF to VDD the ripple at 100 kHz
+* is back where it was without the third term.
+XCPGC PGC VDD cap_cmim w=37u l=37u
+
 * TRICKLE
 * The loop also rests with no current, NGC at or under its diodes' VBE, even
 * while the cores run. About 15 nA from the PTAT core's gate into NGC lifts

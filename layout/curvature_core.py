@@ -7,6 +7,7 @@ from common import (  # noqa: E402  the shared module beside this script
     METAL2, METAL3, VIA2, Block, count, draw_spines, dummy, mirror_rows, parts, pmos_rows, ports,
     read, resistor, ring, stack, to_spine, transistor)
 from ptat_core import NPN_PITCH_X, NPN_PITCH_Y, SEGMENT, diode, pair_row  # noqa: E402  the cores' parts
+from startup import mim  # noqa: E402  a MIM plate with its two tracks
 
 # Metal3 collector line of each net, right of the device centre
 COLLECTOR_LINE = {"ED": 1.7, "ER": 2.5}
@@ -98,6 +99,7 @@ def curvature_core():
               dummy("pmosHV", unit["w"], unit["l"], "VDD"),
               transistor(devices["MP1C"]), transistor(devices["MP2C"]), transistor(devices["MT"])]
     pmos_rows(block, rows, mirror + [output], spines)
+    mim(block, devices["CPGC"], spines, block.cell.dbbox().top + 1.5)
 
     draw_spines(block, spines, pins)
     block.write()
