@@ -14,7 +14,9 @@ segments of R1 and R1a, and cases TR0 to TR5 moved the code to the output
 mirror. Cases RP1 and OS1 come from the design notes, from runs made while
 the output stage was drawn, and had no separate reviewer. A later review of
 the built trim decoder, by a reviewer with no part in it, added cases CM1
-and CM6.
+and CM6, and the same review read the plan's curvature correction and added
+cases CM2 to CM4. Case CC1 comes from the design notes, from runs made while
+the curvature core was built.
 
 The last column names the bench or run that covers each case. Rows are judged
 by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
@@ -253,6 +255,56 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
        counting VDD and the trim pins' drivers, both temperature ends,
        every corner); row pin_current_off of ``signoff/trim_decode.toml``
        and its planted fault pull_down_ungated
+   * - CM2
+     - A copy of I_N added to the 8x side of the PTAT pair, offered as a
+       route to a T ln T term, makes none. I_P R1 = VT ln 8 - VT ln(1 + j
+       I_N/I_P) only takes a fixed share of the CTAT current off the PTAT
+       term, and its second-order part bends the curve the wrong way.
+     - serious
+     - Not built. The T ln T term comes from the curvature core, outside
+       both core loops: VT ln(A I_P'/I_N')/R_C from two npn13G2 groups fed
+       by separate six-unit copies of I_P and I_N, added with weight 2. The
+       error model splits the bow at typical into +0.27 % from rppd's tc2,
+       +0.29 % from VBE curvature and -0.68 % from the third term.
+     - rows drift and drift_stretch at every corner (@DRIFTS@); the
+       model bench's split of the bow at typical; row curvature_shape of
+       ``signoff/curvature_core.toml`` and its planted fault
+       curvature_copies_swapped
+   * - CM3
+     - Pushed to p = 1.5, the same injection leaves the PTAT loop with no
+       operating point at the slow corner and -40 C, and at p near 1 it
+       turns the pair's offset and the Is draw into a tilt of about 2.1 %
+       at 3 sigma.
+     - serious
+     - No current ratio that depends on I_P is shifted inside the delta-VBE
+       loop. The PTAT core is unchanged, and the curvature core only copies
+       its current.
+     - rows startup_zero_state at every corner (@ZS@) and drift_mismatch
+       and drift_high_mismatch at typical and res_slow_hbt_fast (@DMS@)
+   * - CM4
+     - Feeding the CTAT HBT with k I_P at k = 4 adds 21 uA, 65.9 uA at
+       c = 0 against 60 uA, and no k that the supply allows reaches the
+       0.5 % budget.
+     - serious
+     - Not taken. The curvature core adds about 8.6 uA: two six-unit
+       copies, the loop and the summing copy.
+     - rows supply_current and supply_current_trim at typical (@IQ@);
+       rows drift_stretch at every corner
+   * - CC1
+     - The curvature loop has a zero-current state that the cores' running
+       does not leave. From a supply ramp it stayed there and the start-up
+       circuit, with a sense on NGC in its release stack, kicked the cores
+       for ever (144 % error at 30 us, typical). With every block extracted
+       the sense and a cascode gate on NG also left the operating points at
+       -40 C unsolved in most decks.
+     - serious
+     - XMK3 kicks PGC with the cores and a 15 nA trickle from PG into NGC
+       leaves the loop no zero state, so the release stack senses the cores
+       only. MN4 is a plain diode, so NGC never floats. Every deck of the
+       whole IP steps gmin finely after a Newton try.
+     - rows startup_supply, startup_enable and startup_zero_state at every
+       corner; every row of ``signoff/kedbiasref.toml`` with no failed
+       operating point
    * - CM6
      - The always-on 0.5/160 um pull-down drew about 1.2 uA from a pin held
        high at 3.6 V (1.76 uA at ff, -40 C), over the 1 uA a pin budgeted.

@@ -16,7 +16,7 @@ W_CURV = 2.0          # summing copy over the curvature loop's unit
 WEIGHTS = (W_PTAT, W_CTAT, W_CURV)
 R1_SEGMENTS = 2
 R1A_SEGMENTS = 25
-R_C_SEGMENTS = 11
+R_C_SEGMENTS = 10
 CURV_SHARE_PTAT = 6.0 / 9.0   # I_P' / I_P, the copy that feeds QD
 CURV_SHARE_CTAT = 6.0 / 8.0   # I_N' / I_N, the copy that feeds QR
 

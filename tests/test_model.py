@@ -170,7 +170,7 @@ def test_curvature_current_solves_its_equation():
     ctat = model.ctat_current(values, temperature)
     ratio = (ptat + current / (6 / 9)) / (ctat + current / (6 / 8))
     voltage = 1.2 * BOLTZMANN_OVER_Q * (temperature + 273.15) * np.log(2.0 * ratio) + 4.8e-3
-    assert current * 11 * R_SEGMENT == pytest.approx(voltage, rel=1e-12)
+    assert current * model.R_C_SEGMENTS * R_SEGMENT == pytest.approx(voltage, rel=1e-12)
     assert np.all(np.diff(current) > 0)
 
 

@@ -177,7 +177,7 @@ Each is a patch that `signoff run` applies to a copy of the project, and must tu
 | `tests/faults/start_hold_missing.patch` | the device that holds the start-up node S at VSS in power-down is left out of `ip/startup.sp` | row powerdown_current in `signoff/kedbiasref.toml` |
 | `tests/faults/array_strap_short.patch` | the unit position's collector strap in `layout/ptat_core.py` runs on into the array position above it | LVS in `signoff/ptat_core.toml` |
 | `tests/faults/trim_bits_crossed.patch` | code bits 4 and 5 are wired to each other's steering pairs in `ip/kedbiasref.sp` | row trim_bit_weight in `signoff/kedbiasref.toml` |
-| `tests/faults/ctat_copy_unit_missing.patch` | the CTAT summing copy in `ip/sum_mirror.sp` has eight units in place of nine, which moves the model's CTAT weight from 9/8 to 1; the layout script counts the units from the schematic, so the drawn block matches it | row weight_balance in `signoff/sum_mirror.toml` |
+| `tests/faults/ctat_copy_unit_missing.patch` | the CTAT summing copy in `ip/sum_mirror.sp` has nine units and the half unit in place of ten, which moves its weight from 10.5/8 to 9.5/8; the layout script counts the units from the schematic, so the drawn block matches it | row weight_balance in `signoff/sum_mirror.toml` |
 | `tests/faults/kick_gate_on_eno.patch` | the CTAT core's kick device in `ip/startup.sp` takes its gate from ENO in place of S, so it stays on while the IP runs | row kick_leakage in `signoff/startup.toml` |
 | `tests/faults/trim_sign_not_reversed.patch` | the sign bit in `ip/trim_decode.sp` is decoded as the other bits are, so its unit goes to IOUT while TRIM6 is high | row steering_level in `signoff/trim_decode.toml` |
 | `tests/faults/pull_down_ungated.patch` | bit 0's pull-down in `ip/trim_decode.sp` has its enable switch on VDD in place of EN, so it stays on in power-down | row pin_current_off in `signoff/trim_decode.toml` |
@@ -187,7 +187,7 @@ Each is a patch that `signoff run` applies to a copy of the project, and must tu
 
 | Folder | Content |
 |---|---|
-| `ip/` | the six blocks and the top level |
+| `ip/` | the seven blocks and the top level |
 | `layout/` | one KLayout script a drawn block, `common.py` with what they share, and `png.py` for their pictures |
 | `benches/` | one ngspice deck for each bench, the block benches, the output load, the trim code driver, and in `benches/model/` the model's own decks (an rppd segment, the output stage with the trim decoder) |
 | `kedbiasref/` | `measure.py` (box drift, line regulation, integrated noise), `model.py` (the error model), `model_bench.py` (the model's command bench), `plots.py`, `table.py` (the datasheet's table from a run), and `corners.py` (the configurations of `make crossings` and `make skews`) |

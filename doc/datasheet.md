@@ -1,12 +1,12 @@
 # kedbiasref datasheet
 
-kedbiasref sources 10 uA or 40 uA from a 3.0 to 3.6 V supply on IHP SG13G2, within 1.5 % of its 27 C value from -40 to 125 C without trim, and within 0.3 % of 10 uA at 27 C once a seven-bit trim code is applied. We make a PTAT current, ln(8) VT/R1, in a 1:8 npn13G2 loop and a CTAT current, VBE/R1a, in a second loop, and add them in a cascoded summing mirror with weights 7/9 and 9/8:
+kedbiasref sources 10 uA or 40 uA from a 3.0 to 3.6 V supply on IHP SG13G2, within 1.5 % of its 27 C value from -40 to 125 C without trim, and within 0.3 % of 10 uA at 27 C once a seven-bit trim code is applied. We make a PTAT current, ln(8) VT/R1, in a 1:8 npn13G2 loop, a CTAT current, VBE/R1a, in a second loop, and a curvature current, VT ln(A I_P'/I_N')/R_C, in a third loop from copies of the first two, and add them in a cascoded summing mirror with weights 4/9, 10.5/8 and 2:
 
-    I_OUT = 7/9 ln(8) VT/R1(T) + 9/8 VBE(T)/R1a(T)
+    I_OUT = 4/9 ln(8) VT/R1(T) + 10.5/8 VBE(T)/R1a(T) + 2 VT ln(3 I_P'(T)/I_N'(T))/R_C(T)
 
-R1 and R1a are series counts of one rppd segment, so the weights balance the two slopes with the rppd coefficient included, and the sheet corner moves only the absolute value. A bank of four equal NMOS units gives the 1:4 range step by mirror ratio alone, and a cascoded PMOS mirror with an RC-filtered gate drives the output. There is no bandgap voltage, amplifier or logic block in the path.
+I_P/I_N goes as T/VBE, so the third term carries a T ln T shape that cancels the bow of VBE and of rppd's tc2. R1, R1a and R_C are series counts of one rppd segment, so the weights balance the slopes with the rppd coefficient included, and the sheet corner moves only the absolute value. A bank of four equal NMOS units gives the 1:4 range step by mirror ratio alone, and a cascoded PMOS mirror with an RC-filtered gate drives the output. There is no bandgap voltage, amplifier or logic block in the path.
 
-Every figure below is simulated in ngspice with the kit's models. All six blocks are simulated from their C-only layout extraction, and only the wiring between blocks is an estimate. Each figure names the run that made it and whether it comes from the transistors or the error model.
+Every figure below is simulated in ngspice with the kit's models. All seven blocks are simulated from their C-only layout extraction, and only the wiring between blocks is an estimate. Each figure names the run that made it and whether it comes from the transistors or the error model.
 
 ## Pins
 
@@ -21,7 +21,7 @@ Every figure below is simulated in ngspice with the kit's models. All six blocks
 
 ## Operation
 
-With EN high, the start-up circuit pulls the PMOS gates of both cores down until both NMOS gate nets are up, then lets go. It has no role afterwards, and its pull-up node is held at VSS whenever EN is low. With EN low, the core and output gates are pulled to their rails, and only junction and subthreshold leakage flows.
+With EN high, the start-up circuit pulls the PMOS gates of both cores and of the curvature loop down until both cores' NMOS gate nets are up, then lets go. A trickle of about 15 nA from the PTAT core's gate keeps the curvature loop from resting at zero current while the cores run. It has no role afterwards, and its pull-up node is held at VSS whenever EN is low. With EN low, the core and output gates are pulled to their rails, and only junction and subthreshold leakage flows.
 
 RANGE switches the cascode gates of bank units 1 to 3 between the running cascode bias and VSS. The unit currents are copied through the output mirror, whose cascodes have a fixed bias from a separate 2.5 uA, so both ranges see the same cascode operating point. EN, RANGE and the trim code are decoded by transistor inverters inside the start-up circuit, the summing mirror and the trim decoder.
 
@@ -140,21 +140,23 @@ The start-up rows run in the low range. No bench starts the IP with RANGE alread
 
 ## Error model
 
-The model (`kedbiasref/model.py`) writes the output as the sum of its two terms, each with the summing mirror's error on its weight:
+The model (`kedbiasref/model.py`) writes the output as the sum of its three terms, each with the summing mirror's error on its weight:
 
-    I(T) = w_P (1 + a(T)) dV(T)/R1(T) + w_C (1 + b(T)) VBE(T)/R1a(T)
+    I(T)   = w_P (1 + a(T)) dV(T)/R1(T) + w_N (1 + b(T)) VBE(T)/R1a(T) + w_C (1 + c(T)) I_C(T)
     dV(T)  = (1 + a_P) ln(8) VT + V_OS + d_eta VT ln(T/T0)
     VBE(T) = VG0 - (VG0 - VBE0) T/T0 - (eta - 1) VT ln(T/T0)
-    R(T)   = n R0 (1 + tc1 (T - 27 C) + tc2 (T - 27 C)^2),  n = 2 for R1, 25 for R1a
+    I_C(T) = [(1 + a_C) VT ln(A (I_P + I_C/s_P)/(I_N + I_C/s_N)) + V_C] / R_C(T)
+    R(T)   = n R0 (1 + tc1 (T - 27 C) + tc2 (T - 27 C)^2),  n = 2 for R1, 25 for R1a, 10 for R_C
 
-with w_P = 7/9, w_C = 9/8 and T0 = 300.15 K. At each corner the model bench (`kedbiasref/model_bench.py`, bench `model`) takes its parameters from block simulations that it runs itself, through signoff's header and netlist, so the drawn blocks are extracted:
+with w_P = 4/9, w_N = 10.5/8, w_C = 2 and T0 = 300.15 K. I_P and I_N are the two cores' currents, and s_P = 6/9 and s_N = 6/8 are the shares of them that the curvature core's copies feed to its two diode groups, which also carry I_C. At each corner the model bench (`kedbiasref/model_bench.py`, bench `model`) takes its parameters from block simulations that it runs itself, through signoff's header and netlist, so the drawn blocks are extracted:
 
 | Parameter | From |
 |---|---|
 | R0, tc1, tc2 | one 1/20 um rppd segment, -40 to 125 C (`benches/model/rppd_segment.sp`) |
 | a_P, V_OS, d_eta | least squares on I_P R1(T) of the `ptat_core` block bench |
 | VG0, VBE0, eta | least squares on I_N R1a(T) of the `ctat_core` block bench |
-| a(T), b(T) | weight errors of the `sum_mirror` block bench at -40, 27 and 125 C, as a parabola |
+| a_C, A, V_C | least squares on the copy current of the `curvature_core` block bench, with I_P and I_N from the same run |
+| a(T), b(T), c(T) | weight errors of the `sum_mirror` block bench at -40, 27 and 125 C, as a parabola |
 | noise density | `.noise` of each block bench, 0.1 to 100 Hz, summed over the devices inside the block, and of the output stage with the trim decoder (`benches/model/output_trim.sp`) |
 | stage gain, Delta, unit errors | the output stage and trim decoder alone at c = -64, each unit alone, c = 0 and +63, at -40, 27 and 125 C (`benches/model/output_trim.sp`) |
 
@@ -204,7 +206,7 @@ The trim mode below corrects this spread at 27 C.
 
 ## Trim
 
-The trim code scales the output mirror, after the sum of the two terms:
+The trim code scales the output mirror, after the sum of the three terms:
 
     I_OUT(c) = k(c) I_OUT(0),  k(c) = 1 + c Delta,  Delta = 0.236 %
 
