@@ -245,10 +245,10 @@ def test_bow_ignores_a_tilt():
     assert model.bow_pct(values) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_schematic_table_shares_of_the_bow():
-    """The table fitted from the schematic's block benches at typical, with
-    the summing weights' errors at zero: the curvature term takes out the
-    bow that tc2 and VBE curvature put in."""
+def test_fitted_table_shares_of_the_bow():
+    """The table that the model bench fitted at typical from the extracted
+    blocks: the curvature term takes out the bow that tc2 and VBE curvature
+    put in."""
     values = model.read_table(CASES / "model_parameters.txt")
     parts = model.bow_parts(values)
     assert parts["bow_tc2_pct"] > 0.1
