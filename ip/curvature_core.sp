@@ -40,9 +40,11 @@ XMP2C NGC PC A2 VDD sg13_hv_pmos w=20u l=1u ng=2
 
 * PGC must follow VDD. Its wiring to the summing mirror and its share of the
 * substrate draw a displacement current through MP1 when the supply moves,
-* and the summing copy passes that on. With 2 pF to VDD the ripple at 100 kHz
-* is back where it was without the third term.
-XCPGC PGC VDD cap_cmim w=37u l=37u
+* and the summing copy passes that on. 1 pF to VDD takes the ripple at
+* 100 kHz from 1.01 to 0.94 %/V at typical. 2 pF gave 0.90 %/V, but the kick
+* could not pull it down before release, and the output was still 3 % off
+* 20 us after a supply ramp.
+XCPGC PGC VDD cap_cmim w=26u l=26u
 
 * TRICKLE
 * The loop also rests with no current, NGC at or under its diodes' VBE, even
