@@ -29,7 +29,9 @@ Xload LD 0 bench_load
 * the running state at every corner, where coarse steps did not.
 option gminfactor=3 itl2=40
 save i(vdd) i(v.xcode.v6) i(v.xcode.v5) i(v.xcode.v4) i(v.xcode.v3) i(v.xcode.v2) i(v.xcode.v1) i(v.xcode.v0)
-tran 100n 500u 0 5u
+* Steps of up to 5 us stopped once on 'timestep too small' at the short EN
+* pulse (res_fast_hbt_slow, -40 C, c = -1), so they are held to 1 us.
+tran 100n 500u 0 1u
 
 * LEAKAGE AFTER EACH PULSE
 * At 125 C the mirror source nodes take about 200 us to charge through leakage,

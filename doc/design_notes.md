@@ -206,7 +206,7 @@ Faults met on the way, each run with `signoff sim` at one corner unless stated:
 - The IP did not start. From a supply ramp the curvature loop stayed off with NGC under its diodes' VBE, a third sense device on NGC in the release stack stayed off, and the start-up circuit kicked the cores for ever (144 % error at 30 us, typical). The loop has a zero-current state like the cores, held by leakage, and in a scratch run a loop kicked through NGC itself dropped back to it after release, with the cores running and the output at 9.13 uA. Two parts now remove it. XMK3 in the start-up circuit pulls PGC down while S is high, so the loop starts with the cores, and XMT, a 0.5/40 um PMOS on the PTAT core's gate, feeds NGC about 15 nA whenever the cores run, so the loop has no state at zero current left. The trickle also moves I_C by a few mV of VBE difference at -40 C, which R_C takes into account.
 - With every block extracted, the operating points failed at -40 C in most decks of the whole IP (drift at four of five corners, ratio at 31 of 50 samples, line, noise and the start-up decks' settled value), where the curvature core from its schematic converged. The failing Newton steps drove the R_C segments past the rppd model's vmax. Two causes were found in scratch copies of the failing runs (drift, line, loops and start-up at slow). The sense on NGC in the release stack gave the operating point a fold that gmin stepping could not follow, and without it every tried case converged, so the stack is back to NG and NGA. The NMOS cascodes of the pair sat on the PTAT core's NG, so NGC floated whenever NG was low in an iteration. MN4 is now a plain diode, and only MN3 keeps its cascode on NG. This moved I_C by 7 % and the drift at res_slow_hbt_fast to 0.79 %, and R_C went from eleven segments to ten.
 - The decks' coarse gmin steps (`gminfactor=100`, chosen for speed) still missed some cold operating points, and finer steps alone missed others. Every deck of the whole IP now tries Newton first and then steps gmin by 3, with up to 40 iterations a sweep step. The main configuration then ran with no failed operating point at any corner or sample (@RUN8@).
-- The supply ripple at 100 kHz rose from 0.90 to 1.01 %/V at typical, over the 1 %/V row. A scratch copy with the curvature copy's gates on VDD gave 0.89 %/V, and one with the estimated 40 fF of PGC's wiring moved from VSS to VDD gave 0.95 %/V. PGC must follow VDD, and any capacitance from it to the substrate draws a displacement current through MP1 that the summing copy passes on. A 2 pF MIM from PGC to VDD (XCPGC) brings it back to 0.90 %/V.
+- The supply ripple at 100 kHz rose from 0.90 to 1.01 %/V at typical, over the 1 %/V row. A scratch copy with the curvature copy's gates on VDD gave 0.89 %/V, and one with the estimated 40 fF of PGC's wiring moved from VSS to VDD gave 0.95 %/V. PGC must follow VDD, and any capacitance from it to the substrate draws a displacement current through MP1 that the summing copy passes on. A 2 pF MIM from PGC to VDD brought it back to 0.90 %/V, but the whole run then missed startup_supply and trim_undriven at three corners (3.2 % at res_slow_hbt_fast 20 us after the supply ramp): the kick could not pull the plate down before release, and the loop then settled slowly. In scratch copies of that run 1.5 pF gave 0.37 % and 1 pF 0.11 % at res_slow_hbt_fast, and a stronger kick with 2 pF still gave 0.52 % at slow. XCPGC is 1 pF, which gives @RIP@ at typical and @RIPT@ at c = -64.
 
 The results with every block extracted, from @RUN@:
 
@@ -223,7 +223,7 @@ The results with every block extracted, from @RUN@:
 
 drift_stretch (0.75 %) is met at every corner, with @WORST@ at the worst, inside the 0.5 % that the plan aimed at. This is the first attempt at the row, so none is recorded as out of reach.
 
-The curvature core is drawn by `layout/curvature_core.py` (@AREA@ um2), the 64 HBTs in one common-centroid array and the 2 pF plate above the rows. The summing mirror and the start-up circuit are redrawn. Each passes its own configuration with its planted fault caught: for the curvature core, curvature_copies_swapped, which swaps the two copies' gates, is caught by the row curvature_shape on the block bench.
+The curvature core is drawn by `layout/curvature_core.py` (@AREA@ um2), the 64 HBTs in one common-centroid array and the 1 pF plate above the rows. The summing mirror and the start-up circuit are redrawn. Each passes its own configuration with its planted fault caught: for the curvature core, curvature_copies_swapped, which swaps the two copies' gates, is caught by the row curvature_shape on the block bench.
 
 ## CI time
 
