@@ -22,13 +22,13 @@ Xload LD 0 bench_load
 * A temperature point costs about 0.3 s of model set-up, so the sweep takes
 * 16.5 K steps. 27 C is read between 26 and 42.5 C, and the box drift moved
 * by at most 0.004 % against 5 K steps at the five corners.
-* Each sweep's first operating point falls back to gmin stepping in fine
+* Each sweep's first operating point goes straight to gmin stepping in fine
 * steps, because the three self-biased loops and the start-up circuit give
-* it more than one state to fall into. A temperature step may take up to 40
-* iterations before it falls back to a new operating point, since those
-* fallbacks were where coarse stepping failed.
+* it more than one state to fall into. About half the sweeps fall back to a
+* new operating point at the step to -40 C, with 15 or 40 iterations a step
+* alike (and at typical with 300), so a step is given 15.
 .control
-option gminfactor=3 itl2=40
+option noopiter gminfactor=3 itl2=15
 set wr_vecnames
 set wr_singlescale
 save i(vout) vdd

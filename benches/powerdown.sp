@@ -26,8 +26,11 @@ Xload LD 0 bench_load
 .control
 * The three self-biased loops and the start-up circuit give the operating
 * point more than one state to fall into. Gmin stepping in fine steps finds
-* the running state at every corner, where coarse steps did not.
-option gminfactor=3 itl2=40
+* the running state at every corner, where coarse steps did not. It starts
+* at once: a first Newton attempt from the initial guess did not converge in
+* the decks we timed and cost about 100 iterations, and 15 iterations a
+* gmin step did as well as 40 in half the time.
+option noopiter gminfactor=3 itl2=15
 save i(vdd) i(v.xcode.v6) i(v.xcode.v5) i(v.xcode.v4) i(v.xcode.v3) i(v.xcode.v2) i(v.xcode.v1) i(v.xcode.v0)
 * Steps of up to 5 us stopped once on 'timestep too small' at the short EN
 * pulse (res_fast_hbt_slow, -40 C, c = -1), so they are held to 1 us.

@@ -17,7 +17,7 @@ Xload LD 0 bench_load
 * ranges are read on the same mismatch draw. Each operating point steps
 * gmin finely, as in the drift deck.
 .control
-option gminfactor=3 itl2=40
+option noopiter gminfactor=3 itl2=15
 op
 let low = i(vout)
 let supply = v(vdd)

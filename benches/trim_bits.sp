@@ -32,8 +32,10 @@ Xload LD 0 bench_load
 * the bits changes. Bit k's weight is the output at c = 2^k less that at
 * c = 0, and the sign bit's the output at c = 0 less that at c = -64, each in
 * steps against its nominal 2^k.
+* Each operating point goes straight to gmin stepping in fine steps, as in
+* the drift deck.
 .control
-option gminfactor=3 itl2=40
+option noopiter gminfactor=3 itl2=15
 let supply = vector(2)                 ; a scalar could not be written from the op plot
 let codes = vector(9)
 let codes[0] = 0

@@ -22,8 +22,11 @@ Xloaddriven LDDRIVEN 0 bench_load
 .control
 * The three self-biased loops and the start-up circuit give the operating
 * point more than one state to fall into. Gmin stepping in fine steps finds
-* the running state at every corner, where coarse steps did not.
-option gminfactor=3 itl2=40
+* the running state at every corner, where coarse steps did not. It starts
+* at once: a first Newton attempt from the initial guess did not converge in
+* the decks we timed and cost about 100 iterations, and 15 iterations a
+* gmin step did as well as 40 in half the time.
+option noopiter gminfactor=3 itl2=15
 set wr_vecnames
 set wr_singlescale
 save i(voutopen) i(voutdriven) v(vdd)

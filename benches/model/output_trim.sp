@@ -48,8 +48,10 @@ Rsense SENSE 0 1G
 * every unit on, is not fitted and checks that the units add. All codes
 * run on one mismatch draw, each at -40, 27 and 125 C. The pins start at
 * c = 0, and each code is set on B6 to B0 in the control block.
+* Each operating point goes straight to gmin stepping in fine steps, as in
+* the drift deck.
 .control
-option gminfactor=3 itl2=40
+option noopiter gminfactor=3 itl2=15
 * NOISE OF EACH DEVICE, C = 0
 noise v(sense) vdd dec 10 0.1 100 1
 setplot noise1
