@@ -266,8 +266,10 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
        by separate six-unit copies of I_P and I_N, added with weight 2. The
        error model splits the bow at typical into +0.27 % from rppd's tc2,
        +0.29 % from VBE curvature and -0.68 % from the third term.
-     - rows drift and drift_stretch at every corner (@DRIFTS@); the
-       model bench's split of the bow at typical; row curvature_shape of
+     - rows drift and drift_stretch at every corner (0.10 to 0.43 % in
+       the clean-clone CI run of 0cd9568, against 0.61 to 0.89 %
+       before); the model bench's split of the bow at typical; row
+       curvature_shape of
        ``signoff/curvature_core.toml`` and its planted fault
        curvature_copies_swapped
    * - CM3
@@ -279,17 +281,20 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
      - No current ratio that depends on I_P is shifted inside the delta-VBE
        loop. The PTAT core is unchanged, and the curvature core only copies
        its current.
-     - rows startup_zero_state at every corner (@ZS@) and drift_mismatch
-       and drift_high_mismatch at typical and res_slow_hbt_fast (@DMS@)
+     - rows startup_zero_state at every corner (0.03 to 0.14 %) and
+       drift_mismatch and drift_high_mismatch at typical and
+       res_slow_hbt_fast (0.49 and 0.48 % low range, 0.52 and 0.41 % high
+       range), in the clean-clone CI run of 0cd9568
    * - CM4
      - Feeding the CTAT HBT with k I_P at k = 4 adds 21 uA, 65.9 uA at
        c = 0 against 60 uA, and no k that the supply allows reaches the
        0.5 % budget.
      - serious
-     - Not taken. The curvature core adds about 8.6 uA: two six-unit
+     - Not taken. The curvature core adds about 8.9 uA: two six-unit
        copies, the loop and the summing copy.
-     - rows supply_current and supply_current_trim at typical (@IQ@);
-       rows drift_stretch at every corner
+     - rows supply_current and supply_current_trim at typical (53.8 uA at
+       c = 0 and 55.3 uA at c = -64, clean-clone CI run of 0cd9568); row
+       drift_stretch at every corner
    * - CC1
      - The curvature loop has a zero-current state that the cores' running
        does not leave. From a supply ramp it stayed there and the start-up
@@ -301,7 +306,7 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
      - XMK3 kicks PGC with the cores and a 15 nA trickle from PG into NGC
        leaves the loop no zero state, so the release stack senses the cores
        only. MN4 is a plain diode, so NGC never floats. Every deck of the
-       whole IP steps gmin finely after a Newton try.
+       whole IP steps gmin finely.
      - rows startup_supply, startup_enable and startup_zero_state at every
        corner; every row of ``signoff/kedbiasref.toml`` with no failed
        operating point
@@ -320,7 +325,9 @@ Cases that held in the review: current directions along the whole path, the
 loop arrangement (NMOS diode over the unit HBT, PMOS diode over the resistor
 branch), core headroom at the slow corner, HBT ratings, power-down entry,
 start-up settling, supply current, power-down leakage with S held low, and
-CI time. CI time held until the trim units were added, when a whole run took
-42 minutes on 8 cores. The design notes (CI time) give the faster decks, with
-which the clean-clone run of da5eb0c on two cores took 61 minutes and 116
-CPU-minutes.
+CI time until the trim units were added, when a whole run took 42 minutes on
+8 cores. The design notes (CI time) give the faster decks, with which the
+clean-clone run of da5eb0c on two cores took 61 minutes and 116 CPU-minutes.
+With the curvature core in, the clean-clone run of 0cd9568 on two cores took
+80 minutes and 154 CPU-minutes, over the 75 minutes, and the budget stands in
+``signoff/pending`` (ci_two_cores).

@@ -48,8 +48,9 @@ Every block is drawn from the kit's PCells by its own script in `layout/` (`make
 |---|---|---|
 | ptat_core | ![ptat_core](doc/plots/layout_ptat_core.png) | 30,536 um2 |
 | ctat_core | ![ctat_core](doc/plots/layout_ctat_core.png) | 13,951 um2 |
-| sum_mirror | ![sum_mirror](doc/plots/layout_sum_mirror.png) | 21,271 um2 |
-| startup | ![startup](doc/plots/layout_startup.png) | 8,943 um2 |
+| curvature_core | ![curvature_core](doc/plots/layout_curvature_core.png) | 24,893 um2 |
+| sum_mirror | ![sum_mirror](doc/plots/layout_sum_mirror.png) | 22,190 um2 |
+| startup | ![startup](doc/plots/layout_startup.png) | 10,260 um2 |
 | output_stage | ![output_stage](doc/plots/layout_output_stage.png) | 48,929 um2 |
 | trim_decode | ![trim_decode](doc/plots/layout_trim_decode.png) | 14,256 um2 |
 
@@ -57,91 +58,91 @@ There is no logic block. EN, RANGE and the trim code are decoded by transistor i
 
 ## Results
 
-The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make test` runs it, at the five corners of the locked limits: the run of `.ci/run` on a clean clone of commit da5eb0c, made on two cores (`taskset -c 0,1`). All six blocks are simulated from their C-only extraction (with the schematic's selft=0 on each npn13G2, see the design notes), and only the wiring between blocks is estimated. The worst corner is the one nearest its limit. The datasheet gives min, typ and max of each.
+The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make test` runs it, at the five corners of the locked limits: the run of `.ci/run` on a clean clone of commit 0cd9568, made on two cores (`taskset -c 0,1`). All seven blocks are simulated from their C-only extraction (with the schematic's selft=0 on each npn13G2, see the design notes), and only the wiring between blocks is estimated. The worst corner is the one nearest its limit. The datasheet gives min, typ and max of each.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| nominal, low-range output | 9.8 to 10.2 uA | 9.92 uA | (typical only) | met |
-| function, high-range output | 32 to 48 uA | 39.70 uA | 44.49 uA (res_fast_hbt_slow) | met |
-| drift, low range, -40 to 125 C | 1.5 % | 0.65 % | 0.89 % (res_fast_hbt_slow) | met |
-| drift_high, high range (own row) | 1.5 % | 0.67 % | 0.91 % (res_fast_hbt_slow) | met |
-| drift_mismatch, low range, mean and 3 sigma of 50 samples (own row) | 1.5 % | 0.97 % | 1.22 % (res_slow_hbt_fast) | met |
-| drift_high_mismatch, high range, the same (own row) | 1.5 % | 0.96 % | 1.11 % (res_slow_hbt_fast) | met |
-| drift_stretch | 0.75 % | 0.65 % | 0.89 % (res_fast_hbt_slow) | missed, stretch |
-| line_regulation, 3.0 to 3.6 V | 1 % | 0.060 % | 0.064 % (res_slow_hbt_fast, -40 C) | met |
-| supply_ripple at 100 kHz | 1 %/V | 0.90 %/V | (typical only) | met, stretch |
-| range_ratio, 3 sigma of 50 samples | 1.5 % | -0.97 to 0.78 % | (typical only) | met |
-| noise, 100 Hz to 1 MHz | 10 nA rms | 1.55 nA | 1.70 nA (fast) | met |
-| startup_supply, error 20 us after ramp | 1 % | 0.112 % | 0.117 % (res_slow_hbt_fast) | met |
-| startup_enable, error 20 us after EN | 1 % | 0.127 % | 0.136 % (res_slow_hbt_fast) | met |
-| startup_enable_trim, the same at c = -64 and +63 (own row) | 1 % | 0.127 % | 0.136 % (res_slow_hbt_fast) | met |
-| startup_zero_state, error 20 us after release | 1 % | 0.125 % | 0.134 % (res_slow_hbt_fast) | met |
+| nominal, low-range output | 9.8 to 10.2 uA | 10.14 uA | (typical only) | met |
+| function, high-range output | 32 to 48 uA | 40.57 uA | 45.47 uA (res_fast_hbt_slow) | met |
+| drift, low range, -40 to 125 C | 1.5 % | 0.14 % | 0.43 % (res_fast_hbt_slow) | met |
+| drift_high, high range (own row) | 1.5 % | 0.16 % | 0.48 % (res_fast_hbt_slow) | met |
+| drift_mismatch, low range, mean and 3 sigma of 50 samples (own row) | 1.5 % | 0.49 % | 0.48 % (res_slow_hbt_fast) | met |
+| drift_high_mismatch, high range, the same (own row) | 1.5 % | 0.52 % | 0.41 % (res_slow_hbt_fast) | met |
+| drift_stretch | 0.75 % | 0.14 % | 0.43 % (res_fast_hbt_slow) | met, stretch |
+| line_regulation, 3.0 to 3.6 V | 1 % | 0.139 % | 0.149 % (res_slow_hbt_fast, 125 C) | met |
+| supply_ripple at 100 kHz | 1 %/V | 0.94 %/V | (typical only) | met, stretch |
+| range_ratio, 3 sigma of 50 samples | 1.5 % | -0.75 to 0.64 % | (typical only) | met |
+| noise, 100 Hz to 1 MHz | 10 nA rms | 1.56 nA | 1.71 nA (fast) | met |
+| startup_supply, error 20 us after ramp | 1 % | 0.119 % | 0.126 % (fast) | met |
+| startup_enable, error 20 us after EN | 1 % | 0.085 % | 0.138 % (fast) | met |
+| startup_enable_trim, the same at c = -64 and +63 (own row) | 1 % | 0.085 % | 0.138 % (fast) | met |
+| startup_zero_state, error 20 us after release | 1 % | 0.085 % | 0.135 % (fast) | met |
 | loop_peaking | 3 dB | 0 dB | 0 dB | met |
-| supply_current, less output | 60 uA | 44.9 uA | (typical only) | met |
-| powerdown_current, -40 and 125 C | 200 nA | 6.8 nA (125 C) | 9.8 nA (fast, 125 C) | met |
-| powerdown_current_trim, every trim pin high, VDD and the pins' drivers (own row) | 200 nA | 7.0 nA (125 C) | 10.4 nA (fast, 125 C) | met |
-| model_agreement, model against the transistors | 0.3 % | 0.065 % | 0.078 % (fast) | met |
-| trim_error, error of the code nearest 10.00 uA, 27 C, 3.3 V (own row) | 0.3 % | +0.031 % | +0.105 % (slow) | met |
-| trim_step, largest step between codes (own row) | 0.3 % | 0.283 % | 0.284 % | met |
+| supply_current, less output | 60 uA | 53.8 uA | (typical only) | met |
+| powerdown_current, -40 and 125 C | 200 nA | 8.2 nA (125 C) | 12.2 nA (fast, 125 C) | met |
+| powerdown_current_trim, every trim pin high, VDD and the pins' drivers (own row) | 200 nA | 8.4 nA (125 C) | 12.8 nA (fast, 125 C) | met |
+| model_agreement, model against the transistors | 0.3 % | 0.066 % | 0.075 % (res_fast_hbt_slow) | met |
+| trim_error, error of the code nearest 10.00 uA, 27 C, 3.3 V (own row) | 0.3 % | +0.071 % | -0.107 % (res_slow_hbt_fast) | met |
+| trim_step, largest step between codes (own row) | 0.3 % | 0.283 % | 0.284 % (res_fast_hbt_slow) | met |
 | trim_monotonic, smallest step (own row) | above 0 | 0.192 % | 0.190 % (res_slow_hbt_fast) | met |
 | trim_range_low, untrimmed current that c = +63 brings to 10 uA (own row) | at most 8.74 uA | 8.703 uA | 8.704 uA | met |
 | trim_range_high, untrimmed current that c = -64 brings to 10 uA (own row) | at least 11.39 uA | 11.78 uA | 11.78 uA | met |
 | trim_bit_weight, worst bit weight against its 2^k steps (own row) | 0.5 steps | 0.077 steps | 0.077 steps | met |
-| drift_trim, low range at c = -64 and +63 (own row) | 1.5 % | 0.66 % | 0.89 % (res_fast_hbt_slow) | met |
-| drift_high_trim, high range at c = -64 and +63 (own row) | 1.5 % | 0.68 % | 0.92 % (res_fast_hbt_slow) | met |
-| ratio_trim, 3 sigma of 50 samples at c = -64 and +63 (own row) | 1.5 % | -0.98 to 0.80 % | (typical only) | met |
+| drift_trim, low range at c = -64 and +63 (own row) | 1.5 % | 0.15 % | 0.44 % (res_fast_hbt_slow) | met |
+| drift_high_trim, high range at c = -64 and +63 (own row) | 1.5 % | 0.17 % | 0.50 % (res_fast_hbt_slow) | met |
+| ratio_trim, 3 sigma of 50 samples at c = -64 and +63 (own row) | 1.5 % | -0.79 to 0.68 % | (typical only) | met |
 | trim_change, error 20 us after a code change (own row) | 1 % | under 0.001 % | under 0.001 % | met |
-| trim_glitch, time more than 2 % outside the two codes' band (own row) | 1 us | 0.019 us | 0.023 us (slow) | met |
-| trim_undriven, error 20 us after the ramp with the trim pins open (own row) | 1 % | 0.112 % | 0.117 % (res_slow_hbt_fast) | met |
-| supply_current_trim, at c = -64 and +63 (own row) | 60 uA | 46.4 uA (c = -64) | (typical only) | met |
-| supply_ripple_trim, at c = -64 and +63 | 1 %/V | 0.93 %/V (c = -64) | (typical only) | met, stretch |
-| supply_ripple_peak, worst from 10 Hz to 10 MHz, every corner (own row) | 1 %/V | 10.0 %/V | 11.3 %/V (slow) | missed, stretch |
+| trim_glitch, time more than 2 % outside the two codes' band (own row) | 1 us | 0.019 us | 0.022 us (res_slow_hbt_fast) | met |
+| trim_undriven, error 20 us after the ramp with the trim pins open (own row) | 1 % | 0.119 % | 0.126 % (fast) | met |
+| supply_current_trim, at c = -64 and +63 (own row) | 60 uA | 55.3 uA (c = -64) | (typical only) | met |
+| supply_ripple_trim, at c = -64 and +63 | 1 %/V | 0.96 %/V (c = -64) | (typical only) | met, stretch |
+| supply_ripple_peak, worst from 10 Hz to 10 MHz, every corner (own row) | 1 %/V | 9.8 %/V | 11.0 %/V (slow) | missed, stretch |
 
-All 31 checked rows of the main configuration were met, the stretch rows printed, and both of its planted faults were caught: the run ended SIGNOFF PASS. The start-up errors are read against the operating point that the output settles to, which sits about 0.01 % above the 80 to 90 us average that earlier runs used, so they read about 0.01 points higher than before. The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options.
+All 31 checked rows of the main configuration were met, the stretch rows printed, and both of its planted faults were caught: the run ended SIGNOFF PASS. drift_stretch, missed at res_fast_hbt_slow before the curvature core (0.89 %), is met at every corner with 0.43 % at the worst. The start-up errors are read against the operating point that the output settles to. The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options.
 
-The error model (bench `model`, see the datasheet) printed at typical a drift yield of 100 % of 1000 draws in each range and a trimmed-accuracy yield of 100 % within 0.3 % (95 % lower bound 99.7 % each), from 20 fixed-seed mismatch samples of each block bench, and 0.76 nA rms of output noise from 0.1 to 10 Hz, against 0.76 nA from the `noise` bench on the whole IP. Its drift agrees with the transistors to 0.11 % or better at c = -64 and +63 at every corner.
+The error model (bench `model`, see the datasheet) printed at typical a drift yield of 100 % of 1000 draws in each range and a trimmed-accuracy yield of 100 % within 0.3 % (95 % lower bound 99.7 % each), from 20 fixed-seed mismatch samples of each block bench, and 0.71 nA rms of output noise from 0.1 to 10 Hz, against 0.74 nA from the `noise` bench on the whole IP (the model has no noise term for the curvature core). Its drift agrees with the transistors to 0.08 % or better at c = 0, -64 and +63 at every corner, and it splits the bow at typical into +0.27 % from rppd's tc2, +0.29 % from VBE curvature and -0.68 % from the curvature term, with 0.05 % left.
 
-Each drawn block has its own configuration with DRC, LVS, extraction and one or more rows from its block benches. In the same run, the configurations of ptat_core, sum_mirror, startup, output_stage and trim_decode ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (listed in `signoff/pending`, with the attempts in the design notes). The block rows are release (12.8 to 22.1 us against 50 us) and kick_leakage (at most 3.2 pA against 1000 pA) of the start-up circuit, mirror_error of the output stage (0.090 to 0.109 % against 0.24 %), and of the trim decoder steering_level (at most 0.022 mV against 20 mV), pin_current (at most 0.86 uA a pin with EN high and VDD at 3.6 V, against 1 uA), pin_current_off (at most 0.19 nA for all seven pins with EN low, against 20 nA) and open_fall (at most 2.7 us, against 5 us). All seven planted faults were caught.
+Each drawn block has its own configuration with DRC, LVS, extraction and one or more rows from its block benches. In the same run, the configurations of ptat_core, curvature_core, sum_mirror, startup, output_stage and trim_decode ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (listed in `signoff/pending`, with the attempts in the design notes). The block rows are curvature_current (0.903 to 1.125 uA against 0.885 to 1.144 uA) and curvature_shape (3.655 to 3.689 against 3.62 to 3.73) of the curvature core, weight_balance (-0.14 to -0.08 % against 1.4 %) and weight_curv (-0.033 to -0.027 % against 1.5 %) of the summing mirror, release (13.0 to 22.2 us against 50 us) and kick_leakage (at most 7.2 pA against 1000 pA) of the start-up circuit, mirror_error of the output stage (0.089 to 0.108 % against 0.24 %), and of the trim decoder steering_level (at most 0.022 mV against 20 mV), pin_current (at most 0.86 uA a pin with EN high and VDD at 3.6 V, against 1 uA), pin_current_off (at most 0.19 nA for all seven pins with EN low, against 20 nA) and open_fall (at most 2.7 us, against 5 us). All eight planted faults were caught.
 
-The absolute value is reported and not bound. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews` on d1a4cdf, every block extracted), the low range reads 8.96 to 11.12 uA and follows the rppd sheet corner, and the drift stays between 0.60 and 0.89 % (high range 0.61 to 0.91 %, and 0.60 to 0.92 % at c = -64 and +63).
+The absolute value is reported and not bound. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews` on 4997d95, every block extracted), the low range reads 9.15 to 11.37 uA and follows the rppd sheet corner, and the drift stays between 0.05 and 0.44 % (high range 0.04 to 0.49 %, and 0.04 to 0.52 % at c = -64 and +63).
 
-`make drift-mismatch` (d6be373, every block extracted, one IP running both ranges a seed) gave mean plus 3 sigma of 0.97 % (low range) and 0.96 % (high range) over 50 samples at typical, and 1.30 % and 1.20 % over 100 samples at res_slow_hbt_fast. `make crossings` (d1a4cdf, the same netlists) met every whole-IP row and every block row but one: the CTAT slope row missed in the three cases with wcs HBTs, as at the locked corners. These three records predate the 16.5 K drift grid and the trim decoder's EN, and were not run again.
+`make drift-mismatch` (4997d95, every block extracted, one IP running both ranges a seed) gave mean plus 3 sigma of 0.49 % (low range) and 0.52 % (high range) over 50 samples at typical, and 0.58 % and 0.50 % over 100 samples at res_slow_hbt_fast. `make crossings` (d1a4cdf) met every whole-IP row and every block row but one: the CTAT slope row missed in the three cases with wcs HBTs, as at the locked corners. That record predates the 16.5 K drift grid, the trim decoder's EN and the curvature core, and was not run again.
 
-`make trim-skews` (c4637b5, record `doc/records/trim_skews.txt`, every block extracted) trimmed every one of the 135 skew combinations and of 60 mismatch samples (20 each at typical and at both rppd sheet corners) to within 0.13 % of 10.00 uA at 27 C and 3.3 V, from 8.97 to 11.13 uA untrimmed. Under mismatch 8 of the 60 samples have a slightly negative step (down to -0.037 %) at the carry from c = -1 to 0. The trim decoder has since been redrawn with EN, and this record was not run again.
+`make trim-skews` (c4637b5, record `doc/records/trim_skews.txt`, every block extracted) trimmed every one of the 135 skew combinations and of 60 mismatch samples (20 each at typical and at both rppd sheet corners) to within 0.13 % of 10.00 uA at 27 C and 3.3 V, from 8.97 to 11.13 uA untrimmed. Under mismatch 8 of the 60 samples have a slightly negative step (down to -0.037 %) at the carry from c = -1 to 0. The trim decoder has since been redrawn with EN and the curvature core added, and this record was not run again.
 
 Open items and unmet stretch rows are listed in `signoff/pending`.
 
 ## CI time
 
-The clean-clone run of `.ci/run` on da5eb0c was made as a 2-core machine would make it: `taskset -c 0,1`, CI=true and an empty HOME, with nothing else of ours on those two cores. It took 60 min 44 s and 116 CPU-minutes (user plus system time), within the 75 minutes that leave room for a machine 1.6 times slower under CI's limit of 120 minutes. The apt and pip installs, layout, extraction and pytest took the first minute, the IP's configuration 51 minutes, and the six block configurations the remaining 9 minutes. The table gives the CPU-minutes of each bench in that run, read as the wall time of each single-threaded run, from its deck to its last output, summed, with two runs sharing the two cores.
+The clean-clone run of `.ci/run` on 0cd9568 was made as a 2-core machine would make it: `taskset -c 0,1`, CI=true and an empty HOME, with nothing else of ours on those two cores. It passed in 80 min 20 s and 154 CPU-minutes (user plus system time). That is over the 75 minutes that leave room for a machine 1.6 times slower under CI's limit of 120 minutes, and the budget stands in `signoff/pending` (ci_two_cores). The apt and pip installs, layout, extraction, pytest and the ctat_core and curvature_core configurations took the first 2.4 minutes, the IP's configuration 68 minutes, and the other five block configurations the last 10 minutes. The table gives the CPU-minutes of each bench in that run, read as the wall time of each single-threaded run, from its deck to its last output, summed, with two runs sharing the two cores.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| drift | 115 | 26.7 |
-| model | 5 | 16.0 |
-| trim_search | 5 | 12.6 |
-| ratio | 150 | 10.7 |
-| startup_enable (c = 0, -64 and +63) | 15 | 5.9 |
-| trim_undriven | 5 | 4.6 |
-| powerdown (c = 0 and -1) | 20 | 4.0 |
-| powerdown under the fault start_hold_missing | 10 | 3.7 |
-| function | 5 | 3.2 |
-| startup_zero_state | 5 | 2.1 |
-| startup_supply | 5 | 1.9 |
-| trim_bits under the fault trim_bits_crossed | 5 | 1.9 |
-| trim_change | 5 | 1.7 |
-| line | 10 | 1.7 |
-| loops | 5 | 1.4 |
-| trim_bits | 5 | 1.3 |
-| iq | 3 | 1.2 |
+| drift | 115 | 42.6 |
+| model | 5 | 23.1 |
+| trim_search | 5 | 17.1 |
+| ratio | 150 | 11.1 |
+| startup_enable (c = 0, -64 and +63) | 15 | 6.4 |
+| powerdown (c = 0 and -1) | 20 | 6.2 |
+| powerdown under the fault start_hold_missing | 10 | 5.6 |
+| trim_undriven | 5 | 5.6 |
+| function | 5 | 3.4 |
+| trim_bits under the fault trim_bits_crossed | 5 | 2.6 |
+| trim_change | 5 | 2.1 |
+| startup_supply | 5 | 1.8 |
+| iq | 3 | 1.7 |
+| startup_zero_state | 5 | 1.6 |
+| trim_bits | 5 | 1.5 |
+| loops | 5 | 1.2 |
+| line | 10 | 1.1 |
 | psrr | 7 | 0.8 |
-| noise | 5 | 0.4 |
-| startup block bench, and again under its fault | 10 | 5.7 |
-| trim_decode and trim_pins block benches, and again under their faults | 20 | 6.2 |
-| ptat_core, ctat_core, sum_mirror and output_stage block benches, and sum_mirror again under its fault | 25 | 2.6 |
-| total of the benches | | 116.7 |
+| noise | 5 | 0.3 |
+| startup block bench, and again under its fault | 20 | 7.7 |
+| trim_decode and trim_pins block benches, and again under their faults | 20 | 6.7 |
+| ptat_core, ctat_core, curvature_core, sum_mirror and output_stage block benches, and curvature_core and sum_mirror again under their faults | 35 | 4.7 |
+| total of the benches | | 154.7 |
 
-The sum of the runs' wall times is close to the whole run's CPU time, because two runs shared the two cores throughout. The model bench's figure is the wall time of its five corner runs, each a serial chain of ngspice runs; its run at typical, with 20 mismatch seeds of each block bench, took 11 minutes alone. The design notes (CI time) give what each deck change saved. Against the clean-clone run of 9e595a5 (eight runs sharing 8 cores, 162 CPU-minutes in all), the drift bench went from 49.9 to 26.7 CPU-minutes, the ratio bench from 15.8 to 10.7, the function bench from 8.2 to 3.2, and the rerun under the fault trim_bits_crossed from 11.3 to 1.9, while the power-down row at c = -1, the start-up row at the end codes and the trim decoder's pin bench were added.
+The model bench's figure is the wall time of its five corner runs, each a serial chain of ngspice runs; its run at typical, with 20 mismatch seeds of each block bench, took 15.4 minutes alone. Against the clean-clone run of da5eb0c (60 min 44 s, 116 CPU-minutes), the curvature core made every operating point slower to find, and the first clean-clone run with it (4997d95) took 97 minutes and 190 CPU-minutes. The decks now go straight to gmin stepping with 15 iterations a step, which took the drift bench from 53.6 to 42.6 CPU-minutes and the ratio bench from 22.7 to 11.1. The rest of the drift bench's cost is model set-up at each of its 22 temperature points, about 0.5 s each, which no simulator option that we tried changes. The design notes (CI time) give what was tried.
 
 ## Use
 

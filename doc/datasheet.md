@@ -29,58 +29,61 @@ The output gate filter is about 1 MOhm of rppd, laid over an n-well on VDD, and 
 
 ## Electrical characteristics
 
-The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit da5eb0c, made on two cores (`taskset -c 0,1`). Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Extracted" means that all six blocks are simulated from their C-only extraction, with the wiring between blocks estimated. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
+The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit 0cd9568, made on two cores (`taskset -c 0,1`). Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Extracted" means that all seven blocks are simulated from their C-only extraction, with the wiring between blocks estimated. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|
-| nominal | Low-range output current at typical, 3.3 V, 27 C | 9.922 | 9.922 | 9.922 | 9.8 to 10.2 | uA | extracted |
-| function | High-range output current, whole circuit on transistors (window wider than the rppd sheet spread) | 35.84 | 39.69 to 39.7 | 44.49 | 32 to 48 | uA | extracted |
-| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.606 | 0.652 | 0.885 | at most 1.5 | % | extracted |
-| drift_stretch | Drift, stretch goal | 0.606 | 0.652 | 0.885 | at most 0.75 (stretch) | % | extracted |
-| line_regulation | Change of the low-range current, supply 3.0 to 3.6 V, at both temperature ends | 0.0486 | 0.0513 to 0.0601 | 0.0641 | at most 1 | % | extracted |
-| supply_ripple | Output change per volt of 100 kHz supply ripple, stretch goal | 0.902 | 0.902 | 0.902 | at most 1 (stretch) | %/V | extracted |
-| range_ratio | Error of the high-to-low range ratio against 4, mean and 3 sigma of mismatch at typical | -0.965 | -0.965 to 0.784 | 0.784 | -1.5 to 1.5 | % | extracted |
-| noise | Integrated output current noise, low range, 100 Hz to 1 MHz | 1.407 | 1.553 | 1.698 | at most 10 | nA rms | extracted |
-| startup_supply | Output error 20 us after the end of a 10 us supply ramp, enable high | 0.0927 | 0.112 | 0.117 | at most 1 | % | extracted |
-| startup_enable | Output error 20 us after enable rises | 0.12 | 0.127 | 0.136 | at most 1 | % | extracted |
-| startup_zero_state | Output error 20 us after release from the zero-current state, supply and enable high | 0.116 | 0.125 | 0.134 | at most 1 | % | extracted |
+| nominal | Low-range output current at typical, 3.3 V, 27 C | 10.14 | 10.14 | 10.14 | 9.8 to 10.2 | uA | extracted |
+| function | High-range output current, whole circuit on transistors (window wider than the rppd sheet spread) | 36.61 | 40.56 to 40.57 | 45.47 | 32 to 48 | uA | extracted |
+| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.105 | 0.142 | 0.433 | at most 1.5 | % | extracted |
+| drift_stretch | Drift, stretch goal | 0.105 | 0.142 | 0.433 | at most 0.75 (stretch) | % | extracted |
+| line_regulation | Change of the low-range current, supply 3.0 to 3.6 V, at both temperature ends | 0.0664 | 0.0722 to 0.139 | 0.149 | at most 1 | % | extracted |
+| supply_ripple | Output change per volt of 100 kHz supply ripple, stretch goal | 0.941 | 0.941 | 0.941 | at most 1 (stretch) | %/V | extracted |
+| range_ratio | Error of the high-to-low range ratio against 4, mean and 3 sigma of mismatch at typical | -0.748 | -0.748 to 0.64 | 0.64 | -1.5 to 1.5 | % | extracted |
+| noise | Integrated output current noise, low range, 100 Hz to 1 MHz | 1.422 | 1.564 | 1.708 | at most 10 | nA rms | extracted |
+| startup_supply | Output error 20 us after the end of a 10 us supply ramp, enable high | 0.0182 | 0.119 | 0.126 | at most 1 | % | extracted |
+| startup_enable | Output error 20 us after enable rises | 0.0327 | 0.0845 | 0.138 | at most 1 | % | extracted |
+| startup_zero_state | Output error 20 us after release from the zero-current state, supply and enable high | 0.0339 | 0.0847 | 0.135 | at most 1 | % | extracted |
 | loop_peaking | Largest peaking of the PTAT and CTAT core loops, small-signal response at their gate nets | 0 | 0 | 0 | at most 3 | dB | extracted |
-| supply_current | Supply current less the delivered output, low range | 44.86 | 44.86 | 44.86 | at most 60 | uA | extracted |
-| powerdown_current | Supply current with enable low, at both temperature ends | 4.085 | 4.494 to 6.781 | 9.822 | at most 200 | nA | extracted |
-| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.0558 | 0.065 | 0.0778 | at most 0.3 | % | model against the transistors (extracted) |
-| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.621 | 0.673 | 0.91 | at most 1.5 | % | extracted |
-| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.402 | 0.452 to 0.97 | 1.223 | at most 1.5 | % | extracted |
-| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | 0.426 | 0.45 to 0.96 | 1.107 | at most 1.5 | % | extracted |
-| trim_error | Error from 10.00 uA of the code nearest it, low range, 27 C, 3.3 V | -0.0426 | 0.0307 | 0.105 | -0.3 to 0.3 | % | extracted |
+| supply_current | Supply current less the delivered output, low range | 53.8 | 53.8 | 53.8 | at most 60 | uA | extracted |
+| powerdown_current | Supply current with enable low, at both temperature ends | 4.582 | 5.041 to 8.212 | 12.23 | at most 200 | nA | extracted |
+| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.0616 | 0.0663 | 0.0752 | at most 0.3 | % | model against the transistors (extracted) |
+| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.127 | 0.162 | 0.479 | at most 1.5 | % | extracted |
+| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.138 | -0.138 to 0.492 | 0.492 | at most 1.5 | % | extracted |
+| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.138 | -0.138 to 0.525 | 0.525 | at most 1.5 | % | extracted |
+| trim_error | Error from 10.00 uA of the code nearest it, low range, 27 C, 3.3 V | -0.107 | 0.0709 | 0.0735 | -0.3 to 0.3 | % | extracted |
 | trim_step | Largest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.282 | 0.283 | 0.284 | at most 0.3 | % | extracted |
 | trim_monotonic | Smallest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.19 | 0.192 | 0.193 | at least 0 | % | extracted |
 | trim_range_low | Untrimmed current that c = +63 brings to 10.00 uA, 27 C, 3.3 V | 8.703 | 8.703 | 8.704 | at most 8.74 | uA | extracted |
 | trim_range_high | Untrimmed current that c = -64 brings to 10.00 uA, 27 C, 3.3 V | 11.78 | 11.78 | 11.78 | at least 11.39 | uA | extracted |
-| trim_bit_weight | Worst error of a trim bit's weight against its nominal 2^k steps, from operating points at c = 0, 2^k and -64 to +63, low range, 27 C, 3.3 V. Half a step keeps each carry's step between half a step and one and a half | 0.0769 | 0.0772 | 0.0774 | at most 0.5 | steps | extracted |
-| drift_trim | Drift of the low range at the end codes, -40 to 125 C, 3.3 V | 0.603 | 0.647 to 0.661 | 0.894 | at most 1.5 | % | extracted |
-| drift_high_trim | Drift of the high range at the end codes, -40 to 125 C, 3.3 V | 0.626 | 0.678 to 0.678 | 0.919 | at most 1.5 | % | extracted |
-| ratio_trim | Error of the high-to-low range ratio at the end codes, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.975 | -0.975 to 0.797 | 0.797 | -1.5 to 1.5 | % | extracted |
-| trim_change | Output error 20 us after the code changes while running (-1 to 0, 0 to -1, -1 to -64, -64 to +63) | 0.000539 | 0.000569 | 0.000614 | at most 1 | % | extracted |
-| trim_glitch | Time the output spends more than 2 % outside the band of the two codes' values, after each change | 0.0175 | 0.0189 | 0.0229 | at most 1 | us | extracted |
-| trim_undriven | Output error 20 us after a 10 us supply ramp with the trim pins open, against the value at c = 0 | 0.0927 | 0.112 | 0.117 | at most 1 | % | extracted |
-| startup_enable_trim | Output error 20 us after enable rises, at the end codes, with the code held on the pins while EN is low | 0.12 | 0.127 to 0.127 | 0.136 | at most 1 | % | extracted |
-| supply_current_trim | Supply current less the delivered output, low range, at the end codes | 43.38 | 43.38 to 46.36 | 46.36 | at most 60 | uA | extracted |
-| supply_ripple_trim | Output change per volt of 100 kHz supply ripple at the end codes, stretch goal | 0.873 | 0.873 to 0.934 | 0.934 | at most 1 (stretch) | %/V | extracted |
-| supply_ripple_peak | Worst output change per volt of supply ripple from 10 Hz to 10 MHz, at every corner, against the 100 kHz goal | 8.849 | 9.97 | 11.31 | at most 1 (stretch) | %/V | extracted |
-| powerdown_current_trim | Current of VDD and of the trim pins' drivers with enable low and every trim pin high (c = -1), at both temperature ends | 4.207 | 4.629 to 6.999 | 10.37 | at most 200 | nA | extracted |
+| trim_bit_weight | Worst error of a trim bit's weight against its nominal 2^k steps, from operating points at c = 0, 2^k and -64 to +63, low range, 27 C, 3.3 V. Half a step keeps each carry's step between half a step and one and a half | 0.0765 | 0.0768 | 0.077 | at most 0.5 | steps | extracted |
+| drift_trim | Drift of the low range at the end codes, -40 to 125 C, 3.3 V | 0.0997 | 0.137 to 0.152 | 0.442 | at most 1.5 | % | extracted |
+| drift_high_trim | Drift of the high range at the end codes, -40 to 125 C, 3.3 V | 0.114 | 0.167 to 0.167 | 0.501 | at most 1.5 | % | extracted |
+| ratio_trim | Error of the high-to-low range ratio at the end codes, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.792 | -0.792 to 0.683 | 0.683 | -1.5 to 1.5 | % | extracted |
+| trim_change | Output error 20 us after the code changes while running (-1 to 0, 0 to -1, -1 to -64, -64 to +63) | 0.000535 | 0.000569 | 0.000598 | at most 1 | % | extracted |
+| trim_glitch | Time the output spends more than 2 % outside the band of the two codes' values, after each change | 0.0174 | 0.0193 | 0.0221 | at most 1 | us | extracted |
+| trim_undriven | Output error 20 us after a 10 us supply ramp with the trim pins open, against the value at c = 0 | 0.0182 | 0.119 | 0.126 | at most 1 | % | extracted |
+| startup_enable_trim | Output error 20 us after enable rises, at the end codes, with the code held on the pins while EN is low | 0.0326 | 0.0845 to 0.0845 | 0.138 | at most 1 | % | extracted |
+| supply_current_trim | Supply current less the delivered output, low range, at the end codes | 52.28 | 52.28 to 55.33 | 55.33 | at most 60 | uA | extracted |
+| supply_ripple_trim | Output change per volt of 100 kHz supply ripple at the end codes, stretch goal | 0.927 | 0.927 to 0.957 | 0.957 | at most 1 (stretch) | %/V | extracted |
+| supply_ripple_peak | Worst output change per volt of supply ripple from 10 Hz to 10 MHz, at every corner, against the 100 kHz goal | 8.613 | 9.777 | 11.03 | at most 1 (stretch) | %/V | extracted |
+| powerdown_current_trim | Current of VDD and of the trim pins' drivers with enable low and every trim pin high (c = -1), at both temperature ends | 4.704 | 5.176 to 8.431 | 12.76 | at most 200 | nA | extracted |
 
 The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options, and powerdown_current_trim counts the trim pins' drivers with VDD, every pin held high. The start-up errors are taken against the operating point that the output settles to. Trim rows at c = -64 and +63 give both codes in their range. Under mismatch, range_ratio and ratio_trim give mean minus and plus 3 sigma of 50 samples at typical.
 
-The block configurations hold each drawn block on its own bench, at the same five corners and from the extraction, in the same clean-clone run of da5eb0c:
+The block configurations hold each drawn block on its own bench, at the same five corners and from the extraction, in the same clean-clone run of 0cd9568:
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
 | ptat_slope | least-squares slope of ln I_P, -40 to 125 C | 3216 | 3217 | 3218 | 3167 to 3267 | ppm/K |
 | ctat_slope | least-squares slope of ln I_N, -40 to 125 C | -2559 | -2467 | -2357 | -2502 to -2432 | ppm/K |
-| weight_balance | PTAT less CTAT weight error, low range, 27 C | -0.032 | -0.010 | -0.001 | -1.4 to 1.4 | % |
-| release | start-up circuit, EN to the kick devices released and the filter bypass open, -40, 27 and 125 C | 12.8 | 14.1 to 20.7 | 22.1 | at most 50 | us |
-| kick_leakage | start-up circuit, current drawn from PG or PGA once released, 125 C | 1.48 | 2.10 | 3.16 | at most 1000 | pA |
-| mirror_error | output stage, IOUT against the current sunk from PGO, both ranges at -40 and 125 C, worst of the four | 0.090 | 0.101 | 0.109 | -0.24 to 0.24 | % |
+| curvature_current | curvature core, current of the two-unit summing copy of I_C, 27 C | 0.903 | 1.005 | 1.125 | 0.885 to 1.144 | uA |
+| curvature_shape | curvature core, copy current at 125 C over that at -40 C | 3.655 | 3.671 | 3.689 | 3.62 to 3.73 | ratio |
+| weight_balance | PTAT less CTAT weight error, low range, 27 C | -0.141 | -0.099 | -0.082 | -1.4 to 1.4 | % |
+| weight_curv | curvature weight error against 2, low range, 27 C | -0.033 | -0.029 | -0.027 | -1.5 to 1.5 | % |
+| release | start-up circuit, EN to the kick devices released and the filter bypass open, -40, 27 and 125 C | 13.0 | 14.4 to 20.8 | 22.2 | at most 50 | us |
+| kick_leakage | start-up circuit, current drawn from PG, PGA or PGC once released, 125 C | 2.72 | 4.12 | 7.17 | at most 1000 | pA |
+| mirror_error | output stage, IOUT against the current sunk from PGO, both ranges at -40 and 125 C, worst of the four | 0.089 | 0.100 | 0.108 | -0.24 to 0.24 | % |
 | steering_level | trim decoder, worst distance of a steering gate from its level, -40 and 125 C | 0.014 | 0.018 | 0.022 | at most 20 | mV |
 | pin_current | trim decoder, current from a trim pin held high with EN high, VDD at 3.6 V, -40 and 125 C | 0.677 | 0.758 | 0.862 | at most 1 | uA |
 | pin_current_off | trim decoder, current from all seven trim pins held high with EN low, -40 and 125 C | 0.110 | 0.135 | 0.186 | at most 20 | nA |
@@ -104,7 +107,7 @@ Output ripple against the frequency of a supply ripple, low range, from the `psr
 
 ![supply ripple](plots/ripple.png)
 
-Above the filter corner near 8 kHz the ripple is flat at about 0.9 %/V, under the 1 %/V stretch goal at 100 kHz at every corner. Above 1 MHz it rises 20 dB a decade and reaches 9 to 11 %/V at 10 MHz, where the project's row on the worst ripple is missed (see the design notes).
+Above the filter corner near 8 kHz the ripple is flat at about 0.9 %/V. At 100 kHz it is 0.94 %/V at typical, where the rows supply_ripple and supply_ripple_trim judge it against the 1 %/V stretch goal, and 0.89 to 1.001 %/V over the five corners, the highest at res_fast_hbt_slow. Above 1 MHz it rises 20 dB a decade and reaches 8.6 to 11.0 %/V at 10 MHz, where the project's row on the worst ripple is missed (see the design notes).
 
 Start-up from a 10 us supply ramp with EN tied high, and from EN with the supply up, low range, from the `startup_supply` and `startup_enable` benches at the typical corner. Each transient ends 1 us after its reading, and the settled value is an operating point after it:
 
@@ -114,19 +117,19 @@ Start-up from a 10 us supply ramp with EN tied high, and from EN with the supply
 
 ## Output compliance
 
-The function bench reads the high range with IOUT on the bench load (near 1.0 V) and again with the load's source lifted so that IOUT sits 0.95 to 1.05 V below VDD, the top of the compliance range. Both readings are operating points after the start-up transient, so each is the settled value. The change of the high-range current between the two is the output compliance error (clean-clone CI on da5eb0c, every block extracted):
+The function bench reads the high range with IOUT on the bench load (near 1.0 V) and again with the load's source lifted so that IOUT sits 0.94 to 1.04 V below VDD, near the top of the compliance range. Both readings are operating points after the start-up transient, so each is the settled value. The change of the high-range current between the two is the output compliance error (clean-clone CI on 0cd9568, every block extracted):
 
 | Corner | VDD - IOUT | Change |
 |---|---|---|
-| typ | 1.00 V | -0.024 % |
-| slow | 0.95 V | -0.007 % |
-| fast | 1.05 V | -0.101 % |
-| res_slow_hbt_fast | 1.02 V | -0.014 % |
-| res_fast_hbt_slow | 0.97 V | -0.041 % |
+| typ | 0.99 V | -0.022 % |
+| slow | 0.94 V | -0.006 % |
+| fast | 1.04 V | -0.093 % |
+| res_slow_hbt_fast | 1.01 V | -0.013 % |
+| res_fast_hbt_slow | 0.97 V | -0.037 % |
 
 ## Range change while running
 
-The bypass of the gate filter is closed only through start-up, so a change of RANGE while the IP runs settles with the filter's time constant. The range-change bench raises RANGE 39 us after EN and lowers it 260 us later, and reads the time until IOUT stays within 1 % of the value it settles at (`make range-change` on d6be373, every block extracted, record `doc/records/range_change.txt`):
+The bypass of the gate filter is closed only through start-up, so a change of RANGE while the IP runs settles with the filter's time constant. The range-change bench raises RANGE 39 us after EN and lowers it 260 us later, and reads the time until IOUT stays within 1 % of the value it settles at (`make range-change` on d6be373, every block extracted, record `doc/records/range_change.txt`; it predates the trim decoder's EN and the curvature core and was not run again):
 
 | Corner | 10 to 40 uA | 40 to 10 uA |
 |---|---|---|
@@ -157,7 +160,7 @@ with w_P = 4/9, w_N = 10.5/8, w_C = 2 and T0 = 300.15 K. I_P and I_N are the two
 | VG0, VBE0, eta | least squares on I_N R1a(T) of the `ctat_core` block bench |
 | a_C, A, V_C | least squares on the copy current of the `curvature_core` block bench, with I_P and I_N from the same run |
 | a(T), b(T), c(T) | weight errors of the `sum_mirror` block bench at -40, 27 and 125 C, as a parabola |
-| noise density | `.noise` of each block bench, 0.1 to 100 Hz, summed over the devices inside the block, and of the output stage with the trim decoder (`benches/model/output_trim.sp`) |
+| noise density | `.noise` of the PTAT, CTAT and summing block benches, 0.1 to 100 Hz, summed over the devices inside the block, and of the output stage with the trim decoder (`benches/model/output_trim.sp`); the curvature bench runs no `.noise` |
 | stage gain, Delta, unit errors | the output stage and trim decoder alone at c = -64, each unit alone, c = 0 and +63, at -40, 27 and 125 C (`benches/model/output_trim.sp`) |
 
 d_eta is the difference of the curvature exponents of the unit and the array, which run at current densities eight times apart. eta also holds the temperature exponent of I_N, which biases the CTAT HBTs, so it fits near 7.7 and is a fit constant of this core.
@@ -168,13 +171,15 @@ From the same run:
 
 | Corner | Gap, low range | Gap, high range | Model drift | Transistor drift, low range | Noise 0.1 to 10 Hz, model | Noise 0.1 to 10 Hz, transistors |
 |---|---|---|---|---|---|---|
-| typ | 0.026 % | 0.065 % | 0.68 % | 0.65 % | 0.76 nA | 0.76 nA |
-| slow | 0.024 % | 0.056 % | 0.78 % | 0.76 % | 0.68 nA | 0.68 nA |
-| fast | 0.026 % | 0.078 % | 0.63 % | 0.61 % | 0.84 nA | 0.85 nA |
-| res_slow_hbt_fast | 0.029 % | 0.057 % | 0.83 % | 0.81 % | 0.70 nA | 0.70 nA |
-| res_fast_hbt_slow | 0.022 % | 0.073 % | 0.91 % | 0.89 % | 0.82 nA | 0.83 nA |
+| typ | 0.066 % | 0.033 % | 0.19 % | 0.14 % | 0.71 nA | 0.74 nA |
+| slow | 0.071 % | 0.045 % | 0.28 % | 0.22 % | 0.65 nA | 0.68 nA |
+| fast | 0.062 % | 0.026 % | 0.16 % | 0.10 % | 0.77 nA | 0.82 nA |
+| res_slow_hbt_fast | 0.062 % | 0.034 % | 0.11 % | 0.16 % | 0.66 nA | 0.68 nA |
+| res_fast_hbt_slow | 0.075 % | 0.032 % | 0.51 % | 0.43 % | 0.76 nA | 0.81 nA |
 
-The transistor noise is the `noise` bench's inoise_lf_na, the whole IP from 0.1 to 10 Hz. The model leaves out the start-up circuit and the bench load. The output stage's own noise now comes from its deck with the trim decoder at c = 0. The high-range gap is larger because the model has no term for the output stage at 40 uA. At typical the fitted parameters were R0 = 5208 Ohm, tc1 = 155 ppm/K, tc2 = 0.39 ppm/K^2, 1 + a_P = 0.951, V_OS = 3.9 mV, d_eta = 0.26, VG0 = 0.935 V, VBE0 = 0.672 V and eta = 7.65, and the weight errors were under 0.06 %.
+The transistor noise is the `noise` bench's inoise_lf_na, the whole IP from 0.1 to 10 Hz. The model leaves out the start-up circuit, the bench load and the curvature core's own noise, and reads 4 to 6 % below the transistors. With the bow corrected, the gaps are now a large share of the drift itself: the model's drift reads up to 0.08 points above the transistors' and at res_slow_hbt_fast 0.05 below, within the 0.3 % of model_agreement. At typical the fitted parameters were R0 = 5208 Ohm, tc1 = 155 ppm/K, tc2 = 0.39 ppm/K^2, 1 + a_P = 0.951, V_OS = 3.9 mV, d_eta = 0.26, VG0 = 0.935 V, VBE0 = 0.672 V, eta = 7.65, 1 + a_C = 1.026, A = 2.38 and V_C = 2.2 mV, and the weight errors were under 0.2 %.
+
+The bench also splits the bow of the low range at typical. The bow is the model's drift at 42.5 C less the mean of its drift at -40 and 125 C, so a straight tilt reads zero, and each share is the bow less the bow with its cause taken out (tc2 set to zero, the VBE curvature exponent to one, or w_C to zero): +0.27 % from rppd's tc2, +0.29 % from the curvature of VBE, -0.68 % from the curvature term and +0.17 % that the three leave over, which sum to a bow of 0.05 % (bow_pct and its parts).
 
 ![model against transistors](plots/model_typ.png)
 
@@ -182,8 +187,8 @@ At typical the bench also runs each block bench at mismatch seeds 1 to 20, with 
 
 | Range | Yield, 1000 draws | Lower bound, 95 % | Mean plus 3 sigma, model | Mean plus 3 sigma, transistors (50 samples) |
 |---|---|---|---|---|
-| 10 uA | 100 % | 99.7 % | 0.95 % | 0.97 % |
-| 40 uA | 100 % | 99.7 % | 0.96 % | 0.96 % |
+| 10 uA | 100 % | 99.7 % | 0.53 % | 0.49 % |
+| 40 uA | 100 % | 99.7 % | 0.55 % | 0.52 % |
 
 Every draw held 1.5 %. The transistor column is the drift_mismatch and drift_high_mismatch rows at typical from the same run, in which one instance of the IP runs both ranges for each seed. The kit's mismatch model draws one 10 % Is error for every npn13G2 instance, which the PTAT block's samples carry.
 
@@ -191,16 +196,16 @@ The noise estimate adds the core densities through their weights, and the summin
 
 ## Absolute value
 
-The absolute current is reported and not bound, and it follows the rppd sheet corner because both terms are a voltage over rppd. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews` on d1a4cdf, every block extracted, recorded in `doc/records/skews.txt`):
+The absolute current is reported and not bound, and it follows the rppd sheet corner because every term is a voltage over rppd. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews` on 4997d95, every block extracted, recorded in `doc/records/skews.txt`):
 
 | Skew | Low range | High range |
 |---|---|---|
-| all typical | 9.92 uA | 39.70 uA |
-| rppd wcs, the rest typical | 9.01 uA | 36.05 uA |
-| rppd bcs, the rest typical | 11.04 uA | 44.16 uA |
-| whole cross | 8.96 to 11.12 uA | 35.84 to 44.48 uA |
+| all typical | 10.14 uA | 40.56 uA |
+| rppd wcs, the rest typical | 9.21 uA | 36.83 uA |
+| rppd bcs, the rest typical | 11.28 uA | 45.12 uA |
+| whole cross | 9.15 to 11.37 uA | 36.61 to 45.46 uA |
 
-Over the same cross the drift stays between 0.60 and 0.89 % in the low range and between 0.61 and 0.91 % in the high range, and between 0.60 and 0.92 % at c = -64 and +63.
+Over the same cross the drift stays between 0.05 and 0.44 % in the low range and between 0.04 and 0.49 % in the high range, and between 0.04 and 0.52 % at c = -64 and +63. The worst case of each is sf_rbcs_ctyp_hwcs: slow NMOS and fast PMOS, bcs rppd, wcs HBTs.
 
 The trim mode below corrects this spread at 27 C.
 
@@ -228,15 +233,15 @@ From the same CI run (rows trim_error to trim_range_high, bench `trim_search`, 2
 
 | Corner | Code chosen | Error from 10.00 uA | Largest step | Smallest step | Reach with c = +63 | Reach with c = -64 |
 |---|---|---|---|---|---|---|
-| typ | +3 | +0.031 % | 0.283 % | 0.192 % | 8.703 uA | 11.78 uA |
-| every corner | | -0.043 to +0.105 % | 0.282 to 0.284 % | 0.190 to 0.193 % | 8.703 to 8.704 uA | 11.78 uA |
+| typ | -6 | +0.071 % | 0.283 % | 0.192 % | 8.703 uA | 11.78 uA |
+| every corner | | -0.107 to +0.073 % | 0.282 to 0.284 % | 0.190 to 0.193 % | 8.703 to 8.704 uA | 11.78 uA |
 | limit | | within 0.3 % | at most 0.3 % | above 0 | at most 8.74 uA | at least 11.39 uA |
 
 The largest step is the first one above c = -64, where a step is the biggest share of the output. The smallest are the carries into the 16 unit, because the stacked small units carry about 1.5 % more than their share (see the design notes). The `trim_bits` bench reads each bit's weight from operating points at c = 0, 2^k, -64 and +63, and every bit is within 0.078 steps of its nominal weight at every corner (row trim_bit_weight, at most half a step).
 
 ![output against code](plots/trim_code.png)
 
-**Over the skews and mismatch.** `make trim-skews` (record `doc/records/trim_skews.txt`, commit c4637b5, every block extracted, wiring between blocks estimated) ran the search over all 135 MOS, rppd, MIM and npn13G2 skews at 27 C and 3.3 V, and over 20 fixed-seed mismatch samples at typical and at each rppd sheet corner. Every case ran through. The untrimmed column is the c = 0 reading of each search. The trim decoder has since been redrawn with EN, and the record has not been run again on it.
+**Over the skews and mismatch.** `make trim-skews` (record `doc/records/trim_skews.txt`, commit c4637b5, every block extracted, wiring between blocks estimated) ran the search over all 135 MOS, rppd, MIM and npn13G2 skews at 27 C and 3.3 V, and over 20 fixed-seed mismatch samples at typical and at each rppd sheet corner. Every case ran through. The untrimmed column is the c = 0 reading of each search. The trim decoder has since been redrawn with EN and the curvature core added, and the record has not been run again.
 
 | Cases | Untrimmed | Trimmed error | Largest step | Smallest step |
 |---|---|---|---|---|
@@ -247,41 +252,42 @@ The largest step is the first one above c = -64, where a step is the biggest sha
 
 Every case trims to within 0.13 % of 10.00 uA. Under mismatch the carry from c = -1 to 0, where the 64 unit takes over from the other 63 steps, is no longer exact: 8 of the 60 samples have a step slightly negative there (down to -0.037 %), and the steps there and at the carry to c = 32 reach 0.63 %. The trimmed error still holds, because the search picks the nearest code. The step rows are judged at the corners without mismatch, and larger units would be needed to hold them under mismatch.
 
-The error model (bench `model`) fits the unit weights of the trim at each corner from the output stage and trim decoder alone (`benches/model/output_trim.sp`) and gave Delta = 0.2364 % at every corner. At typical its 1000 draws, built from 20 mismatch seeds of each block, trimmed to within 0.3 % in 100 % of draws (95 % lower bound 99.7 %), with the worst draw at 0.210 % and an untrimmed spread of 0.76 % a sigma (the clean-clone run of da5eb0c).
+The error model (bench `model`) fits the unit weights of the trim at each corner from the output stage and trim decoder alone (`benches/model/output_trim.sp`) and gave Delta = 0.2364 % at every corner. At typical its 1000 draws, built from 20 mismatch seeds of each block, trimmed to within 0.3 % in 100 % of draws (95 % lower bound 99.7 %), with the worst draw at 0.195 % and an untrimmed spread of 0.69 % a sigma (the clean-clone run of 0cd9568).
 
-**Drift and ratio at the end codes.** Rows drift_trim and drift_high_trim run the `drift` bench at c = -64 and +63 at every corner. The low range stays between 0.60 and 0.89 % and the high range between 0.63 and 0.92 %, against 0.61 to 0.89 % and 0.62 to 0.91 % at c = 0. ratio_trim gives -0.98 to +0.80 % at 3 sigma of 50 samples at typical. The model's drift agrees with the transistors to 0.11 % or better at both end codes at every corner.
+**Drift and ratio at the end codes.** Rows drift_trim and drift_high_trim run the `drift` bench at c = -64 and +63 at every corner. The low range stays between 0.10 and 0.44 % and the high range between 0.11 and 0.50 %, against 0.10 to 0.43 % and 0.13 to 0.48 % at c = 0. ratio_trim gives -0.79 to +0.68 % at 3 sigma of 50 samples at typical. The model's drift agrees with the transistors to 0.08 % or better at both end codes at every corner.
 
-**Supply.** The steered-away current shows in the supply current: 46.35 uA at c = -64 and 43.37 uA at c = +63 at typical, against 44.85 uA at c = 0 (rows supply_current_trim and supply_current). Ripple at 100 kHz is 0.87 to 0.93 %/V at the end codes at typical, against 0.90 %/V at c = 0 (row supply_ripple_trim).
+**Supply.** The steered-away current shows in the supply current: 55.33 uA at c = -64 and 52.28 uA at c = +63 at typical, against 53.80 uA at c = 0 (rows supply_current_trim and supply_current). Ripple at 100 kHz is 0.93 to 0.96 %/V at the end codes at typical, against 0.94 %/V at c = 0 (row supply_ripple_trim).
 
-**Code change while running.** The `trim_change` bench steps the code from -1 to 0 and back across the carry, then from -1 to -64 and from -64 to +63, with 10 ns edges on the pins. At every corner the output is within 0.001 % of its new value 20 us later (row trim_change). It leaves the band of the two values widened by 2 % for 17.5 to 22.9 ns (row trim_glitch, at most 1 us), a spike of up to about 127 % into the 1 pF load while the steering gates swing. After the spike the output is within 0.06 % of its new value and settles further in about 1 us. The charge that a change puts into the load beyond the new settled value, over the 25 us after it, is at most 0.043 pC at every corner (charge_pc of the same bench), about 4 ns of the 10 uA output.
+**Code change while running.** The `trim_change` bench steps the code from -1 to 0 and back across the carry, then from -1 to -64 and from -64 to +63, with 10 ns edges on the pins. At every corner the output is within 0.001 % of its new value 20 us later (row trim_change). It leaves the band of the two values widened by 2 % for 17.4 to 22.1 ns (row trim_glitch, at most 1 us), a spike of up to about 125 % into the 1 pF load while the steering gates swing. The charge that a change puts into the load beyond the new settled value, over the 25 us after it, is at most 0.044 pC at every corner (charge_pc of the same bench), about 4 ns of the 10 uA output.
 
 ![code change](plots/trim_change.png)
 
-**Power-up with the bus open.** The `trim_undriven` bench ramps the supply in 10 us with the trim pins left open, beside a second IP held at c = 0. 20 us after the ramp the open IP is within 0.093 to 0.117 % of the value that the driven one settles to at every corner (row trim_undriven), the same as a start-up with the pins driven (row startup_supply).
+**Power-up with the bus open.** The `trim_undriven` bench ramps the supply in 10 us with the trim pins left open, beside a second IP held at c = 0. 20 us after the ramp the open IP is within 0.018 to 0.126 % of the value that the driven one settles to at every corner (row trim_undriven), the same as a start-up with the pins driven (row startup_supply).
 
 ![start-up with open trim pins](plots/trim_undriven.png)
 
-**Trim pin current.** Each pull-down is a 0.3/200 um NMOS over an enable switch, and each bit's input gate is a NAND with EN. The figures come from the trim decoder's own configuration in the clean-clone run of da5eb0c (bench `trim_pins`, the decoder extracted, -40 and 125 C at each corner), and the last row from the IP's:
+**Trim pin current.** Each pull-down is a 0.3/200 um NMOS over an enable switch, and each bit's input gate is a NAND with EN. The figures come from the trim decoder's own configuration in the clean-clone run of 0cd9568 (bench `trim_pins`, the decoder extracted, -40 and 125 C at each corner), and the last row from the IP's:
 
 | Condition | Min | Typ | Max | Limit |
 |---|---|---|---|---|
 | EN high, one pin held at 3.6 V (every corner at 3.6 V) | 0.68 uA | 0.76 uA | 0.86 uA | at most 1 uA a pin |
 | EN low, all seven pins held high, their sum | 0.11 nA | 0.14 nA | 0.19 nA | at most 20 nA |
 | EN high, an open pin on 0.2 pF from VDD to below VDD/3 | 1.66 us | 2.10 us | 2.66 us | at most 5 us |
-| EN low, VDD and the pins' drivers together at c = -1 (row powerdown_current_trim) | 4.2 nA | 4.6 to 7.0 nA | 10.4 nA | at most 200 nA |
+| EN low, VDD and the pins' drivers together at c = -1 (row powerdown_current_trim) | 4.7 nA | 5.2 to 8.4 nA | 12.8 nA | at most 200 nA |
 
 EN is loaded by the gates of seven switches and seven NANDs and their wiring, about 0.13 pF.
 
 ## Layout
 
-Every block is drawn from the kit's PCells by its own script in `layout/` with the shared `layout/common.py`. The 1:8 array is a 3 x 3 common centroid of 32-device positions around the unit, the core mirrors share one centroid per row with dummies at the ends, and R1 and R1a are rows of one segment with dummy segments. In the output stage, MPO1, MPO2 and the trim units form a five-row common-centroid array of one finger with dummies, and R_F, the filter's wiring and the top plates of C_F lie over the VDD n-well. The areas are those that LVS reads. The blocks are not yet placed in one top cell.
+Every block is drawn from the kit's PCells by its own script in `layout/` with the shared `layout/common.py`. The 1:8 array is a 3 x 3 common centroid of 32-device positions around the unit, the core mirrors share one centroid per row with dummies at the ends, and R1 and R1a are rows of one segment with dummy segments. In the output stage, MPO1, MPO2 and the trim units form a five-row common-centroid array of one finger with dummies, and R_F, the filter's wiring and the top plates of C_F lie over the VDD n-well. In the curvature core, the 16 diode HBTs sit on every fourth diagonal of one 4 x 16 array of all 64, so both groups share its centre. The areas are those that LVS reads. The blocks are not yet placed in one top cell.
 
 | Block | Layout | Area |
 |---|---|---|
 | ptat_core | ![ptat_core](plots/layout_ptat_core.png) | 30,536 um2 |
 | ctat_core | ![ctat_core](plots/layout_ctat_core.png) | 13,951 um2 |
-| sum_mirror | ![sum_mirror](plots/layout_sum_mirror.png) | 21,271 um2 |
-| startup | ![startup](plots/layout_startup.png) | 8,943 um2 |
+| curvature_core | ![curvature_core](plots/layout_curvature_core.png) | 24,893 um2 |
+| sum_mirror | ![sum_mirror](plots/layout_sum_mirror.png) | 22,190 um2 |
+| startup | ![startup](plots/layout_startup.png) | 10,260 um2 |
 | output_stage | ![output_stage](plots/layout_output_stage.png) | 48,929 um2 |
 | trim_decode | ![trim_decode](plots/layout_trim_decode.png) | 14,256 um2 |
 

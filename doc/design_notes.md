@@ -189,7 +189,7 @@ The redrawn block is 14,256 um2 (225.8 x 63.1 um), against 12,066 um2.
 
 ## Curvature correction
 
-The bow that is left after the two-term sum (peak near 45 C, about 0.6 % down at both ends at typical) comes about equally from rppd's tc2 and from the curvature of VBE. The curvature core adds a third term, I_C = VT ln(A I_P'/I_N')/R_C, from 16 npn13G2 fed by six units of the PTAT mirror and 48 fed by six units of the CTAT mirror (A = 3), over ten unit segments of rppd, in a self-biased loop like the cores'. I_P/I_N goes as T/VBE, so I_C carries a T ln T term against both parts of the bow. The summing mirror takes it with two 4/16 units, and the PTAT weight falls from 7/9 to 4/9 because I_C is strongly PTAT. The error model splits the bow at typical as +0.27 % from tc2, +0.29 % from VBE curvature, -0.68 % from the curvature term and +0.17 % from the rest of the model, which leaves 0.05 % (bench `model`, @RUN@).
+The bow that is left after the two-term sum (peak near 45 C, about 0.6 % down at both ends at typical) comes about equally from rppd's tc2 and from the curvature of VBE. The curvature core adds a third term, I_C = VT ln(A I_P'/I_N')/R_C, from 16 npn13G2 fed by six units of the PTAT mirror and 48 fed by six units of the CTAT mirror (A = 3), over ten unit segments of rppd, in a self-biased loop like the cores'. I_P/I_N goes as T/VBE, so I_C carries a T ln T term against both parts of the bow. The summing mirror takes it with two 4/16 units, and the PTAT weight falls from 7/9 to 4/9 because I_C is strongly PTAT. The error model splits the bow at typical as +0.27 % from tc2, +0.29 % from VBE curvature, -0.68 % from the curvature term and +0.17 % from the rest of the model, which leaves 0.05 % (bench `model`, the clean-clone CI run of 0cd9568).
 
 We sized it with hand copies of the drift deck (other blocks extracted, the curvature core and summing mirror from their schematics, low range, 16.5 K steps, not kept), fitting the three weights to each run's unit currents before settling on integer counts:
 
@@ -205,25 +205,28 @@ Faults met on the way, each run with `signoff sim` at one corner unless stated:
 
 - The IP did not start. From a supply ramp the curvature loop stayed off with NGC under its diodes' VBE, a third sense device on NGC in the release stack stayed off, and the start-up circuit kicked the cores for ever (144 % error at 30 us, typical). The loop has a zero-current state like the cores, held by leakage, and in a scratch run a loop kicked through NGC itself dropped back to it after release, with the cores running and the output at 9.13 uA. Two parts now remove it. XMK3 in the start-up circuit pulls PGC down while S is high, so the loop starts with the cores, and XMT, a 0.5/40 um PMOS on the PTAT core's gate, feeds NGC about 15 nA whenever the cores run, so the loop has no state at zero current left. The trickle also moves I_C by a few mV of VBE difference at -40 C, which R_C takes into account.
 - With every block extracted, the operating points failed at -40 C in most decks of the whole IP (drift at four of five corners, ratio at 31 of 50 samples, line, noise and the start-up decks' settled value), where the curvature core from its schematic converged. The failing Newton steps drove the R_C segments past the rppd model's vmax. Two causes were found in scratch copies of the failing runs (drift, line, loops and start-up at slow). The sense on NGC in the release stack gave the operating point a fold that gmin stepping could not follow, and without it every tried case converged, so the stack is back to NG and NGA. The NMOS cascodes of the pair sat on the PTAT core's NG, so NGC floated whenever NG was low in an iteration. MN4 is now a plain diode, and only MN3 keeps its cascode on NG. This moved I_C by 7 % and the drift at res_slow_hbt_fast to 0.79 %, and R_C went from eleven segments to ten.
-- The decks' coarse gmin steps (`gminfactor=100`, chosen for speed) still missed some cold operating points, and finer steps alone missed others. Every deck of the whole IP now tries Newton first and then steps gmin by 3, with up to 40 iterations a sweep step. The main configuration then ran with no failed operating point at any corner or sample (@RUN8@).
-- The supply ripple at 100 kHz rose from 0.90 to 1.01 %/V at typical, over the 1 %/V row. A scratch copy with the curvature copy's gates on VDD gave 0.89 %/V, and one with the estimated 40 fF of PGC's wiring moved from VSS to VDD gave 0.95 %/V. PGC must follow VDD, and any capacitance from it to the substrate draws a displacement current through MP1 that the summing copy passes on. A 2 pF MIM from PGC to VDD brought it back to 0.90 %/V, but the whole run then missed startup_supply and trim_undriven at three corners (3.2 % at res_slow_hbt_fast 20 us after the supply ramp): the kick could not pull the plate down before release, and the loop then settled slowly. In scratch copies of that run 1.5 pF gave 0.37 % and 1 pF 0.11 % at res_slow_hbt_fast, and a stronger kick with 2 pF still gave 0.52 % at slow. XCPGC is 1 pF, which gives @RIP@ at typical and @RIPT@ at c = -64.
+- The decks' coarse gmin steps (`gminfactor=100`, chosen for speed) still missed some cold operating points, and finer steps alone missed others. Every deck of the whole IP then tried Newton first and stepped gmin by 3, with up to 40 iterations a step. A whole run on eight cores then had one failed step left, a 'timestep too small' in the power-down transient at the short enable pulse (res_fast_hbt_slow, -40 C, c = -1), and that deck's steps are now held to 1 us in place of 5 us. The clean-clone run of 4997d95 on two cores then passed with no failed operating point or transient at any corner or sample, but took 97 minutes (see CI time below), and the decks now go straight to gmin stepping by 3 with 15 iterations a step.
+- The supply ripple at 100 kHz rose from 0.90 to 1.01 %/V at typical, over the 1 %/V row. A scratch copy with the curvature copy's gates on VDD gave 0.89 %/V, and one with the estimated 40 fF of PGC's wiring moved from VSS to VDD gave 0.95 %/V. PGC must follow VDD, and any capacitance from it to the substrate draws a displacement current through MP1 that the summing copy passes on. A 2 pF MIM from PGC to VDD brought it back to 0.90 %/V, but the whole run then missed startup_supply and trim_undriven at three corners (3.2 % at res_slow_hbt_fast 20 us after the supply ramp): the kick could not pull the plate down before release, and the loop then settled slowly. In scratch copies of that run 1.5 pF gave 0.37 % and 1 pF 0.11 % at res_slow_hbt_fast, and a stronger kick with 2 pF still gave 0.52 % at slow. XCPGC is 1 pF, which gives 0.94 %/V at typical and 0.96 %/V at c = -64.
 
-The results with every block extracted, from @RUN@:
+The results with every block extracted, from the clean-clone CI run of 0cd9568:
 
 | Figure | Before (da5eb0c) | Now |
 |---|---|---|
-| drift, low range, five corners | 0.61 to 0.89 % | @DRIFT@ |
-| drift, high range, five corners | 0.62 to 0.91 % | @DRIFTH@ |
-| drift_mismatch, mean plus 3 sigma of 50 samples, typ and res_slow_hbt_fast | 0.97 and 1.22 % | @DM@ |
-| drift_high_mismatch, the same | 0.96 and 1.11 % | @DMH@ |
-| noise, 100 Hz to 1 MHz, typical | 1.55 nA rms | @NOISE@ |
-| start-up from the zero state, five corners | 0.12 to 0.13 % | @ZS@ |
-| supply current, typical, c = 0 and c = -64 | 44.9 and 46.4 uA | @IQ@ |
-| supply ripple at 100 kHz, typical | 0.90 %/V | @RIP@ |
+| drift, low range, five corners | 0.61 to 0.89 % | 0.10 to 0.43 % |
+| drift, high range, five corners | 0.62 to 0.91 % | 0.13 to 0.48 % |
+| drift_mismatch, mean plus 3 sigma of 50 samples, typ and res_slow_hbt_fast | 0.97 and 1.22 % | 0.49 and 0.48 % |
+| drift_high_mismatch, the same | 0.96 and 1.11 % | 0.52 and 0.41 % |
+| noise, 100 Hz to 1 MHz, typical | 1.55 nA rms | 1.56 nA rms |
+| start-up from the zero state, five corners | 0.12 to 0.13 % | 0.03 to 0.14 % |
+| supply current, typical, c = 0 and c = -64 | 44.9 and 46.4 uA | 53.8 and 55.3 uA |
+| supply ripple at 100 kHz, typical, c = 0 and -64 | 0.90 and 0.93 %/V | 0.94 and 0.96 %/V |
+| supply ripple at 100 kHz, five corners (no row) | (not read) | 0.89 to 1.001 %/V |
 
-drift_stretch (0.75 %) is met at every corner, with @WORST@ at the worst, inside the 0.5 % that the plan aimed at. This is the first attempt at the row, so none is recorded as out of reach.
+`make drift-mismatch` on the same netlists (4997d95, whose decks differ from 0cd9568's only in their gmin options) gave mean plus 3 sigma of 0.49 % (low range) and 0.52 % (high range) over 50 samples at typical, and 0.58 % and 0.50 % over 100 samples at res_slow_hbt_fast (records `doc/records/drift_mismatch_typ.txt` and `drift_mismatch_res_slow_hbt_fast.txt`).
 
-The curvature core is drawn by `layout/curvature_core.py` (@AREA@ um2), the 64 HBTs in one common-centroid array and the 1 pF plate above the rows. The summing mirror and the start-up circuit are redrawn. Each passes its own configuration with its planted fault caught: for the curvature core, curvature_copies_swapped, which swaps the two copies' gates, is caught by the row curvature_shape on the block bench.
+drift_stretch (0.75 %) is met at every corner, with 0.43 % at res_fast_hbt_slow at the worst, inside the 0.5 % that the plan aimed at. This is the first attempt at the row, so none is recorded as out of reach.
+
+The curvature core is drawn by `layout/curvature_core.py` (24,893 um2), the 64 HBTs in one common-centroid array and the 1 pF plate above the rows. The summing mirror and the start-up circuit are redrawn. Each passes its own configuration with its planted fault caught: for the curvature core, curvature_copies_swapped, which swaps the two copies' gates, is caught by the row curvature_shape on the block bench.
 
 ## CI time
 
@@ -263,3 +266,25 @@ Tried and not kept:
 - A DC sweep of RANGE in the ratio bench fell back to a full operating point at the switching point, as before.
 
 The clean-clone `.ci/run` on da5eb0c, made under `taskset -c 0,1` with an empty HOME, passed in 60 min 44 s and 116 CPU-minutes, with every row and fault of the IP as before plus the new ones. The drift bench took 26.7 CPU-minutes, the model bench 16.0, the trim search 12.6 and the ratio bench 10.7. The README lists every bench. ci_cpu_minutes has left `signoff/pending`.
+
+### Three loops on two cores
+
+The clean-clone `.ci/run` on 4997d95, with the curvature core in and every deck of the whole IP trying Newton first and then stepping gmin by 3 with up to 40 iterations a step, passed under `taskset -c 0,1` with every row and fault as expected, but took 97 min 12 s and 190 CPU-minutes, over the 75 minutes. Against the run of da5eb0c, the drift bench took 53.6 CPU-minutes against 26.7, the ratio bench 22.7 against 10.7, the model bench 26.1 against 16.0, and the trim search 18.6 against 12.6. We took decks of that run and ran them by hand on one thread each, with `rusage` and perf, in scratch folders (not kept):
+
+- The first Newton attempt from the initial guess never converged in the decks we ran, and cost about 100 iterations before gmin stepping began. With 40 iterations a step, one operating point of the drift deck at typical took 949 iterations. Going straight to gmin stepping by 3 with 15 iterations a step took 385.
+- About half the drift sweeps (52 of the 115 runs) fell back to a new operating point at the step to -40 C. At typical it still did with 300 iterations a step, and with 1.65 K steps from -23.5 C, but not with 0.5 K steps from -20 C. The fallback stays.
+- A temperature point of the drift sweep costs about 0.5 s of model set-up, which perf puts mostly in the PSP model's set-up routines, against a few iterations of about 8 ms each. The 22 points of a run cost about 11 s of its 19 s, and no option changes that.
+
+Tried and not kept:
+
+- Both ranges in one nested DC sweep, with RANGE as the inner source, fell back to gmin stepping at every point: 63 s against 24 s for the two sweeps.
+- .nodeset values on the twelve gate and bias nets at their 125 C values took 586 iterations for the first operating point, against 581 without.
+- Source stepping alone failed on the drift deck at typical.
+- Gmin factors of 2 to 6 with 6 to 30 iterations a step, on two ratio samples, took from 1,397 to 40,316 iterations in no clear order. We kept 3 and 15 (1,689), the setting that every run below was checked with.
+- In the trim search, time steps of up to 250 ns stopped early, and 500 ns moved the readings by up to 0.28 %. In the start-up block bench, 40 ns steps stopped with a failed measurement in 8 of the 15 runs. The power-down deck with 2.5 us steps was no faster.
+
+Every deck of the whole IP now goes straight to gmin stepping by 3 with 15 iterations a step (`option noopiter gminfactor=3 itl2=15`), and the model's trim deck with them. Every run of the 4997d95 CI was run again with the new option, two at a time on cores of their own: the 115 drift and 150 ratio runs, the 100 runs of the other benches at every corner, the 15 runs of the two planted faults and the model's 25 trim decks. All converged. The printed figures that we compared (every bench's, the first two runs of each fault) agreed to 1e-5 relative or better, except the power-down current under the fault start_hold_missing, where the start-up node floats, which moved by 2e-4 relative at one of the two compared runs. Side by side on the same runs, two at a time on two cores each, the drift runs took 0.57 to 0.76 of their old time, the ratio runs 0.36 to 0.45, trim_bits 0.48, and the start-up and trim transients 0.75 to 0.99.
+
+The clean-clone `.ci/run` on 0cd9568 then passed, with every row and fault as on 4997d95 and the same figures to the digits that the datasheet prints except trim_error at typical (+0.0709 % against +0.0708 %), in 80 min 20 s and 154 CPU-minutes: the drift bench 42.6 CPU-minutes, the model bench 23.1, the trim search 17.1 and the ratio bench 11.1. That is still over the 75 minutes, and the budget stands in `signoff/pending` (ci_two_cores). The drift runs took about 0.8 of their old time, less of a saving than side by side (0.57 to 0.76 on eight runs), and we have not looked into why; most of a run is model set-up, which the option does not touch. The README lists every bench.
+
+What is left to try, none of it run yet: the model bench's block benches sweep temperature in 5 K steps (34 points, each with the same set-up cost) at 20 mismatch seeds, where the drift deck's 16.5 K grid would take a third of the points if the fits hold; the trim search's 128 slots cost 17 CPU-minutes, and at typical 24 % of its time steps were rejected; and the five block configurations run one after another after the IP's, where the two cores are partly idle during each single-threaded DRC.
