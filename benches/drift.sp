@@ -19,7 +19,7 @@ Xload LD 0 bench_load
 * One IP runs both ranges, low first, so both curves come from one die.
 * Each sweep runs from hot to cold. Upwards from -40 C most points took
 * over 100 Newton iterations and fell back to a new operating point.
-* A temperature point costs about 0.3 s of model set-up, so the sweep takes
+* A temperature point costs about 0.5 s of model set-up, so the sweep takes
 * 16.5 K steps. 27 C is read between 26 and 42.5 C, and the box drift moved
 * by at most 0.004 % against 5 K steps at the five corners.
 * Each sweep's first operating point goes straight to gmin stepping in fine

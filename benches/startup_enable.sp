@@ -20,9 +20,10 @@ Xload LD 0 bench_load
 * The three self-biased loops and the start-up circuit give the operating
 * point more than one state to fall into. Gmin stepping in fine steps finds
 * the running state at every corner, where coarse steps did not. It starts
-* at once: a first Newton attempt from the initial guess did not converge in
-* the decks we timed and cost about 100 iterations, and 15 iterations a
-* gmin step did as well as 40 in half the time.
+* at once: in the drift and ratio decks at typical a first Newton attempt
+* from the initial guess did not converge and cost about 100 iterations, and
+* with 15 iterations a gmin step in place of 40 the drift deck's first
+* operating point took 385 iterations in place of 949.
 option noopiter gminfactor=3 itl2=15
 set wr_vecnames
 set wr_singlescale
