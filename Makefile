@@ -15,14 +15,19 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 DRAWN := ptat_core ctat_core curvature_core sum_mirror startup output_stage trim_decode
 
-# KLayout exits 0 after a script error, so each log and file is checked.
+# KLayout exits 0 after a script error, so each log and file is checked. The
+# blocks are drawn and extracted side by side, one for each core.
+CORES := $(shell nproc)
+
 layout:
 	rm -rf build/layout && mkdir -p build/layout
-	for cell in $(DRAWN); do \
-	  $(KLAYOUT) -r layout/$$cell.py 2>&1 | tee build/layout/$$cell.log; \
-	  ! grep -q "ERROR" build/layout/$$cell.log; \
-	  test -s build/layout/$$cell.gds || { echo "missing build/layout/$$cell.gds" >&2; exit 1; }; \
-	done
+	$(MAKE) --no-print-directory -j$(CORES) $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds:
+	$(KLAYOUT) -r layout/$*.py > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	cat build/layout/$*.log
+	! grep -q "ERROR" build/layout/$*.log
+	test -s $@ || { echo "missing $@" >&2; exit 1; }
 
 # Magic's extraction leaves every npn13G2 at the kit's selft=1. With HBT
 # self-heating on, transients from a dead supply and some mismatch operating
@@ -33,12 +38,13 @@ layout:
 # without the extracted key, which names this target's output.
 extracted: layout
 	rm -rf build/extracted build/extracted_sim && mkdir -p build/extracted_sim
-	for cell in $(DRAWN); do \
-	  grep -v '^extracted = ' signoff/$$cell.toml > build/layout/$$cell.extract.toml; \
-	  $(SIGNOFF) extract build/layout/$$cell.extract.toml $$cell; \
-	  sed 's/ npn13g2 nx=1$$/& selft=0/' build/extracted/$$cell.spice > build/extracted_sim/$$cell.spice; \
-	  test "$$(grep -c ' npn13g2 ' build/extracted/$$cell.spice)" = "$$(grep -c ' npn13g2 .* selft=0$$' build/extracted_sim/$$cell.spice)"; \
-	done
+	$(MAKE) --no-print-directory -j$(CORES) $(DRAWN:%=build/extracted_sim/%.spice)
+
+build/extracted_sim/%.spice: build/layout/%.gds
+	grep -v '^extracted = ' signoff/$*.toml > build/layout/$*.extract.toml
+	$(SIGNOFF) extract build/layout/$*.extract.toml $*
+	sed 's/ npn13g2 nx=1$$/& selft=0/' build/extracted/$*.spice > $@
+	test "$$(grep -c ' npn13g2 ' build/extracted/$*.spice)" = "$$(grep -c ' npn13g2 .* selft=0$$' $@)"
 
 # CHARACTERISATION
 # The whole run of the IP at the five corners, with the error model. Its
@@ -52,11 +58,22 @@ plots: layout
 	! grep -q "ERROR" build/layout/png.log
 
 # TESTS AND SIGN-OFF
+# The IP's configuration takes most of the time, so it runs beside the
+# blocks' configurations, which run one after another: the blocks' layout
+# checks and single-run faults leave a core free that the IP's runs take.
+# The IP's output is printed when it ends. Every configuration must exit 0.
+BLOCK_CONFIGS := $(filter-out signoff/kedbiasref.toml,$(CONFIGS))
+
 test: extracted
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	rm -rf build/test && mkdir -p build/test
+	$(SIGNOFF) run signoff/kedbiasref.toml > build/test/kedbiasref.log 2>&1 & ip=$$!; \
+	blocks=0; for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || { blocks=1; break; }; done; \
+	wait $$ip && ip=0 || ip=$$?; \
+	cat build/test/kedbiasref.log; \
+	echo "signoff/kedbiasref.toml exit $$ip"; test $$ip -eq 0 -a $$blocks -eq 0
 
 # RECORDED RUNS
 # Drift under fixed-seed mismatch, both ranges: 50 samples at typical and 100

@@ -35,6 +35,12 @@ Vlift LIFT 0 0
 * with 15 iterations a gmin step in place of 40 the drift deck's first
 * operating point took 385 iterations in place of 949.
 option noopiter gminfactor=3 itl2=15
+* The time step may run to 50 times the truncation-error estimate in place
+* of 7, which took the run at typical from 42.9 s to 36.2 s. The figures
+* are levels read after settling and moved by under 2 ppm at every corner.
+* The power-down and trim-search decks stopped with 'timestep too small'
+* at one corner with it, and keep 7.
+option trtol=50
 save i(vout) vdd iout
 tran 20n 39u
 meas tran low avg i(vout) from=34u to=39u

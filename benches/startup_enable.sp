@@ -25,6 +25,12 @@ Xload LD 0 bench_load
 * with 15 iterations a gmin step in place of 40 the drift deck's first
 * operating point took 385 iterations in place of 949.
 option noopiter gminfactor=3 itl2=15
+* The time step may run to 50 times the truncation-error estimate in place
+* of 7, which took the run at typical from 34.0 s to 26.4 s. The settle
+* error moved by under 0.4 % of its own value (0.0004 % of the current) at
+* every corner and code. The power-down and trim-search decks stopped with
+* 'timestep too small' at one corner with it, and keep 7.
+option trtol=50
 set wr_vecnames
 set wr_singlescale
 save i(vout) v(en)

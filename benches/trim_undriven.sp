@@ -1,23 +1,27 @@
 kedbiasref start-up from a 10 us supply ramp with the trim pins open, low range
 .include ../ip/kedbiasref.sp
 .include load.sp
-.include trim_code.sp
 
 * SUPPLY AND PINS
-* Xopen has its trim pins left open. Xdriven is held at c = 0 through 1 kOhm
-* and gives the value that Xopen must reach.
+* The trim pins are open through the ramp: each has 1000 TOhm to VSS, which
+* draws no more than the kit's shunts. For the value that the output must
+* reach, the same IP has its pins held at c = 0 (all low) through 1 kOhm
+* after the transient, which cost half as much as a second, driven IP.
 Vdd VDD 0 DC {vdd} PWL(0 0 10u {vdd})
 Ren VDD EN 1k
 Rrange RANGE 0 1k
-Xopen VDD 0 EN RANGE OPEN6 OPEN5 OPEN4 OPEN3 OPEN2 OPEN1 OPEN0 IOUTOPEN kedbiasref
-Xdriven VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUTDRIVEN kedbiasref
-Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code=0 high={vdd}
+Xdut VDD 0 EN RANGE OPEN6 OPEN5 OPEN4 OPEN3 OPEN2 OPEN1 OPEN0 IOUT kedbiasref
+Rpin6 OPEN6 0 1e15
+Rpin5 OPEN5 0 1e15
+Rpin4 OPEN4 0 1e15
+Rpin3 OPEN3 0 1e15
+Rpin2 OPEN2 0 1e15
+Rpin1 OPEN1 0 1e15
+Rpin0 OPEN0 0 1e15
 
-* LOADS
-Voutopen IOUTOPEN LDOPEN 0
-Xloadopen LDOPEN 0 bench_load
-Voutdriven IOUTDRIVEN LDDRIVEN 0
-Xloaddriven LDDRIVEN 0 bench_load
+* LOAD
+Vout IOUT LD 0
+Xload LD 0 bench_load
 
 .control
 * The three self-biased loops and the start-up circuit give the operating
@@ -30,19 +34,26 @@ Xloaddriven LDDRIVEN 0 bench_load
 option noopiter gminfactor=3 itl2=15
 set wr_vecnames
 set wr_singlescale
-save i(voutopen) i(voutdriven) v(vdd)
+save i(vout) v(vdd)
 tran 20n 31u
-meas tran early find i(voutopen) at=30u
+meas tran early find i(vout) at=30u
 
 * WAVEFORMS
-let iout = i(voutopen)
+let iout = i(vout)
 let supply = v(vdd)
 wrdata trim_undriven.dat iout supply
 
 * ERROR 20 US AFTER THE RAMP
-* The supply's DC value is its final level, so the operating point after the
-* transient is the state that Xdriven settles to.
+* The supply's DC value is its final level, so the operating point with the
+* pins held low is the state at c = 0 that the output must reach.
+alter rpin6 1k
+alter rpin5 1k
+alter rpin4 1k
+alter rpin3 1k
+alter rpin2 1k
+alter rpin1 1k
+alter rpin0 1k
 op
-let settle_error_pct = abs(tran1.early - i(voutdriven)) / i(voutdriven) * 100
+let settle_error_pct = abs(tran1.early - i(vout)) / i(vout) * 100
 print settle_error_pct
 .endc

@@ -76,6 +76,17 @@ def compose(deck, header, netlist):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
 
 
+NOISE_SECTION = re.compile(r"(?ms)^noise v\(sense\) .*?^setplot const\n")
+
+
+def without_noise(text, name):
+    """A deck's text without its .noise run, for mismatch samples, whose noise is not read."""
+    text, count = NOISE_SECTION.subn("", text)
+    if count != 1:
+        raise BenchError(f"{name}: {count} noise sections, not one")
+    return text
+
+
 def drift_at_code(header, netlist, code):
     """The whole IP's drift deck with its pins driven to one code."""
     text, count = re.subn(r"(?im)^\.param\s+trim\s*=\s*0\s*$", f".param trim={code}",
@@ -188,12 +199,15 @@ def block_noise(path, block="xdut"):
     return vectors["frequency"], np.sqrt(sum(vectors[name]**2 for name in inside))
 
 
-def trim_parameters(folder, header, netlist):
+def trim_parameters(folder, header, netlist, noise=True):
     """The output stage's gain and the trim's parameters from one run of its deck.
 
     Returns the parameters and the fit's gap at c = +63, which is not fitted.
     """
-    run = simulate("output_trim", compose(TRIM_DECK, header, netlist), folder / "output_trim")
+    text = compose(TRIM_DECK, header, netlist)
+    if not noise:
+        text = without_noise(text, "output_trim")
+    run = simulate("output_trim", text, folder / "output_trim")
     try:
         data = read_table(folder / "output_trim/output_trim.dat",
                           [None, "iout_cold", "iout", "iout_hot"])
@@ -210,8 +224,12 @@ def block_parameters(folder, header, netlist, resistor, noise=True):
     The output stage's noise comes from its trim deck at c = 0, where the
     64 unit runs to IOUT with the fixed part, as in the untrimmed IP.
     """
-    runs = {name: simulate(name, compose(deck, header, netlist), folder / name)
-            for name, deck in BLOCK_DECKS.items()}
+    runs = {}
+    for name, deck in BLOCK_DECKS.items():
+        text = compose(deck, header, netlist)
+        if not noise and name in NOISE_BLOCKS:
+            text = without_noise(text, name)
+        runs[name] = simulate(name, text, folder / name)
     values = dict(resistor)
     ptat_t, ptat_i = table(folder / "ptat_core/ptat_core.dat", "iptat")
     ctat_t, ctat_i = table(folder / "ctat_core/ctat_core.dat", "ictat")
@@ -221,7 +239,7 @@ def block_parameters(folder, header, netlist, resistor, noise=True):
     values |= model.fit_curvature(*curv, resistor)
     for key in model.WEIGHT_KEYS:
         values[key] = figure(runs["sum_mirror"], key, "sum_mirror")
-    trim, trim_fit_error = trim_parameters(folder, header, netlist)
+    trim, trim_fit_error = trim_parameters(folder, header, netlist, noise)
     values |= trim
     fits = {
         "ptat_fit_error_pct": model.fit_error_pct(model.ptat_current(values, ptat_t), ptat_i),
