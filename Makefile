@@ -16,18 +16,17 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := ptat_core ctat_core curvature_core sum_mirror startup output_stage trim_decode
 
 # KLayout exits 0 after a script error, so each log and file is checked. The
-# blocks are drawn and extracted side by side, one for each core.
-CORES := $(shell nproc)
-
+# kit's PCell library writes a file of a fixed name in the temporary folder,
+# and two KLayout runs at once (the builds of two planted faults) broke each
+# other's, so each run has a temporary folder of its own.
 layout:
 	rm -rf build/layout && mkdir -p build/layout
-	$(MAKE) --no-print-directory -j$(CORES) $(DRAWN:%=build/layout/%.gds)
-
-build/layout/%.gds:
-	$(KLAYOUT) -r layout/$*.py > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
-	cat build/layout/$*.log
-	! grep -q "ERROR" build/layout/$*.log
-	test -s $@ || { echo "missing $@" >&2; exit 1; }
+	for cell in $(DRAWN); do \
+	  mkdir -p build/layout/tmp/$$cell; \
+	  TMPDIR=$$PWD/build/layout/tmp/$$cell $(KLAYOUT) -r layout/$$cell.py 2>&1 | tee build/layout/$$cell.log; \
+	  ! grep -q "ERROR" build/layout/$$cell.log; \
+	  test -s build/layout/$$cell.gds || { echo "missing build/layout/$$cell.gds" >&2; exit 1; }; \
+	done
 
 # Magic's extraction leaves every npn13G2 at the kit's selft=1. With HBT
 # self-heating on, transients from a dead supply and some mismatch operating
@@ -38,13 +37,12 @@ build/layout/%.gds:
 # without the extracted key, which names this target's output.
 extracted: layout
 	rm -rf build/extracted build/extracted_sim && mkdir -p build/extracted_sim
-	$(MAKE) --no-print-directory -j$(CORES) $(DRAWN:%=build/extracted_sim/%.spice)
-
-build/extracted_sim/%.spice: build/layout/%.gds
-	grep -v '^extracted = ' signoff/$*.toml > build/layout/$*.extract.toml
-	$(SIGNOFF) extract build/layout/$*.extract.toml $*
-	sed 's/ npn13g2 nx=1$$/& selft=0/' build/extracted/$*.spice > $@
-	test "$$(grep -c ' npn13g2 ' build/extracted/$*.spice)" = "$$(grep -c ' npn13g2 .* selft=0$$' $@)"
+	for cell in $(DRAWN); do \
+	  grep -v '^extracted = ' signoff/$$cell.toml > build/layout/$$cell.extract.toml; \
+	  $(SIGNOFF) extract build/layout/$$cell.extract.toml $$cell; \
+	  sed 's/ npn13g2 nx=1$$/& selft=0/' build/extracted/$$cell.spice > build/extracted_sim/$$cell.spice; \
+	  test "$$(grep -c ' npn13g2 ' build/extracted/$$cell.spice)" = "$$(grep -c ' npn13g2 .* selft=0$$' build/extracted_sim/$$cell.spice)"; \
+	done
 
 # CHARACTERISATION
 # The whole run of the IP at the five corners, with the error model. Its
