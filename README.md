@@ -114,7 +114,7 @@ Open items and unmet stretch rows are listed in `signoff/pending`.
 
 ## CI time
 
-The clean-clone run of `.ci/run` on 0cd9568 was made as a 2-core machine would make it: `taskset -c 0,1`, CI=true and an empty HOME, with nothing else of ours on those two cores. It passed in 80 min 20 s and 154 CPU-minutes (user plus system time). That is over the 75 minutes that leave room for a machine 1.6 times slower under CI's limit of 120 minutes, and the budget stands in `signoff/pending` (ci_two_cores). The apt and pip installs, layout, extraction, pytest and the ctat_core and curvature_core configurations took the first 2.4 minutes, the IP's configuration 68 minutes, and the other five block configurations the last 10 minutes. The table gives the CPU-minutes of each bench in that run, read as the wall time of each single-threaded run, from its deck to its last output, summed, with two runs sharing the two cores.
+The latest clean-clone run of `.ci/run`, on eed7468, passed under `taskset -c 0,1` with an empty HOME in 81 min 49 s and 160 CPU-minutes, still over the 75 minutes (`signoff/pending`, ci_two_cores). In it `make test` ran the IP's configuration beside the block configurations, so four runs shared the two cores for the first 31 minutes and the wall time of a run no longer reads as CPU time; the table below is from the run before, and the design notes (CI time, Two lanes) say what changed and what was not measured. The clean-clone run of `.ci/run` on 0cd9568 was made as a 2-core machine would make it: `taskset -c 0,1`, CI=true and an empty HOME, with nothing else of ours on those two cores. It passed in 80 min 20 s and 154 CPU-minutes (user plus system time). That is over the 75 minutes that leave room for a machine 1.6 times slower under CI's limit of 120 minutes, and the budget stands in `signoff/pending` (ci_two_cores). The apt and pip installs, layout, extraction, pytest and the ctat_core and curvature_core configurations took the first 2.4 minutes, the IP's configuration 68 minutes, and the other five block configurations the last 10 minutes. The table gives the CPU-minutes of each bench in that run, read as the wall time of each single-threaded run, from its deck to its last output, summed, with two runs sharing the two cores.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
@@ -151,7 +151,7 @@ Two commands serve a fresh machine that has the IHP kit under `$PDK_ROOT`, ngspi
     make            # the layout, the whole run of the IP at its five corners with the error model, and the datasheet plots
     make test       # the layout, pytest, the open items, and signoff run on every configuration in signoff/
 
-`make test` is what CI runs (`.ci/run`, which first installs make and the Python packages of `requirements.txt` into `build/venv`). KLayout must be on the path as well.
+`make test` is what CI runs (`.ci/run`, which first installs make and the Python packages of `requirements.txt` into `build/venv`). KLayout must be on the path as well. It runs the IP's configuration in the background, printing its output when it ends, beside the block configurations, which run one after another; it fails if any configuration exits non-zero.
 
 Longer runs are make targets whose records are committed in `doc/records/`, failures included:
 

@@ -262,7 +262,7 @@ The error model (bench `model`) fits the unit weights of the trim at each corner
 
 ![code change](plots/trim_change.png)
 
-**Power-up with the bus open.** The `trim_undriven` bench ramps the supply in 10 us with the trim pins left open (1000 TOhm to VSS each), then holds the same IP's pins at c = 0 through 1 kOhm and takes the operating point. 20 us after the ramp the output with open pins is within 0.018 to 0.126 % of that value at every corner (row trim_undriven), the same as a start-up with the pins driven (row startup_supply).
+**Power-up with the bus open.** The `trim_undriven` bench ramps the supply in 10 us with the trim pins left open (1000 TOhm to VSS each), then holds the same IP's pins at c = 0 through 1 kOhm and takes the operating point. 20 us after the ramp the output with open pins is within 0.018 to 0.126 % of that value at every corner (row trim_undriven), the same as a start-up with the pins driven (row startup_supply). These figures are from the run of 0cd9568, whose deck ran a second, driven IP beside the open one; the clean-clone run of eed7468, with the deck as described here, gave the same five figures to three digits.
 
 ![start-up with open trim pins](plots/trim_undriven.png)
 

@@ -288,3 +288,28 @@ Every deck of the whole IP now goes straight to gmin stepping by 3 with 15 itera
 The clean-clone `.ci/run` on 0cd9568 then passed, with every row and fault as on 4997d95 and the same figures to the digits that the datasheet prints except trim_error at typical (+0.0709 % against +0.0708 %), in 80 min 20 s and 154 CPU-minutes: the drift bench 42.6 CPU-minutes, the model bench 23.1, the trim search 17.1 and the ratio bench 11.1. That is still over the 75 minutes, and the budget stands in `signoff/pending` (ci_two_cores). The drift runs took about 0.8 of their old time, less of a saving than side by side (0.57 to 0.76 on eight runs), and we have not looked into why; most of a run is model set-up, which the option does not touch. The README lists every bench.
 
 What is left to try, none of it run yet: the model bench's block benches sweep temperature in 5 K steps (34 points, each with the same set-up cost) at 20 mismatch seeds, where the drift deck's 16.5 K grid would take a third of the points if the fits hold; the trim search's 128 slots cost 17 CPU-minutes, and at typical 24 % of its time steps were rejected; and the five block configurations run one after another after the IP's, where the two cores are partly idle during each single-threaded DRC.
+
+### Two lanes
+
+We took decks of the 0cd9568 CI and ran them by hand, one thread each, on cores other than the CI's, in scratch folders (not kept). Old and new were run side by side on the same day; the times below are from those hand runs, several at once on six cores, so they are only comparable within a pair.
+
+What changed:
+
+- **Two lanes.** `make test` runs the IP's configuration beside the block configurations, which run one after another. On 0cd9568 the two cores were idle for about 6.6 core-minutes of the 80 (twice the wall time less the CPU time), in the single-threaded set-up, the blocks' DRC and their planted faults, which run one thread each. The IP's output is printed when it ends, and every configuration must exit 0.
+- **trim_undriven.** The bench ran a second IP, held at c = 0, through the whole transient, only to read its operating point afterwards. It now runs one IP with each trim pin open (1000 TOhm to VSS), then alters those resistors to 1 kOhm and takes the operating point of the same IP at c = 0. The five corners printed the same figures (settle errors within 4e-4 of their own value, the 30 us reading within 4e-7), at about half the cost.
+- **Model.** In the output-stage deck each code now has one operating point at -40 C and one sweep from 125 C to 27 C in a single step, which starts from the 125 C solution: 8757 Newton iterations in place of 10968 at typical, with the same currents to 4e-9. The mismatch seeds' block benches no longer run their `.noise`, which is not read (the PTAT bench at typical took 6.5 s in place of 9.0 s). The curvature bench sweeps in 16.5 K steps, as the drift deck does, in place of 5 K: curvature_current moved by under 0.01 % and curvature_shape by under 0.001 % at the five corners, and its runs took about 7 s in place of 11 s. The model bench at the five corners (`signoff sim`, not kept) then gave model_agreement 0.063 to 0.077 % against 0.062 to 0.075 %, and the mean plus 3 sigma of the model's drift at typical 0.530 and 0.550 % against 0.528 and 0.548 %.
+- **Longer time steps where they were safe.** `option trtol=50` (in place of 7) let startup_enable at typical take 26.4 s in place of 34.0 s and function 36.2 s in place of 42.9 s. Every corner and code of those two benches ran through, and their figures moved by under 0.4 % of a settle error (0.0004 % of the current) and under 2 ppm of a level.
+
+A race that this brought out: the first clean-clone run of the change (5a68453) drew and extracted the blocks two at a time, and the trim decoder's planted fault pull_down_ungated then failed in its build. The kit's PCell library writes a file of a fixed name (`bondpad_code_pre.py`) in the temporary folder and removes it, and two KLayout runs at once broke each other's. The trim decoder's two faults build at the same time in any run, so this could have happened before. Each KLayout run now has its own temporary folder, and the blocks are drawn one after another again. The trim decoder's configuration then passed with both faults caught. The run of 5a68453 was stopped after that failure.
+
+Tried and not kept:
+
+- The trim search as a DC sweep of the code, with the pins driven from one swept source in eighths of a code step: every change of the decoder's state fell back to a new operating point, and the run took 404 s against 240 s at typical (sixteenths: 446 s). Its readings sat up to 0.044 % (0.03 % on average) below the transient's, which is the static value that 1.25 us slots are still approaching; the trim figures moved by up to 0.03 points of trim_error.
+- `trtol` of 50 and 100 in the trim search and in the power-down deck: each stopped with 'timestep too small' at one or two corners (trim search at slow and res_fast_hbt_slow with 50, power-down at res_slow_hbt_fast and -40 C with 50). In trim_change, 100 moved the glitch's peak by up to 45 %. trtol=50 made startup_zero_state slower and moved startup_supply's settle error at slow by 11 % of itself, so those decks keep 7 as well.
+- `option bypass=1` took a ratio run from 5.2 to 3.6 s with the same figure, but the drift deck's first operating point then failed (gmin and source stepping) at typical.
+- `itl4=30` in the transients: the same figures and times.
+- The PTAT bench in 16.5 K steps: ptat_slope moved from 3216 to 3224 ppm/K at typical, inside its window but a different least-squares fit of the same curve, so the bench keeps 5 K steps.
+- The drift sweep's fallback at -40 C: from -23.5 C a step to -25 C took 3 iterations, and steps to -30 C and below fell back at typical. Sweeping up from -40 C fell back at the first step instead. gmin of 1e-14 and 1e-13, rshunt of 1e10 and 1e11, reltol 2e-4, abstol and vntol changed nothing.
+- Gmin factors of 10 and 100 and 8 or 30 iterations a step in the output-stage deck took 9,864 to 17,800 iterations against 10,968.
+
+The clean-clone `.ci/run` on eed7468 then passed under `taskset -c 0,1` with an empty HOME: every configuration ended SIGNOFF PASS except ctat_core (SIGNOFF OPEN on its pending row ctat_slope), pytest passed 118 cases and every planted fault was caught. It took 81 min 49 s and 160 CPU-minutes (user plus system), against 80 min 20 s and 154 CPU-minutes on 0cd9568. The deck changes did not show in the total. With two lanes, four runs share the two cores while the blocks' configurations run (the first 31 minutes), so the summed wall time of each run no longer reads as CPU time, and the per-bench table of 0cd9568 was not redone. We have not measured the two lanes apart from the deck changes, and have not found where the 6 CPU-minutes went; contention between four ngspice runs on two cores is the first thing to check, by a clean-clone run with the configurations one after another again. ci_two_cores stays in `signoff/pending`.
