@@ -3,10 +3,11 @@ kedbiasref start-up from a 10 us supply ramp with the trim pins open, low range
 .include load.sp
 
 * SUPPLY AND PINS
-* The trim pins are open through the ramp: each has 1000 TOhm to VSS, which
-* draws no more than the kit's shunts. For the value that the output must
-* reach, the same IP has its pins held at c = 0 (all low) through 1 kOhm
-* after the transient, which cost half as much as a second, driven IP.
+* The trim pins are open through the ramp: each has 1000 TOhm to VSS, a
+* thousandth of the 1 TOhm shunt (rshunt) that the configuration puts on
+* every node. For the value that the output must reach, the same IP has its
+* pins held at c = 0 (all low) through 1 kOhm after the transient, which
+* cost about half as much as a second, driven IP through the transient.
 Vdd VDD 0 DC {vdd} PWL(0 0 10u {vdd})
 Ren VDD EN 1k
 Rrange RANGE 0 1k
