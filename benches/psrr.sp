@@ -1,4 +1,4 @@
-kedbiasref supply ripple, 10 Hz to 10 MHz, low range
+kedbiasref supply ripple, 10 Hz to 10 MHz, low range, then high range
 .include ../ip/kedbiasref.sp
 .include load.sp
 .include trim_code.sp
@@ -6,7 +6,10 @@ kedbiasref supply ripple, 10 Hz to 10 MHz, low range
 
 Vdd VDD 0 {vdd} ac 1
 Ren VDD EN 1k
+* RANGE goes to VSS through 1 kOhm, then to VDD for the high range. The
+* other resistor stands open at 1 POhm.
 Rrange RANGE 0 1k
+Rrange_high VDD RANGE 1e15
 Xdut VDD 0 EN RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT kedbiasref
 Xcode TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 trim_code code={trim} high={vdd}
 Vout IOUT LD 0
@@ -38,4 +41,14 @@ print ripple_pct_per_v
 meas ac ripple_peak max ripple
 let ripple_peak_pct_per_v = ripple_peak
 print ripple_peak_pct_per_v
+
+* HIGH RANGE
+alter rrange = 1e15
+alter rrange_high = 1k
+op
+let idc = i(vout)
+ac lin 1 100k 100k
+let ripple_high = mag(i(vout)) / op2.idc * 100
+let ripple_high_pct_per_v = ripple_high
+print ripple_high_pct_per_v
 .endc
