@@ -16,7 +16,8 @@ the output stage was drawn, and had no separate reviewer. A later review of
 the built trim decoder, by a reviewer with no part in it, added cases CM1
 and CM6, and the same review read the plan's curvature correction and added
 cases CM2 to CM4. Case CC1 comes from the design notes, from runs made while
-the curvature core was built.
+the curvature core was built, and case RP2 from runs on the whole IP with
+every block drawn.
 
 The last column names the bench or run that covers each case. Rows are judged
 by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
@@ -229,6 +230,12 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
        attempts 2 and 3).
      - rows supply_ripple and supply_ripple_trim at typical, the ``psrr``
        bench at every corner, row supply_ripple_peak (10 Hz to 10 MHz)
+   * - RP2
+     - High range at typical, every block extracted: 1.18 %/V at 100 kHz.
+       MPO2 kept 0.40 V at 40 uA.
+     - minor (stretch row)
+     - MB1 narrowed to 1/1 um, so MPO2 keeps 0.47 to 0.54 V.
+     - row supply_ripple_high at typical
    * - OS1
      - The output stage, which sets the delivered current, the ratio
        between ranges, the trim steps and most of the ripple, was simulated

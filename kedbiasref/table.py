@@ -8,6 +8,12 @@ from pathlib import Path
 
 
 
+# Locked rows whose words leave out a condition that their bench sets
+CONDITIONS = {
+    "supply_ripple": "Output change per volt of 100 kHz supply ripple, low range, stretch goal",
+}
+
+
 class TableError(ValueError):
     """Raised when a run's values cannot be read."""
 
@@ -93,7 +99,7 @@ def table(values_path, configuration):
         if name.startswith("model"):
             run = f"model against the transistors ({run})"
         lines.append("| " + " | ".join([
-            name, row.get("about", name), number(min(numbers)), typ, number(max(numbers)),
+            name, CONDITIONS.get(name, row.get("about", name)), number(min(numbers)), typ, number(max(numbers)),
             limit_text(row) + (" (stretch)" if row.get("stretch") else ""), row.get("unit", ""), run]) + " |")
     return "\n".join(lines) + "\n"
 

@@ -18,6 +18,12 @@ def test_two_typical_points_give_a_range():
     assert lines[3].split(" | ")[2:5] == ["0.02", "0.02 to 3.1", "5.2"]
 
 
+def test_conditions_name_the_range_of_the_ripple_row():
+    lines = table(CASES / "table_values.csv", CASES / "table_config.toml").splitlines()
+    assert lines[4].split(" | ")[:2] == ["| supply_ripple", "Output change per volt of 100 kHz supply ripple, low range, stretch goal"]
+    assert lines[4].split(" | ")[5] == "at most 1 (stretch)"
+
+
 def test_missing_values_fail():
     with pytest.raises(TableError, match="cannot read"):
         table(CASES / "no_such_values.csv", CASES / "table_config.toml")

@@ -15,3 +15,11 @@ figure = "powerdown.ipd_na"
 max = 200
 unit = "nA"
 about = "Supply current with enable low"
+
+[[spec]]
+name = "supply_ripple"
+figure = "psrr.ripple_pct_per_v"
+max = 1.0
+unit = "%/V"
+about = "Output change per volt of 100 kHz supply ripple, stretch goal"
+stretch = true

@@ -85,6 +85,30 @@ Attempt 3 is the drawn output stage. Its PGF wiring, the top plates of C_F and t
 
 With every block extracted (`signoff sim` of the psrr bench at the five corners on d6be373), the ripple at 100 kHz is 0.90 %/V at typical and 0.86 to 0.95 %/V over the five corners, and at c = -64 and +63 it is 0.93 and 0.87 %/V at typical, so supply_ripple and supply_ripple_trim are met. Start-up from enable came to 0.118 % at typical, against 0.072 % with the output stage as a schematic. Above 1 MHz the ripple rises 20 dB a decade, to 9.8 %/V at 10 MHz at typical and 19.7 %/V there at c = -64. The project's row on the worst ripple from 10 Hz to 10 MHz (supply_ripple_peak, a stretch row) is missed and listed, and that path is not traced yet.
 
+### High range
+
+The psrr bench first read the low range alone. With RANGE tied to VDD through 1 kOhm on the same deck and load (every block extracted, b40dec5), the ripple at 100 kHz was 1.178 %/V at typical, against 0.941 %/V in the low range, and 0.81 to 2.52 %/V over the other four corners, the highest at fast. The AC node voltages of that deck at typical, in a copy probed by hand (not kept), showed two things:
+
+- ICB followed VDD to within 7.5 %, so AO2, the source of MPO2C, did to within 5.2 %. PGF carried 0.18 %.
+- MPO2 kept 0.40 V at 40 uA, against 0.50 V at 10 uA in the low range, close enough to its saturation edge that its output conductance turned the ripple on AO2 into output current.
+
+Changes tried one at a time in the same copy, high range at typical:
+
+| Change | VSD of MPO2 | Ripple at 100 kHz |
+|---|---|---|
+| none | 0.40 V | 1.18 %/V |
+| XCB 4 pF in place of 2 pF | 0.40 V | 1.16 %/V |
+| gate of the sink XMQ behind 100 MOhm and 100 pF (diagnostic only) | 0.40 V | 0.85 %/V |
+| RCB a third longer | 0.52 V | 0.75 %/V |
+| MB1 2.5/2 um | 0.49 V | 0.77 %/V |
+| MB1 1.25/1 um | 0.47 V | 0.80 %/V |
+| MB1 1/1 um | 0.50 V | 0.76 %/V |
+| MB1 0.625/1 um | 0.56 V | 0.73 %/V |
+
+About half of the ripple on ICB is the 2.5 uA sink's share of the summed current's ripple, which it carries from NS, and the rest is capacitive. The output follows MPO2's headroom much more than the ripple on AO2, which rose to 5.7 % with the narrower MB1 while the output ripple fell. A longer RCB gives the same headroom but raises the impedance of ICB and its ripple. At the fast corner (125 C), where the saturation voltage is highest, 0.41 V of headroom gave 2.52 %/V, 0.50 V gave 1.00 %/V and 0.535 V gave 0.85 %/V.
+
+We narrowed MB1 from 2.5/1 um to 1/1 um, in one attempt. It runs at about twice the density of the cascodes at 40 uA, so MPO1 and MPO2 keep 0.47 to 0.54 V over the five corners in the high range. After the output stage was redrawn and extracted (DRC clean, LVS matched, the same 48,929 um2), `signoff sim` of the psrr bench gave 0.759 %/V in the high range at typical and 0.70 to 0.85 %/V over the other corners. The low range moved from 0.941 to 0.938 %/V at typical, and the worst ripple from 10 Hz to 10 MHz from 9.78 to 9.69 %/V. The function bench's compliance change fell from -0.022 % to -0.005 % at typical and from -0.093 % to -0.014 % at fast. A filter on the sink's gate was not taken, because it would need a bypass of its own at start-up, and with MPO2's headroom in place it took only 0.08 %/V off (0.72 against 0.80 %/V with MB1 at 1.25/1 um).
+
 ## Range change after the filter change
 
 With the 1 MOhm, 20 pF gate filter, a change of RANGE while running settles with R_F C_F, because the bypass of R_F is closed only at start-up. The function bench read the high range 34 us after RANGE rose, and on the range-change bench (`make range-change` on d6be373, every block extracted) the output at that moment was 18 % low at typical and 23 % low at slow and res_slow_hbt_fast, under the 32 uA floor of the function row at slow. The bench now reads the high range 240 us after RANGE rises, where every corner is within 0.02 % of its settled value, and then lifts the load for the compliance reading. It runs 330 us in place of 120 us.
