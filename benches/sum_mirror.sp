@@ -54,7 +54,7 @@ XMPO1 AO1 PGO VDD VDD sg13_hv_pmos w=40u l=4u ng=4
 XMPO1C PGO ICB AO1 VDD sg13_hv_pmos w=40u l=1u ng=4
 Vsink PGO ISINK 0
 XRCB VDD BM 0 rppd w=1u l=690u b=0
-XMB1 ICB ICB BM VDD sg13_hv_pmos w=2.5u l=1u
+XMB1 ICB ICB BM VDD sg13_hv_pmos w=1u l=1u
 
 * NOISE READOUT
 * .noise takes a voltage output, so the sink current is read at 1 V/A.

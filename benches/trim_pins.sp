@@ -45,7 +45,7 @@ XCP0 OPEN0 0 cparasitic c=200f
 XRREF VDD NB 0 rppd w=1u l=900u b=0
 XMNB NB NB 0 0 sg13_hv_nmos w=20u l=4u
 XMNQ ICB NB 0 0 sg13_hv_nmos w=5u l=4u
-XMB1 ICB ICB VDD VDD sg13_hv_pmos w=2.5u l=1u
+XMB1 ICB ICB VDD VDD sg13_hv_pmos w=1u l=1u
 
 * WIRE LOADS
 XCW_GO6 GO6 0 cparasitic c=10f

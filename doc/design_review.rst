@@ -127,8 +127,8 @@ by ``signoff run signoff/kedbiasref.toml`` at every corner unless stated.
        locked row passes.
      - serious
      - The cascode bias stack has one threshold (MB1) and one resistor
-       (RCB), so it tracks the cascode over temperature and holds about
-       0.45 V on MPO1 at 40 uA. The drift bench runs both ranges.
+       (RCB), so it tracks the cascode over temperature and holds 0.47 to
+       0.54 V on MPO1 and MPO2 at 40 uA. The drift bench runs both ranges.
      - own row drift_high in ``signoff/kedbiasref.toml`` (``drift`` bench,
        every corner)
    * - R3-1
