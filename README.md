@@ -58,51 +58,52 @@ There is no logic block. EN, RANGE and the trim code are decoded by transistor i
 
 ## Results
 
-The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make test` runs it, at the five corners of the locked limits: the run of `.ci/run` on a clean clone of commit 0cd9568, made on two cores (`taskset -c 0,1`). All seven blocks are simulated from their C-only extraction (with the schematic's selft=0 on each npn13G2, see the design notes), and only the wiring between blocks is estimated. The worst corner is the one nearest its limit. The datasheet gives min, typ and max of each.
+The figures below are from one `signoff run signoff/kedbiasref.toml`, as `make test` runs it, at the five corners of the locked limits: the run of `.ci/run` on a clean clone of commit e76bd1b, made on two cores (`taskset -c 0,1`). All seven blocks are simulated from their C-only extraction (with the schematic's selft=0 on each npn13G2, see the design notes), and only the wiring between blocks is estimated. The worst corner is the one nearest its limit. The datasheet gives min, typ and max of each.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
 | nominal, low-range output | 9.8 to 10.2 uA | 10.14 uA | (typical only) | met |
-| function, high-range output | 32 to 48 uA | 40.57 uA | 45.47 uA (res_fast_hbt_slow) | met |
+| function, high-range output | 32 to 48 uA | 40.56 uA | 45.46 uA (res_fast_hbt_slow) | met |
 | drift, low range, -40 to 125 C | 1.5 % | 0.14 % | 0.43 % (res_fast_hbt_slow) | met |
-| drift_high, high range (own row) | 1.5 % | 0.16 % | 0.48 % (res_fast_hbt_slow) | met |
+| drift_high, high range (own row) | 1.5 % | 0.15 % | 0.44 % (res_fast_hbt_slow) | met |
 | drift_mismatch, low range, mean and 3 sigma of 50 samples (own row) | 1.5 % | 0.49 % | 0.48 % (res_slow_hbt_fast) | met |
-| drift_high_mismatch, high range, the same (own row) | 1.5 % | 0.52 % | 0.41 % (res_slow_hbt_fast) | met |
+| drift_high_mismatch, high range, the same (own row) | 1.5 % | 0.47 % | 0.45 % (res_slow_hbt_fast) | met |
 | drift_stretch | 0.75 % | 0.14 % | 0.43 % (res_fast_hbt_slow) | met, stretch |
 | line_regulation, 3.0 to 3.6 V | 1 % | 0.139 % | 0.149 % (res_slow_hbt_fast, 125 C) | met |
-| supply_ripple at 100 kHz | 1 %/V | 0.94 %/V | (typical only) | met, stretch |
-| range_ratio, 3 sigma of 50 samples | 1.5 % | -0.75 to 0.64 % | (typical only) | met |
+| supply_ripple at 100 kHz, low range | 1 %/V | 0.94 %/V | (typical only) | met, stretch |
+| supply_ripple_high at 100 kHz, high range | 1 %/V | 0.76 %/V | (typical only) | met, stretch |
+| range_ratio, 3 sigma of 50 samples | 1.5 % | -0.76 to 0.61 % | (typical only) | met |
 | noise, 100 Hz to 1 MHz | 10 nA rms | 1.56 nA | 1.71 nA (fast) | met |
 | startup_supply, error 20 us after ramp | 1 % | 0.119 % | 0.126 % (fast) | met |
-| startup_enable, error 20 us after EN | 1 % | 0.085 % | 0.138 % (fast) | met |
-| startup_enable_trim, the same at c = -64 and +63 (own row) | 1 % | 0.085 % | 0.138 % (fast) | met |
+| startup_enable, error 20 us after EN | 1 % | 0.085 % | 0.139 % (fast) | met |
+| startup_enable_trim, the same at c = -64 and +63 (own row) | 1 % | 0.085 % | 0.139 % (fast) | met |
 | startup_zero_state, error 20 us after release | 1 % | 0.085 % | 0.135 % (fast) | met |
 | loop_peaking | 3 dB | 0 dB | 0 dB | met |
 | supply_current, less output | 60 uA | 53.8 uA | (typical only) | met |
 | powerdown_current, -40 and 125 C | 200 nA | 8.2 nA (125 C) | 12.2 nA (fast, 125 C) | met |
 | powerdown_current_trim, every trim pin high, VDD and the pins' drivers (own row) | 200 nA | 8.4 nA (125 C) | 12.8 nA (fast, 125 C) | met |
-| model_agreement, model against the transistors | 0.3 % | 0.066 % | 0.075 % (res_fast_hbt_slow) | met |
-| trim_error, error of the code nearest 10.00 uA, 27 C, 3.3 V (own row) | 0.3 % | +0.071 % | -0.107 % (res_slow_hbt_fast) | met |
+| model_agreement, model against the transistors | 0.3 % | 0.067 % | 0.076 % (res_fast_hbt_slow) | met |
+| trim_error, error of the code nearest 10.00 uA, 27 C, 3.3 V (own row) | 0.3 % | +0.071 % | -0.106 % (res_slow_hbt_fast) | met |
 | trim_step, largest step between codes (own row) | 0.3 % | 0.283 % | 0.284 % (res_fast_hbt_slow) | met |
-| trim_monotonic, smallest step (own row) | above 0 | 0.192 % | 0.190 % (res_slow_hbt_fast) | met |
-| trim_range_low, untrimmed current that c = +63 brings to 10 uA (own row) | at most 8.74 uA | 8.703 uA | 8.704 uA | met |
-| trim_range_high, untrimmed current that c = -64 brings to 10 uA (own row) | at least 11.39 uA | 11.78 uA | 11.78 uA | met |
-| trim_bit_weight, worst bit weight against its 2^k steps (own row) | 0.5 steps | 0.077 steps | 0.077 steps | met |
+| trim_monotonic, smallest step (own row) | above 0 | 0.196 % | 0.193 % (res_slow_hbt_fast) | met |
+| trim_range_low, untrimmed current that c = +63 brings to 10 uA (own row) | at most 8.74 uA | 8.704 uA | 8.704 uA | met |
+| trim_range_high, untrimmed current that c = -64 brings to 10 uA (own row) | at least 11.39 uA | 11.79 uA | 11.79 uA | met |
+| trim_bit_weight, worst bit weight against its 2^k steps (own row) | 0.5 steps | 0.073 steps | 0.074 steps | met |
 | drift_trim, low range at c = -64 and +63 (own row) | 1.5 % | 0.15 % | 0.44 % (res_fast_hbt_slow) | met |
-| drift_high_trim, high range at c = -64 and +63 (own row) | 1.5 % | 0.17 % | 0.50 % (res_fast_hbt_slow) | met |
-| ratio_trim, 3 sigma of 50 samples at c = -64 and +63 (own row) | 1.5 % | -0.79 to 0.68 % | (typical only) | met |
+| drift_high_trim, high range at c = -64 and +63 (own row) | 1.5 % | 0.16 % | 0.45 % (res_fast_hbt_slow) | met |
+| ratio_trim, 3 sigma of 50 samples at c = -64 and +63 (own row) | 1.5 % | -0.80 to 0.66 % | (typical only) | met |
 | trim_change, error 20 us after a code change (own row) | 1 % | under 0.001 % | under 0.001 % | met |
-| trim_glitch, time more than 2 % outside the two codes' band (own row) | 1 us | 0.019 us | 0.022 us (res_slow_hbt_fast) | met |
+| trim_glitch, time more than 2 % outside the two codes' band (own row) | 1 us | 0.023 us | 0.024 us (res_slow_hbt_fast) | met |
 | trim_undriven, error 20 us after the ramp with the trim pins open (own row) | 1 % | 0.119 % | 0.126 % (fast) | met |
 | supply_current_trim, at c = -64 and +63 (own row) | 60 uA | 55.3 uA (c = -64) | (typical only) | met |
-| supply_ripple_trim, at c = -64 and +63 | 1 %/V | 0.96 %/V (c = -64) | (typical only) | met, stretch |
-| supply_ripple_peak, worst from 10 Hz to 10 MHz, every corner (own row) | 1 %/V | 9.8 %/V | 11.0 %/V (slow) | missed, stretch |
+| supply_ripple_trim, low range at c = -64 and +63 | 1 %/V | 0.95 %/V (c = -64) | (typical only) | met, stretch |
+| supply_ripple_peak, low range, worst from 10 Hz to 10 MHz, every corner (own row) | 1 %/V | 9.7 %/V | 10.9 %/V (slow) | missed, stretch |
 
 All 31 checked rows of the main configuration were met, the stretch rows printed, and both of its planted faults were caught: the run ended SIGNOFF PASS. drift_stretch, missed at res_fast_hbt_slow before the curvature core (0.89 %), is met at every corner with 0.43 % at the worst. The start-up errors are read against the operating point that the output settles to. The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options.
 
-The error model (bench `model`, see the datasheet) printed at typical a drift yield of 100 % of 1000 draws in each range and a trimmed-accuracy yield of 100 % within 0.3 % (95 % lower bound 99.7 % each), from 20 fixed-seed mismatch samples of each block bench, and 0.71 nA rms of output noise from 0.1 to 10 Hz, against 0.74 nA from the `noise` bench on the whole IP (the model has no noise term for the curvature core). Its drift agrees with the transistors to 0.08 % or better at c = 0, -64 and +63 at every corner, and it splits the bow at typical into +0.27 % from rppd's tc2, +0.29 % from VBE curvature and -0.68 % from the curvature term, with 0.05 % left.
+The error model (bench `model`, see the datasheet) printed at typical a drift yield of 100 % of 1000 draws in each range and a trimmed-accuracy yield of 100 % within 0.3 % (95 % lower bound 99.7 % each), from 20 fixed-seed mismatch samples of each block bench, and 0.71 nA rms of output noise from 0.1 to 10 Hz, against 0.74 nA from the `noise` bench on the whole IP (the model has no noise term for the curvature core). Its drift agrees with the transistors to 0.08 % or better at c = 0, -64 and +63 at every corner, and it splits the bow at typical into +0.27 % from rppd's tc2, +0.29 % from VBE curvature and -0.68 % from the curvature term, with 0.04 % left.
 
-Each drawn block has its own configuration with DRC, LVS, extraction and one or more rows from its block benches. In the same run, the configurations of ptat_core, curvature_core, sum_mirror, startup, output_stage and trim_decode ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (listed in `signoff/pending`, with the attempts in the design notes). The block rows are curvature_current (0.903 to 1.125 uA against 0.885 to 1.144 uA) and curvature_shape (3.655 to 3.689 against 3.62 to 3.73) of the curvature core, weight_balance (-0.14 to -0.08 % against 1.4 %) and weight_curv (-0.033 to -0.027 % against 1.5 %) of the summing mirror, release (13.0 to 22.2 us against 50 us) and kick_leakage (at most 7.2 pA against 1000 pA) of the start-up circuit, mirror_error of the output stage (0.089 to 0.108 % against 0.24 %), and of the trim decoder steering_level (at most 0.022 mV against 20 mV), pin_current (at most 0.86 uA a pin with EN high and VDD at 3.6 V, against 1 uA), pin_current_off (at most 0.19 nA for all seven pins with EN low, against 20 nA) and open_fall (at most 2.7 us, against 5 us). All eight planted faults were caught.
+Each drawn block has its own configuration with DRC, LVS, extraction and one or more rows from its block benches. In the same run, the configurations of ptat_core, curvature_core, sum_mirror, startup, output_stage and trim_decode ended SIGNOFF PASS, and `signoff/ctat_core.toml` ended SIGNOFF OPEN on its own row ctat_slope, which misses at slow, res_slow_hbt_fast and res_fast_hbt_slow and is recorded as out of reach after three attempts (listed in `signoff/pending`, with the attempts in the design notes). The block rows are curvature_current (0.903 to 1.125 uA against 0.885 to 1.144 uA) and curvature_shape (3.655 to 3.689 against 3.62 to 3.73) of the curvature core, weight_balance (-0.14 to -0.08 % against 1.4 %) and weight_curv (-0.033 to -0.027 % against 1.5 %) of the summing mirror, release (13.0 to 22.2 us against 50 us) and kick_leakage (at most 7.2 pA against 1000 pA) of the start-up circuit, mirror_error of the output stage (0.089 to 0.108 % against 0.24 %), and of the trim decoder steering_level (at most 0.027 mV against 20 mV), pin_current (at most 0.86 uA a pin with EN high and VDD at 3.6 V, against 1 uA), pin_current_off (at most 0.19 nA for all seven pins with EN low, against 20 nA) and open_fall (at most 2.7 us, against 5 us). All eight planted faults were caught.
 
 The absolute value is reported and not bound. Over the full cross of 135 MOS, rppd, MIM and npn13G2 skews at 3.3 V and 27 C (`make skews` on 4997d95, every block extracted), the low range reads 9.15 to 11.37 uA and follows the rppd sheet corner, and the drift stays between 0.05 and 0.44 % (high range 0.04 to 0.49 %, and 0.04 to 0.52 % at c = -64 and +63).
 
@@ -114,7 +115,7 @@ Open items and unmet stretch rows are listed in `signoff/pending`.
 
 ## CI time
 
-The latest clean-clone run of `.ci/run`, on eed7468, passed under `taskset -c 0,1` with an empty HOME in 81 min 49 s and 160 CPU-minutes, still over the 75 minutes (`signoff/pending`, ci_two_cores). In it `make test` ran the IP's configuration beside the block configurations, so four runs shared the two cores for the first 31 minutes and the wall time of a run no longer reads as CPU time; the table below is from the run before, and the design notes (CI time, Two lanes) say what changed and what was not measured. The clean-clone run of `.ci/run` on 0cd9568 was made as a 2-core machine would make it: `taskset -c 0,1`, CI=true and an empty HOME, with nothing else of ours on those two cores. It passed in 80 min 20 s and 154 CPU-minutes (user plus system time). That is over the 75 minutes that leave room for a machine 1.6 times slower under CI's limit of 120 minutes, and the budget stands in `signoff/pending` (ci_two_cores). The apt and pip installs, layout, extraction, pytest and the ctat_core and curvature_core configurations took the first 2.4 minutes, the IP's configuration 68 minutes, and the other five block configurations the last 10 minutes. The table gives the CPU-minutes of each bench in that run, read as the wall time of each single-threaded run, from its deck to its last output, summed, with two runs sharing the two cores.
+The latest clean-clone run of `.ci/run`, on e76bd1b, passed under `taskset -c 0,1` with an empty HOME in 83 min 26 s and 163 CPU-minutes, still over the 75 minutes (`signoff/pending`, ci_two_cores). The run of eed7468, with the same decks, took 81 min 49 s and 160 CPU-minutes. In both, `make test` ran the IP's configuration beside the block configurations, so four runs shared the two cores for the first 31 minutes and the wall time of a run no longer reads as CPU time; the table below is from the run of 0cd9568, and the design notes (CI time, Two lanes) say what changed and what was not measured. The clean-clone run of `.ci/run` on 0cd9568 was made as a 2-core machine would make it: `taskset -c 0,1`, CI=true and an empty HOME, with nothing else of ours on those two cores. It passed in 80 min 20 s and 154 CPU-minutes (user plus system time). That is over the 75 minutes that leave room for a machine 1.6 times slower under CI's limit of 120 minutes, and the budget stands in `signoff/pending` (ci_two_cores). The apt and pip installs, layout, extraction, pytest and the ctat_core and curvature_core configurations took the first 2.4 minutes, the IP's configuration 68 minutes, and the other five block configurations the last 10 minutes. The table gives the CPU-minutes of each bench in that run, read as the wall time of each single-threaded run, from its deck to its last output, summed, with two runs sharing the two cores.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|

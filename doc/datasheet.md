@@ -29,49 +29,50 @@ The output gate filter is about 1 MOhm of rppd, laid over an n-well on VDD, and 
 
 ## Electrical characteristics
 
-The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit 0cd9568, made on two cores (`taskset -c 0,1`). Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Extracted" means that all seven blocks are simulated from their C-only extraction, with the wiring between blocks estimated. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
+The table is printed by `python3 -m kedbiasref.table` from `spec/values.csv` of one whole `signoff run signoff/kedbiasref.toml`, the run of `.ci/run` on a clean clone of commit e76bd1b, made on two cores (`taskset -c 0,1`). Min and max are taken over the five corners and over each row's own conditions (both temperature ends, both ranges, or the two ends of a mismatch spread). Typ is the typical corner. "Extracted" means that all seven blocks are simulated from their C-only extraction, with the wiring between blocks estimated. Mismatch rows give mean minus and mean plus 3 sigma of 50 fixed-seed samples.
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|
 | nominal | Low-range output current at typical, 3.3 V, 27 C | 10.14 | 10.14 | 10.14 | 9.8 to 10.2 | uA | extracted |
-| function | High-range output current, whole circuit on transistors (window wider than the rppd sheet spread) | 36.61 | 40.56 to 40.57 | 45.47 | 32 to 48 | uA | extracted |
-| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.105 | 0.142 | 0.433 | at most 1.5 | % | extracted |
-| drift_stretch | Drift, stretch goal | 0.105 | 0.142 | 0.433 | at most 0.75 (stretch) | % | extracted |
-| line_regulation | Change of the low-range current, supply 3.0 to 3.6 V, at both temperature ends | 0.0664 | 0.0722 to 0.139 | 0.149 | at most 1 | % | extracted |
-| supply_ripple | Output change per volt of 100 kHz supply ripple, stretch goal | 0.941 | 0.941 | 0.941 | at most 1 (stretch) | %/V | extracted |
-| range_ratio | Error of the high-to-low range ratio against 4, mean and 3 sigma of mismatch at typical | -0.748 | -0.748 to 0.64 | 0.64 | -1.5 to 1.5 | % | extracted |
-| noise | Integrated output current noise, low range, 100 Hz to 1 MHz | 1.422 | 1.564 | 1.708 | at most 10 | nA rms | extracted |
+| function | High-range output current, whole circuit on transistors (window wider than the rppd sheet spread) | 36.61 | 40.56 to 40.56 | 45.46 | 32 to 48 | uA | extracted |
+| drift | Largest change of the low-range current from its 27 C value, -40 to 125 C, 3.3 V, untrimmed | 0.105 | 0.142 | 0.434 | at most 1.5 | % | extracted |
+| drift_stretch | Drift, stretch goal | 0.105 | 0.142 | 0.434 | at most 0.75 (stretch) | % | extracted |
+| line_regulation | Change of the low-range current, supply 3.0 to 3.6 V, at both temperature ends | 0.0663 | 0.072 to 0.139 | 0.149 | at most 1 | % | extracted |
+| supply_ripple | Output change per volt of 100 kHz supply ripple, low range, stretch goal | 0.938 | 0.938 | 0.938 | at most 1 (stretch) | %/V | extracted |
+| supply_ripple_high | Output change per volt of 100 kHz supply ripple, high range, stretch goal | 0.759 | 0.759 | 0.759 | at most 1 (stretch) | %/V | extracted |
+| range_ratio | Error of the high-to-low range ratio against 4, mean and 3 sigma of mismatch at typical | -0.757 | -0.757 to 0.614 | 0.614 | -1.5 to 1.5 | % | extracted |
+| noise | Integrated output current noise, low range, 100 Hz to 1 MHz | 1.422 | 1.564 | 1.709 | at most 10 | nA rms | extracted |
 | startup_supply | Output error 20 us after the end of a 10 us supply ramp, enable high | 0.0182 | 0.119 | 0.126 | at most 1 | % | extracted |
-| startup_enable | Output error 20 us after enable rises | 0.0327 | 0.0845 | 0.138 | at most 1 | % | extracted |
-| startup_zero_state | Output error 20 us after release from the zero-current state, supply and enable high | 0.0339 | 0.0847 | 0.135 | at most 1 | % | extracted |
+| startup_enable | Output error 20 us after enable rises | 0.0327 | 0.0846 | 0.139 | at most 1 | % | extracted |
+| startup_zero_state | Output error 20 us after release from the zero-current state, supply and enable high | 0.0338 | 0.0848 | 0.135 | at most 1 | % | extracted |
 | loop_peaking | Largest peaking of the PTAT and CTAT core loops, small-signal response at their gate nets | 0 | 0 | 0 | at most 3 | dB | extracted |
 | supply_current | Supply current less the delivered output, low range | 53.8 | 53.8 | 53.8 | at most 60 | uA | extracted |
-| powerdown_current | Supply current with enable low, at both temperature ends | 4.582 | 5.041 to 8.212 | 12.23 | at most 200 | nA | extracted |
-| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.0616 | 0.0663 | 0.0752 | at most 0.3 | % | model against the transistors (extracted) |
-| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.127 | 0.162 | 0.479 | at most 1.5 | % | extracted |
-| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.138 | -0.138 to 0.492 | 0.492 | at most 1.5 | % | extracted |
-| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.138 | -0.138 to 0.525 | 0.525 | at most 1.5 | % | extracted |
-| trim_error | Error from 10.00 uA of the code nearest it, low range, 27 C, 3.3 V | -0.107 | 0.0709 | 0.0735 | -0.3 to 0.3 | % | extracted |
+| powerdown_current | Supply current with enable low, at both temperature ends | 4.582 | 5.041 to 8.214 | 12.23 | at most 200 | nA | extracted |
+| model_agreement | Largest gap between the error model's drift curve and the transistors', in % of the 27 C value | 0.0613 | 0.0669 | 0.0756 | at most 0.3 | % | model against the transistors (extracted) |
+| drift_high | Largest change of the high-range current from its 27 C value, -40 to 125 C, 3.3 V | 0.113 | 0.151 | 0.439 | at most 1.5 | % | extracted |
+| drift_mismatch | Drift of the low range, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.139 | -0.139 to 0.493 | 0.493 | at most 1.5 | % | extracted |
+| drift_high_mismatch | Drift of the high range, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.118 | -0.118 to 0.474 | 0.474 | at most 1.5 | % | extracted |
+| trim_error | Error from 10.00 uA of the code nearest it, low range, 27 C, 3.3 V | -0.106 | 0.0712 | 0.0742 | -0.3 to 0.3 | % | extracted |
 | trim_step | Largest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.282 | 0.283 | 0.284 | at most 0.3 | % | extracted |
-| trim_monotonic | Smallest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.19 | 0.192 | 0.193 | at least 0 | % | extracted |
-| trim_range_low | Untrimmed current that c = +63 brings to 10.00 uA, 27 C, 3.3 V | 8.703 | 8.703 | 8.704 | at most 8.74 | uA | extracted |
-| trim_range_high | Untrimmed current that c = -64 brings to 10.00 uA, 27 C, 3.3 V | 11.78 | 11.78 | 11.78 | at least 11.39 | uA | extracted |
-| trim_bit_weight | Worst error of a trim bit's weight against its nominal 2^k steps, from operating points at c = 0, 2^k and -64 to +63, low range, 27 C, 3.3 V. Half a step keeps each carry's step between half a step and one and a half | 0.0765 | 0.0768 | 0.077 | at most 0.5 | steps | extracted |
-| drift_trim | Drift of the low range at the end codes, -40 to 125 C, 3.3 V | 0.0997 | 0.137 to 0.152 | 0.442 | at most 1.5 | % | extracted |
-| drift_high_trim | Drift of the high range at the end codes, -40 to 125 C, 3.3 V | 0.114 | 0.167 to 0.167 | 0.501 | at most 1.5 | % | extracted |
-| ratio_trim | Error of the high-to-low range ratio at the end codes, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.792 | -0.792 to 0.683 | 0.683 | -1.5 to 1.5 | % | extracted |
-| trim_change | Output error 20 us after the code changes while running (-1 to 0, 0 to -1, -1 to -64, -64 to +63) | 0.000535 | 0.000569 | 0.000598 | at most 1 | % | extracted |
-| trim_glitch | Time the output spends more than 2 % outside the band of the two codes' values, after each change | 0.0174 | 0.0193 | 0.0221 | at most 1 | us | extracted |
-| trim_undriven | Output error 20 us after a 10 us supply ramp with the trim pins open, against the value at c = 0 | 0.0182 | 0.119 | 0.126 | at most 1 | % | extracted |
-| startup_enable_trim | Output error 20 us after enable rises, at the end codes, with the code held on the pins while EN is low | 0.0326 | 0.0845 to 0.0845 | 0.138 | at most 1 | % | extracted |
+| trim_monotonic | Smallest step between adjacent codes, in % of the output, 27 C, 3.3 V | 0.193 | 0.196 | 0.197 | at least 0 | % | extracted |
+| trim_range_low | Untrimmed current that c = +63 brings to 10.00 uA, 27 C, 3.3 V | 8.703 | 8.704 | 8.704 | at most 8.74 | uA | extracted |
+| trim_range_high | Untrimmed current that c = -64 brings to 10.00 uA, 27 C, 3.3 V | 11.78 | 11.79 | 11.79 | at least 11.39 | uA | extracted |
+| trim_bit_weight | Worst error of a trim bit's weight against its nominal 2^k steps, from operating points at c = 0, 2^k and -64 to +63, low range, 27 C, 3.3 V. Half a step keeps each carry's step between half a step and one and a half | 0.0728 | 0.0733 | 0.0736 | at most 0.5 | steps | extracted |
+| drift_trim | Drift of the low range at the end codes, -40 to 125 C, 3.3 V | 0.0995 | 0.137 to 0.152 | 0.443 | at most 1.5 | % | extracted |
+| drift_high_trim | Drift of the high range at the end codes, -40 to 125 C, 3.3 V | 0.112 | 0.149 to 0.157 | 0.446 | at most 1.5 | % | extracted |
+| ratio_trim | Error of the high-to-low range ratio at the end codes, mean and 3 sigma of 50 fixed-seed mismatch samples | -0.798 | -0.798 to 0.658 | 0.658 | -1.5 to 1.5 | % | extracted |
+| trim_change | Output error 20 us after the code changes while running (-1 to 0, 0 to -1, -1 to -64, -64 to +63) | 0.000534 | 0.000569 | 0.000598 | at most 1 | % | extracted |
+| trim_glitch | Time the output spends more than 2 % outside the band of the two codes' values, after each change | 0.0194 | 0.0228 | 0.0244 | at most 1 | us | extracted |
+| trim_undriven | Output error 20 us after a 10 us supply ramp with the trim pins open, against the value at c = 0 | 0.0181 | 0.119 | 0.126 | at most 1 | % | extracted |
+| startup_enable_trim | Output error 20 us after enable rises, at the end codes, with the code held on the pins while EN is low | 0.0327 | 0.0846 to 0.0846 | 0.139 | at most 1 | % | extracted |
 | supply_current_trim | Supply current less the delivered output, low range, at the end codes | 52.28 | 52.28 to 55.33 | 55.33 | at most 60 | uA | extracted |
-| supply_ripple_trim | Output change per volt of 100 kHz supply ripple at the end codes, stretch goal | 0.927 | 0.927 to 0.957 | 0.957 | at most 1 (stretch) | %/V | extracted |
-| supply_ripple_peak | Worst output change per volt of supply ripple from 10 Hz to 10 MHz, at every corner, against the 100 kHz goal | 8.613 | 9.777 | 11.03 | at most 1 (stretch) | %/V | extracted |
-| powerdown_current_trim | Current of VDD and of the trim pins' drivers with enable low and every trim pin high (c = -1), at both temperature ends | 4.704 | 5.176 to 8.431 | 12.76 | at most 200 | nA | extracted |
+| supply_ripple_trim | Output change per volt of 100 kHz supply ripple at the end codes, low range, stretch goal | 0.924 | 0.924 to 0.954 | 0.954 | at most 1 (stretch) | %/V | extracted |
+| supply_ripple_peak | Worst output change per volt of supply ripple from 10 Hz to 10 MHz, low range, at every corner, against the 100 kHz goal | 8.557 | 9.686 | 10.87 | at most 1 (stretch) | %/V | extracted |
+| powerdown_current_trim | Current of VDD and of the trim pins' drivers with enable low and every trim pin high (c = -1), at both temperature ends | 4.704 | 5.176 to 8.433 | 12.76 | at most 200 | nA | extracted |
 
 The power-down figures include about 1.5 nA drawn by the 1 TOhm node shunts of the simulator options, and powerdown_current_trim counts the trim pins' drivers with VDD, every pin held high. The start-up errors are taken against the operating point that the output settles to. Trim rows at c = -64 and +63 give both codes in their range. Under mismatch, range_ratio and ratio_trim give mean minus and plus 3 sigma of 50 samples at typical.
 
-The block configurations hold each drawn block on its own bench, at the same five corners and from the extraction, in the same clean-clone run of 0cd9568:
+The block configurations hold each drawn block on its own bench, at the same five corners and from the extraction, in the same clean-clone run of e76bd1b:
 
 | Figure | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -84,7 +85,7 @@ The block configurations hold each drawn block on its own bench, at the same fiv
 | release | start-up circuit, EN to the kick devices released and the filter bypass open, -40, 27 and 125 C | 13.0 | 14.4 to 20.8 | 22.2 | at most 50 | us |
 | kick_leakage | start-up circuit, current drawn from PG, PGA or PGC once released, 125 C | 2.72 | 4.12 | 7.17 | at most 1000 | pA |
 | mirror_error | output stage, IOUT against the current sunk from PGO, both ranges at -40 and 125 C, worst of the four | 0.089 | 0.100 | 0.108 | -0.24 to 0.24 | % |
-| steering_level | trim decoder, worst distance of a steering gate from its level, -40 and 125 C | 0.014 | 0.018 | 0.022 | at most 20 | mV |
+| steering_level | trim decoder, worst distance of a steering gate from its level, -40 and 125 C | 0.017 | 0.022 | 0.027 | at most 20 | mV |
 | pin_current | trim decoder, current from a trim pin held high with EN high, VDD at 3.6 V, -40 and 125 C | 0.677 | 0.758 | 0.862 | at most 1 | uA |
 | pin_current_off | trim decoder, current from all seven trim pins held high with EN low, -40 and 125 C | 0.110 | 0.135 | 0.186 | at most 20 | nA |
 | open_fall | trim decoder, EN to the last of seven open pins on 0.2 pF below VDD/3, -40 and 125 C | 1.66 | 2.10 | 2.66 | at most 5 | us |
@@ -107,7 +108,7 @@ Output ripple against the frequency of a supply ripple, low range, from the `psr
 
 ![supply ripple](plots/ripple.png)
 
-Above the filter corner near 8 kHz the ripple is flat at about 0.9 %/V. At 100 kHz it is 0.94 %/V at typical, where the rows supply_ripple and supply_ripple_trim judge it against the 1 %/V stretch goal, and 0.89 to 1.001 %/V over the five corners, the highest at res_fast_hbt_slow. Above 1 MHz it rises 20 dB a decade and reaches 8.6 to 11.0 %/V at 10 MHz, where the project's row on the worst ripple is missed (see the design notes).
+Above the filter corner near 8 kHz the ripple is flat at about 0.9 %/V. At 100 kHz it is 0.94 %/V at typical, where the rows supply_ripple and supply_ripple_trim judge it against the 1 %/V stretch goal, and 0.89 to 0.998 %/V over the five corners, the highest at res_fast_hbt_slow. Above 1 MHz it rises 20 dB a decade and reaches 8.6 to 10.9 %/V at 10 MHz, where the project's row on the worst ripple is missed (see the design notes). The high range, read on the same deck with RANGE tied to VDD through 1 kOhm, gives 0.76 %/V at 100 kHz at typical (row supply_ripple_high) and 0.70 to 0.85 %/V over the five corners.
 
 Start-up from a 10 us supply ramp with EN tied high, and from EN with the supply up, low range, from the `startup_supply` and `startup_enable` benches at the typical corner. Each transient ends 1 us after its reading, and the settled value is an operating point after it:
 
@@ -117,19 +118,19 @@ Start-up from a 10 us supply ramp with EN tied high, and from EN with the supply
 
 ## Output compliance
 
-The function bench reads the high range with IOUT on the bench load (near 1.0 V) and again with the load's source lifted so that IOUT sits 0.94 to 1.04 V below VDD, near the top of the compliance range. Both readings are operating points after the start-up transient, so each is the settled value. The change of the high-range current between the two is the output compliance error (clean-clone CI on 0cd9568, every block extracted):
+The function bench reads the high range with IOUT on the bench load (near 1.0 V) and again with the load's source lifted so that IOUT sits 0.94 to 1.04 V below VDD, near the top of the compliance range. Both readings are operating points after the start-up transient, so each is the settled value. The change of the high-range current between the two is the output compliance error (clean-clone CI on e76bd1b, every block extracted):
 
 | Corner | VDD - IOUT | Change |
 |---|---|---|
-| typ | 0.99 V | -0.022 % |
-| slow | 0.94 V | -0.006 % |
-| fast | 1.04 V | -0.093 % |
-| res_slow_hbt_fast | 1.01 V | -0.013 % |
-| res_fast_hbt_slow | 0.97 V | -0.037 % |
+| typ | 0.99 V | -0.005 % |
+| slow | 0.94 V | -0.002 % |
+| fast | 1.04 V | -0.014 % |
+| res_slow_hbt_fast | 1.01 V | -0.003 % |
+| res_fast_hbt_slow | 0.97 V | -0.007 % |
 
 ## Range change while running
 
-The bypass of the gate filter is closed only through start-up, so a change of RANGE while the IP runs settles with the filter's time constant. The range-change bench raises RANGE 39 us after EN and lowers it 260 us later, and reads the time until IOUT stays within 1 % of the value it settles at (`make range-change` on d6be373, every block extracted, record `doc/records/range_change.txt`; it predates the trim decoder's EN and the curvature core and was not run again):
+The bypass of the gate filter is closed only through start-up, so a change of RANGE while the IP runs settles with the filter's time constant. The range-change bench raises RANGE 39 us after EN and lowers it 260 us later, and reads the time until IOUT stays within 1 % of the value it settles at (`make range-change` on d6be373, every block extracted, record `doc/records/range_change.txt`; it predates the trim decoder's EN, the curvature core and the narrower cascode bias diode MB1, and was not run again):
 
 | Corner | 10 to 40 uA | 40 to 10 uA |
 |---|---|---|
@@ -171,15 +172,15 @@ From the same run:
 
 | Corner | Gap, low range | Gap, high range | Model drift | Transistor drift, low range | Noise 0.1 to 10 Hz, model | Noise 0.1 to 10 Hz, transistors |
 |---|---|---|---|---|---|---|
-| typ | 0.066 % | 0.033 % | 0.19 % | 0.14 % | 0.71 nA | 0.74 nA |
-| slow | 0.071 % | 0.045 % | 0.28 % | 0.22 % | 0.65 nA | 0.68 nA |
-| fast | 0.062 % | 0.026 % | 0.16 % | 0.10 % | 0.77 nA | 0.82 nA |
-| res_slow_hbt_fast | 0.062 % | 0.034 % | 0.11 % | 0.16 % | 0.66 nA | 0.68 nA |
-| res_fast_hbt_slow | 0.075 % | 0.032 % | 0.51 % | 0.43 % | 0.76 nA | 0.81 nA |
+| typ | 0.067 % | 0.060 % | 0.19 % | 0.14 % | 0.71 nA | 0.74 nA |
+| slow | 0.072 % | 0.065 % | 0.28 % | 0.22 % | 0.65 nA | 0.68 nA |
+| fast | 0.061 % | 0.059 % | 0.15 % | 0.10 % | 0.77 nA | 0.82 nA |
+| res_slow_hbt_fast | 0.063 % | 0.056 % | 0.10 % | 0.16 % | 0.66 nA | 0.68 nA |
+| res_fast_hbt_slow | 0.076 % | 0.070 % | 0.51 % | 0.43 % | 0.76 nA | 0.81 nA |
 
-The transistor noise is the `noise` bench's inoise_lf_na, the whole IP from 0.1 to 10 Hz. The model leaves out the start-up circuit, the bench load and the curvature core's own noise, and reads 4 to 6 % below the transistors. With the bow corrected, the gaps are now a large share of the drift itself: the model's drift reads up to 0.08 points above the transistors' and at res_slow_hbt_fast 0.05 below, within the 0.3 % of model_agreement. At typical the fitted parameters were R0 = 5208 Ohm, tc1 = 155 ppm/K, tc2 = 0.39 ppm/K^2, 1 + a_P = 0.951, V_OS = 3.9 mV, d_eta = 0.26, VG0 = 0.935 V, VBE0 = 0.672 V, eta = 7.65, 1 + a_C = 1.026, A = 2.38 and V_C = 2.2 mV, and the weight errors were under 0.2 %.
+The transistor noise is the `noise` bench's inoise_lf_na, the whole IP from 0.1 to 10 Hz. The model leaves out the start-up circuit, the bench load and the curvature core's own noise, and reads 4 to 6 % below the transistors. With the bow corrected, the gaps are now a large share of the drift itself: the model's drift reads up to 0.08 points above the transistors' and at res_slow_hbt_fast 0.06 below, within the 0.3 % of model_agreement. At typical the fitted parameters were R0 = 5208 Ohm, tc1 = 155 ppm/K, tc2 = 0.39 ppm/K^2, 1 + a_P = 0.951, V_OS = 3.9 mV, d_eta = 0.26, VG0 = 0.935 V, VBE0 = 0.672 V, eta = 7.65, 1 + a_C = 1.029, A = 2.36 and V_C = 2.4 mV, and the weight errors were under 0.2 %.
 
-The bench also splits the bow of the low range at typical. The bow is the model's drift at 42.5 C less the mean of its drift at -40 and 125 C, so a straight tilt reads zero, and each share is the bow less the bow with its cause taken out (tc2 set to zero, the VBE curvature exponent to one, or w_C to zero): +0.27 % from rppd's tc2, +0.29 % from the curvature of VBE, -0.68 % from the curvature term and +0.17 % that the three leave over, which sum to a bow of 0.05 % (bow_pct and its parts).
+The bench also splits the bow of the low range at typical. The bow is the model's drift at 42.5 C less the mean of its drift at -40 and 125 C, so a straight tilt reads zero, and each share is the bow less the bow with its cause taken out (tc2 set to zero, the VBE curvature exponent to one, or w_C to zero): +0.27 % from rppd's tc2, +0.29 % from the curvature of VBE, -0.68 % from the curvature term and +0.17 % that the three leave over, which sum to a bow of 0.04 % (bow_pct and its parts).
 
 ![model against transistors](plots/model_typ.png)
 
@@ -188,7 +189,7 @@ At typical the bench also runs each block bench at mismatch seeds 1 to 20, with 
 | Range | Yield, 1000 draws | Lower bound, 95 % | Mean plus 3 sigma, model | Mean plus 3 sigma, transistors (50 samples) |
 |---|---|---|---|---|
 | 10 uA | 100 % | 99.7 % | 0.53 % | 0.49 % |
-| 40 uA | 100 % | 99.7 % | 0.55 % | 0.52 % |
+| 40 uA | 100 % | 99.7 % | 0.55 % | 0.47 % |
 
 Every draw held 1.5 %. The transistor column is the drift_mismatch and drift_high_mismatch rows at typical from the same run, in which one instance of the IP runs both ranges for each seed. The kit's mismatch model draws one 10 % Is error for every npn13G2 instance, which the PTAT block's samples carry.
 
@@ -233,11 +234,11 @@ From the same CI run (rows trim_error to trim_range_high, bench `trim_search`, 2
 
 | Corner | Code chosen | Error from 10.00 uA | Largest step | Smallest step | Reach with c = +63 | Reach with c = -64 |
 |---|---|---|---|---|---|---|
-| typ | -6 | +0.071 % | 0.283 % | 0.192 % | 8.703 uA | 11.78 uA |
-| every corner | | -0.107 to +0.073 % | 0.282 to 0.284 % | 0.190 to 0.193 % | 8.703 to 8.704 uA | 11.78 uA |
+| typ | -6 | +0.071 % | 0.283 % | 0.196 % | 8.704 uA | 11.79 uA |
+| every corner | | -0.106 to +0.074 % | 0.282 to 0.284 % | 0.193 to 0.197 % | 8.703 to 8.704 uA | 11.79 uA |
 | limit | | within 0.3 % | at most 0.3 % | above 0 | at most 8.74 uA | at least 11.39 uA |
 
-The largest step is the first one above c = -64, where a step is the biggest share of the output. The smallest are the carries into the 16 unit, because the stacked small units carry about 1.5 % more than their share (see the design notes). The `trim_bits` bench reads each bit's weight from operating points at c = 0, 2^k, -64 and +63, and every bit is within 0.078 steps of its nominal weight at every corner (row trim_bit_weight, at most half a step).
+The largest step is the first one above c = -64, where a step is the biggest share of the output. The smallest are the carries into the 16 unit, because the stacked small units carry about 1.5 % more than their share (see the design notes). The `trim_bits` bench reads each bit's weight from operating points at c = 0, 2^k, -64 and +63, and every bit is within 0.074 steps of its nominal weight at every corner (row trim_bit_weight, at most half a step).
 
 ![output against code](plots/trim_code.png)
 
@@ -252,21 +253,21 @@ The largest step is the first one above c = -64, where a step is the biggest sha
 
 Every case trims to within 0.13 % of 10.00 uA. Under mismatch the carry from c = -1 to 0, where the 64 unit takes over from the other 63 steps, is no longer exact: 8 of the 60 samples have a step slightly negative there (down to -0.037 %), and the steps there and at the carry to c = 32 reach 0.63 %. The trimmed error still holds, because the search picks the nearest code. The step rows are judged at the corners without mismatch, and larger units would be needed to hold them under mismatch.
 
-The error model (bench `model`) fits the unit weights of the trim at each corner from the output stage and trim decoder alone (`benches/model/output_trim.sp`) and gave Delta = 0.2364 % at every corner. At typical its 1000 draws, built from 20 mismatch seeds of each block, trimmed to within 0.3 % in 100 % of draws (95 % lower bound 99.7 %), with the worst draw at 0.195 % and an untrimmed spread of 0.69 % a sigma (the clean-clone run of 0cd9568).
+The error model (bench `model`) fits the unit weights of the trim at each corner from the output stage and trim decoder alone (`benches/model/output_trim.sp`) and gave Delta = 0.2364 % at every corner. At typical its 1000 draws, built from 20 mismatch seeds of each block, trimmed to within 0.3 % in 100 % of draws (95 % lower bound 99.7 %), with the worst draw at 0.155 % and an untrimmed spread of 0.69 % a sigma (the clean-clone run of e76bd1b).
 
-**Drift and ratio at the end codes.** Rows drift_trim and drift_high_trim run the `drift` bench at c = -64 and +63 at every corner. The low range stays between 0.10 and 0.44 % and the high range between 0.11 and 0.50 %, against 0.10 to 0.43 % and 0.13 to 0.48 % at c = 0. ratio_trim gives -0.79 to +0.68 % at 3 sigma of 50 samples at typical. The model's drift agrees with the transistors to 0.08 % or better at both end codes at every corner.
+**Drift and ratio at the end codes.** Rows drift_trim and drift_high_trim run the `drift` bench at c = -64 and +63 at every corner. The low range stays between 0.10 and 0.44 % and the high range between 0.11 and 0.45 %, against 0.10 to 0.43 % and 0.11 to 0.44 % at c = 0. ratio_trim gives -0.80 to +0.66 % at 3 sigma of 50 samples at typical. The model's drift agrees with the transistors to 0.08 % or better at both end codes at every corner.
 
-**Supply.** The steered-away current shows in the supply current: 55.33 uA at c = -64 and 52.28 uA at c = +63 at typical, against 53.80 uA at c = 0 (rows supply_current_trim and supply_current). Ripple at 100 kHz is 0.93 to 0.96 %/V at the end codes at typical, against 0.94 %/V at c = 0 (row supply_ripple_trim).
+**Supply.** The steered-away current shows in the supply current: 55.33 uA at c = -64 and 52.28 uA at c = +63 at typical, against 53.80 uA at c = 0 (rows supply_current_trim and supply_current). Ripple at 100 kHz in the low range is 0.92 to 0.95 %/V at the end codes at typical, against 0.94 %/V at c = 0 (row supply_ripple_trim).
 
-**Code change while running.** The `trim_change` bench steps the code from -1 to 0 and back across the carry, then from -1 to -64 and from -64 to +63, with 10 ns edges on the pins. At every corner the output is within 0.001 % of its new value 20 us later (row trim_change). It leaves the band of the two values widened by 2 % for 17.4 to 22.1 ns (row trim_glitch, at most 1 us), a spike of up to about 125 % into the 1 pF load while the steering gates swing. The charge that a change puts into the load beyond the new settled value, over the 25 us after it, is at most 0.044 pC at every corner (charge_pc of the same bench), about 4 ns of the 10 uA output.
+**Code change while running.** The `trim_change` bench steps the code from -1 to 0 and back across the carry, then from -1 to -64 and from -64 to +63, with 10 ns edges on the pins. At every corner the output is within 0.001 % of its new value 20 us later (row trim_change). It leaves the band of the two values widened by 2 % for 19.4 to 24.4 ns (row trim_glitch, at most 1 us), a spike of up to about 125 % into the 1 pF load while the steering gates swing. The charge that a change puts into the load beyond the new settled value, over the 25 us after it, is at most 0.045 pC at every corner (charge_pc of the same bench), about 4.5 ns of the 10 uA output.
 
 ![code change](plots/trim_change.png)
 
-**Power-up with the bus open.** The `trim_undriven` bench ramps the supply in 10 us with the trim pins left open (1000 TOhm to VSS each), then holds the same IP's pins at c = 0 through 1 kOhm and takes the operating point. 20 us after the ramp the output with open pins is within 0.018 to 0.126 % of that value at every corner (row trim_undriven), the same as a start-up with the pins driven (row startup_supply). These figures are from the run of 0cd9568, whose deck ran a second, driven IP beside the open one; the clean-clone run of eed7468, with the deck as described here, gave the same five figures to three digits.
+**Power-up with the bus open.** The `trim_undriven` bench ramps the supply in 10 us with the trim pins left open (1000 TOhm to VSS each), then holds the same IP's pins at c = 0 through 1 kOhm and takes the operating point. 20 us after the ramp the output with open pins is within 0.018 to 0.126 % of that value at every corner (row trim_undriven), the same as a start-up with the pins driven (row startup_supply).
 
 ![start-up with open trim pins](plots/trim_undriven.png)
 
-**Trim pin current.** Each pull-down is a 0.3/200 um NMOS over an enable switch, and each bit's input gate is a NAND with EN. The figures come from the trim decoder's own configuration in the clean-clone run of 0cd9568 (bench `trim_pins`, the decoder extracted, -40 and 125 C at each corner), and the last row from the IP's:
+**Trim pin current.** Each pull-down is a 0.3/200 um NMOS over an enable switch, and each bit's input gate is a NAND with EN. The figures come from the trim decoder's own configuration in the clean-clone run of e76bd1b (bench `trim_pins`, the decoder extracted, -40 and 125 C at each corner), and the last row from the IP's:
 
 | Condition | Min | Typ | Max | Limit |
 |---|---|---|---|---|

@@ -336,4 +336,4 @@ Tried and not kept:
 - The drift sweep's fallback at -40 C: from -23.5 C a step to -25 C took 3 iterations, and steps to -30 C and below fell back at typical. Sweeping up from -40 C fell back at the first step instead. gmin of 1e-14 and 1e-13, rshunt of 1e10 and 1e11, reltol 2e-4, abstol and vntol changed nothing.
 - Gmin factors of 10 and 100 and 8 or 30 iterations a step in the output-stage deck took 9,864 to 17,800 iterations against 10,968.
 
-The clean-clone `.ci/run` on eed7468 then passed under `taskset -c 0,1` with an empty HOME: every configuration ended SIGNOFF PASS except ctat_core (SIGNOFF OPEN on its pending row ctat_slope), pytest passed 118 cases and every planted fault was caught. It took 81 min 49 s and 160 CPU-minutes (user plus system), against 80 min 20 s and 154 CPU-minutes on 0cd9568. The deck changes did not show in the total. With two lanes, four runs share the two cores while the blocks' configurations run (the first 31 minutes), so the summed wall time of each run no longer reads as CPU time, and the per-bench table of 0cd9568 was not redone. We have not measured the two lanes apart from the deck changes, and have not found where the 6 CPU-minutes went; contention between four ngspice runs on two cores is the first thing to check. After that CI, four drift runs of eed7468 (typ, slow, fast, res_slow_hbt_fast) run by hand on two cores of their own (cores 2 and 3, not the CI's) took 88.4 s of user time and 46.7 s of wall time two at a time, and 111.6 s and 56.6 s all four at once: sharing two cores between four runs costs about a quarter more CPU time, more than the idle core-minutes that the lanes were to fill. The lanes should go, and the configurations run one after another again; that has not been run through CI yet. ci_two_cores stays in `signoff/pending`.
+The clean-clone `.ci/run` on eed7468 then passed under `taskset -c 0,1` with an empty HOME: every configuration ended SIGNOFF PASS except ctat_core (SIGNOFF OPEN on its pending row ctat_slope), pytest passed 118 cases and every planted fault was caught. It took 81 min 49 s and 160 CPU-minutes (user plus system), against 80 min 20 s and 154 CPU-minutes on 0cd9568. The deck changes did not show in the total. With two lanes, four runs share the two cores while the blocks' configurations run (the first 31 minutes), so the summed wall time of each run no longer reads as CPU time, and the per-bench table of 0cd9568 was not redone. We have not measured the two lanes apart from the deck changes, and have not found where the 6 CPU-minutes went; contention between four ngspice runs on two cores is the first thing to check. After that CI, four drift runs of eed7468 (typ, slow, fast, res_slow_hbt_fast) run by hand on two cores of their own (cores 2 and 3, not the CI's) took 88.4 s of user time and 46.7 s of wall time two at a time, and 111.6 s and 56.6 s all four at once: sharing two cores between four runs costs about a quarter more CPU time, more than the idle core-minutes that the lanes were to fill. The lanes should go, and the configurations run one after another again; that has not been run through CI yet. ci_two_cores stays in `signoff/pending`. The clean-clone run of e76bd1b, with the same decks and lanes and the output stage's narrower MB1, took 83 min 26 s and 163 CPU-minutes.
