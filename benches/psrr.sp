@@ -48,7 +48,6 @@ alter rrange_high = 1k
 op
 let idc = i(vout)
 ac lin 1 100k 100k
-let ripple_high = mag(i(vout)) / op2.idc * 100
-let ripple_high_pct_per_v = ripple_high
+let ripple_high_pct_per_v = mag(i(vout)) / op2.idc * 100
 print ripple_high_pct_per_v
 .endc

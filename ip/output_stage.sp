@@ -91,13 +91,11 @@ XMS0O IOUT GO0 D0 VDD sg13_hv_pmos w=0.75u l=1u
 XMS0S VSS GS0 D0 VDD sg13_hv_pmos w=0.75u l=1u
 
 * CASCODE BIAS, FIXED 2.5 UA
-* MB1 runs at about twice the density of the cascodes at 40 uA, so MPO1 and
-* MPO2 keep I*RCB plus that extra overdrive, 0.47 to 0.54 V over the corners
-* at 40 uA. Near 0.40 V MPO2's output conductance turned the 100 kHz ripple
-* left on AO2 into up to 2.5 %/V of output ripple in the high range. Only one
-* threshold sits in the stack, so it tracks the cascode over temperature, and
-* I*RCB holds over the sheet-resistance spread because the current scales as
-* 1/R.
+* MB1 runs at about twice the cascodes' density at 40 uA, so MPO1 and MPO2
+* keep 0.47 to 0.54 V at 40 uA. Nearer 0.40 V, MPO2's output conductance lets
+* the 100 kHz ripple on AO2 through to IOUT in the high range. One threshold
+* in the stack tracks the cascode over temperature, and I*RCB holds over the
+* sheet-resistance spread because the current scales as 1/R.
 XRCB VDD BM VSS rppd w=1u l=15.59u b=40                ; 690 um in 41 legs, about 180 kOhm
 XMB1 ICB ICB BM VDD sg13_hv_pmos w=1u l=1u
 XCB ICB VDD cap_cmim w=36u l=36u                       ; 2 pF holds ICB when the steering gates share their charge with it
